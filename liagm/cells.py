@@ -1,0 +1,45 @@
+"""The central cells: their sizes, their layout and their schematic, from one
+parameter set, so that both views change together."""
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+import gdstk
+import jinja2
+
+from liagm import kit as kitmod
+from liagm.layout import mirror, pair
+from liagm.layout.draw import Canvas
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "specs" / "cells.toml"
+TEMPLATES = ROOT / "templates"
+DRAW = {"ra_pair": pair.draw, "ra_mirror": mirror.draw}
+
+
+def sizes(cell: str, path: Path = SIZES) -> dict:
+    table = tomllib.loads(Path(path).read_text())
+    if cell not in table:
+        raise KeyError(f"no sizes for cell {cell!r} in {path} (has: {', '.join(table)})")
+    return dict(table[cell])
+
+
+def layout(cell: str, params: dict, kit: str = "sky130A") -> gdstk.Library:
+    if cell not in DRAW:
+        raise KeyError(f"no layout generator for cell {cell!r} (has: {', '.join(DRAW)})")
+    k = kitmod.get(kit)
+    c = Canvas(cell, k)
+    DRAW[cell](c, **params)
+    lib = gdstk.Library(name=cell, unit=1e-6, precision=1e-9)
+    lib.add(c.cell)
+    return lib
+
+
+def render(cell: str, params: dict, kit: str = "sky130A") -> str:
+    """The cell's SPICE subcircuit from templates/CELL.spice.j2."""
+    k = kitmod.get(kit)
+    dev = k.check_size(params["device"], params["finger_w"], params["l"])
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return env.get_template(f"{cell}.spice.j2").render(model=dev.model, **params)

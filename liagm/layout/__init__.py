@@ -1,0 +1,1 @@
+"""Own layout primitives and cells of liagm, drawn with gdstk."""

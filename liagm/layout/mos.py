@@ -1,0 +1,161 @@
+"""A row of MOS fingers on one shared diffusion.
+
+Gates are vertical poly stripes; every source/drain region between them has a
+licon column, an li strip and a met1 strap. Each finger's gate is contacted
+above (top) or below (bottom) the diffusion; the contacted gates of one side
+are joined by a met1 bar. A dummy's gate is tied in li to the outer
+source/drain region beside it, so that the dummy is shorted on all terminals.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from liagm.layout.draw import Canvas
+from liagm.layout.via import cut_array
+
+
+@dataclass(frozen=True)
+class Finger:
+    gate: str             # gate net
+    side: str = "top"     # where the gate is contacted: "top" or "bottom"
+    dummy: bool = False
+
+
+@dataclass
+class Row:
+    device: str
+    finger_w: float
+    l: float
+    pitch: float
+    sd_x: list            # centre x of each source/drain region
+    gate_x: list          # centre x of each gate
+    strap_y: tuple        # y extent of the met1 source/drain straps
+    bar_y: dict           # side -> (y0, y1) of its met1 gate bar
+    bar_net: dict         # side -> gate net of that bar
+    diff: tuple           # diffusion box
+    fingers: list = field(default_factory=list)
+    sd_nets: list = field(default_factory=list)
+
+
+def mos_row(c: Canvas, device: str, finger_w: float, l: float, fingers: list,
+            sd_nets: list, strap_span: tuple | None = None) -> Row:
+    """Draw the row with its diffusion from (0, 0) to (length, finger_w).
+    strap_span widens the met1 straps to cover a y range (for met2 tracks)."""
+    dev = c.kit.check_size(device, finger_w, l)
+    if not dev.drawn:
+        raise ValueError(f"{device}: the layout primitives do not draw this device yet")
+    nf = len(fingers)
+    if nf == 0 or len(sd_nets) != nf + 1:
+        raise ValueError(f"{c.cell.name}: {nf} fingers need {nf + 1} source/drain nets, not {len(sd_nets)}")
+    r = c.r
+    W = finger_w
+    lic, li_ext, mc = r("licon.1"), r("li.5"), r("ct.1")
+    pad_w = max(l, lic + 2 * r("licon.8"))
+    sd_w = c.snap_up(max(lic + 2 * r("licon.11"), pad_w + r("poly.2") - l, r("poly.7")))
+    pitch = c.snap(l + sd_w)
+    sd_x = [c.snap(sd_w / 2 + j * pitch) for j in range(nf + 1)]
+    gate_x = [c.snap(sd_w + l / 2 + i * pitch) for i in range(nf)]
+    x_end = c.snap(nf * pitch + sd_w)
+    diff = c.rect("diff", 0, 0, x_end, W)
+
+    # Implant and threshold marker over the diffusion.
+    e = r("nsd.5a")
+    c.rect("psdm" if dev.polarity == "p" else "nsdm", -e, -e, x_end + e, W + e)
+    for marker in dev.markers:
+        m = r("lvtn.4b")
+        c.rect(marker, -m, -m, x_end + m, W + m)
+
+    # Source/drain contacts: licon column, li strip, mcon column, met1 strap.
+    # As wide as a via's met1 pad, so a via lands on a strap without a notch.
+    half_s = c.snap_up(r("via.1a") / 2 + r("via.5a"))
+    lic_box = (-lic / 2, r("licon.5c"), lic / 2, W - r("licon.5c"))
+    li_y = None
+    strap_y = None
+    for x in sd_x:
+        cuts = cut_array(c, "licon", (x + lic_box[0], lic_box[1], x + lic_box[2], lic_box[3]),
+                         lic, r("licon.2"))
+        ly0 = min(cy for _, cy in cuts) - lic / 2 - li_ext
+        ly1 = max(cy for _, cy in cuts) + lic / 2 + li_ext
+        c.rect("li", x - lic / 2, ly0, x + lic / 2, ly1)
+        mcuts = cut_array(c, "mcon", (x - mc / 2, ly0, x + mc / 2, ly1), mc, r("ct.2"))
+        sy0 = min(cy for _, cy in mcuts) - mc / 2 - r("m1.5")
+        sy1 = max(cy for _, cy in mcuts) + mc / 2 + r("m1.5")
+        if strap_span:
+            sy0, sy1 = min(sy0, strap_span[0]), max(sy1, strap_span[1])
+        c.rect("met1", x - half_s, sy0, x + half_s, sy1)
+        li_y, strap_y = (ly0, ly1), (c.snap(sy0), c.snap(sy1))
+
+    # Gate contacts: the licon row's distance from the diffusion edge.
+    li_pad = c.snap_up(max(li_ext, (r("li.6") / lic - lic) / 2 + r("grid")))
+    bar_enc = r("m1.5")
+    above = c.snap_up(max(r("licon.14"),
+                          li_y[1] - W + r("li.3") + li_pad,
+                          strap_y[1] - W + r("m1.2") + bar_enc))
+    below = c.snap_up(max(r("licon.14"),
+                          0 - li_y[0] + r("li.3") + li_pad,
+                          0 - strap_y[0] + r("m1.2") + bar_enc))
+    # y of the gate licon's lower edge on each side
+    g0 = {"top": c.snap(W + above), "bottom": c.snap(-below - lic)}
+
+    bar_net, bar_span = {}, {}
+    npc_span = {}
+    for i, (f, gx) in enumerate(zip(fingers, gate_x)):
+        if f.side not in g0:
+            raise ValueError(f"{c.cell.name}: finger {i} side must be 'top' or 'bottom', not {f.side!r}")
+        y = g0[f.side]
+        end = r("poly.8")
+        if f.side == "top":
+            c.rect("poly", gx - l / 2, -end, gx + l / 2, y + lic + r("licon.8a"))
+        else:
+            c.rect("poly", gx - l / 2, y - r("licon.8a"), gx + l / 2, W + end)
+        if pad_w > l:
+            c.rect("poly", gx - pad_w / 2, y - r("licon.8a"), gx + pad_w / 2, y + lic + r("licon.8a"))
+        c.rect("licon", gx - lic / 2, y, gx + lic / 2, y + lic)
+        c.rect("li", gx - lic / 2, y - li_pad, gx + lic / 2, y + lic + li_pad)
+        lo, hi = npc_span.get(f.side, (gx, gx))
+        npc_span[f.side] = (min(lo, gx), max(hi, gx))
+        if f.dummy:
+            _tie_dummy(c, i, f, gx, y, li_pad, li_y, sd_x, sd_nets)
+            continue
+        if bar_net.setdefault(f.side, f.gate) != f.gate:
+            raise ValueError(f"{c.cell.name}: gates {bar_net[f.side]} and {f.gate} both contacted "
+                             f"on the {f.side} side; one gate net per side")
+        c.rect("mcon", gx - mc / 2, y, gx + mc / 2, y + mc)
+        lo, hi = bar_span.get(f.side, (gx, gx))
+        bar_span[f.side] = (min(lo, gx), max(hi, gx))
+
+    bar_y = {}
+    pad_half = mc / 2 + bar_enc
+    for side, (lo, hi) in bar_span.items():
+        y = g0[side]
+        y0, y1 = c.snap(y - bar_enc), c.snap(y + lic + bar_enc)
+        bar_y[side] = (y0, y1)
+        c.rect("met1", lo - pad_half, y0, hi + pad_half, y1)
+    npc = r("licon.15")
+    for side, (lo, hi) in npc_span.items():
+        y = g0[side]
+        c.rect("npc", lo - lic / 2 - npc, y - npc, hi + lic / 2 + npc, y + lic + npc)
+
+    return Row(device=device, finger_w=W, l=l, pitch=pitch, sd_x=sd_x, gate_x=gate_x,
+               strap_y=strap_y, bar_y=bar_y, bar_net=bar_net, diff=diff,
+               fingers=list(fingers), sd_nets=list(sd_nets))
+
+
+def _tie_dummy(c, i, f, gx, y, li_pad, li_y, sd_x, sd_nets):
+    """Join a dummy's gate pad in li to the row-end source/drain beside it,
+    which must carry the dummy's gate net."""
+    last = len(sd_x) - 1
+    if i == 0 and sd_nets[0] == f.gate:
+        sx = sd_x[0]
+    elif i == last - 1 and sd_nets[last] == f.gate:
+        sx = sd_x[last]
+    else:
+        raise ValueError(f"{c.cell.name}: dummy finger {i} must sit at a row end beside "
+                         f"a source/drain on its gate net {f.gate}")
+    lic = c.r("licon.1")
+    py0, py1 = y - li_pad, y + lic + li_pad
+    if py0 > li_y[1]:
+        c.rect("li", sx - lic / 2, li_y[1] - lic, sx + lic / 2, py1)
+    else:
+        c.rect("li", sx - lic / 2, py0, sx + lic / 2, li_y[0] + lic)
+    c.rect("li", min(sx, gx) - lic / 2, py0, max(sx, gx) + lic / 2, py1)

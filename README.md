@@ -1,0 +1,41 @@
+# liagm
+
+liagm sizes fully differential OTAs with common-mode feedback by gm/ID on
+sky130A at 1.2 V, draws them with its own gdstk primitives, and hands them to
+sign-off. Its proof block is `ra_cl`, the closed-loop residue amplifier of a
+12b 1 GS/s SAR-assisted pipelined ADC; the specification is
+`signoff/ra_cl.limits.toml` (locked), and what is still open is
+`signoff/pending`.
+
+Built so far: the layout primitives (MOS rows, taps and guard rings, via
+stacks, wires, port labels) and two central cells of ra_cl, each with a
+schematic rendered from a Jinja2 template apart from its layout:
+
+| cell | what | sizes (specs/cells.toml) |
+|---|---|---|
+| ra_pair | PMOS input pair, pfet_01v8_lvt, 1-D common centroid ABBA ABBA, row-end dummies, shared source, n+ guard ring in the n-well | 2 x 8 fingers, W 2 um, L 0.35 um |
+| ra_mirror | 1:4 nfet_01v8_lvt mirror, interdigitated O O R O O, row-end dummies, p+ guard ring | 2 + 8 fingers, W 2 um, L 0.5 um |
+
+## Set-up and use
+
+    make          # build the cells (GDS and SPICE in build/) and run the sign-off
+    make test     # build the cells, run pytest, run the sign-off, print signoff/pending
+
+Both create the virtual environment they need (`.venv`, Python 3.11 or
+newer). Single steps: `.venv/bin/python -m liagm.cli layout ra_pair` and
+`.venv/bin/python -m liagm.cli render ra_pair` (`--out`, `--sizes`).
+
+## Tools it needs
+
+On PATH: ngspice, Magic, Netgen, KLayout, and `signoff`; `PDK_ROOT` pointing
+at a tree that holds sky130A. From PyPI (installed by make): jinja2, gdstk,
+numpy, pytest.
+
+## Sign-off
+
+`signoff` is the project's sign-off command: `signoff run signoff/ra_cl.toml`
+runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and
+Netgen), extraction, the specification's rows and the lock. Its last line is
+the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+all that failed is listed in `signoff/pending`; CI (`.ci/run`) runs it whole on
+what it has just built and prints that list.
