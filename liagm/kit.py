@@ -70,6 +70,7 @@ SKY130A_RULES = {
     "licon.7": 0.12,       # tap enclosure of licon, one direction
     "licon.8": 0.05,       # poly enclosure of licon
     "licon.8a": 0.08,      # poly enclosure of licon, one direction
+    "licon.9": 0.11,       # poly licon spacing to psdm
     "licon.11": 0.055,     # diff licon spacing to gate
     "licon.14": 0.19,      # poly licon spacing to diff
     "licon.15": 0.1,       # npc enclosure of poly licon
@@ -106,6 +107,7 @@ SKY130A_RULES = {
     "m3.1": 0.3,           # met3 width
     "m3.2": 0.3,           # met3 spacing
     "m3.4": 0.065,         # met3 enclosure of via2
+    "m3.6": 0.24,          # met3 area
     "via3.1": 0.2,         # via3 size
     "via3.2": 0.2,         # via3 spacing
     "via3.4": 0.06,        # met3 enclosure of via3
@@ -113,6 +115,7 @@ SKY130A_RULES = {
     "m4.1": 0.3,           # met4 width
     "m4.2": 0.3,           # met4 spacing
     "m4.3": 0.065,         # met4 enclosure of via3
+    "m4.4a": 0.24,         # met4 area
 }
 
 

@@ -119,3 +119,10 @@ def test_guard_ring_is_closed_in_the_generator():
     area = (outer[2] - outer[0]) * (outer[3] - outer[1]) - 6
     assert sum(p.area() for p in merged) == pytest.approx(area)
     assert not gdstk.boolean(merged, [hole], "and")
+
+
+def test_cells_refuse_the_other_polarity():
+    with pytest.raises(ValueError, match="not a pfet"):
+        cells.layout("ra_pair", dict(cells.sizes("ra_pair"), device="nfet_01v8_lvt"))
+    with pytest.raises(ValueError, match="not an nfet"):
+        cells.layout("ra_mirror", dict(cells.sizes("ra_mirror"), device="pfet_01v8_lvt"))

@@ -30,6 +30,8 @@ def interdigitate(ref_units: int, out_units: int) -> str:
 
 def draw(c: Canvas, device: str, finger_w: float, l: float, ref_fingers: int, ratio: int,
          ring_clearance: float = 0.3) -> dict:
+    if c.kit.device(device).polarity != "n":
+        raise ValueError(f"ra_mirror is an nfet mirror to VSS: {device} is not an nfet")
     if ref_fingers % 2:
         raise ValueError(f"ra_mirror: reference fingers must be even (two-finger units), not {ref_fingers}")
     order = interdigitate(ref_fingers // 2, ratio * ref_fingers // 2)

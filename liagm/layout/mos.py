@@ -88,10 +88,14 @@ def mos_row(c: Canvas, device: str, finger_w: float, l: float, fingers: list,
     # Gate contacts: the licon row's distance from the diffusion edge.
     li_pad = c.snap_up(max(li_ext, (r("li.6") / lic - lic) / 2 + r("grid")))
     bar_enc = r("m1.5")
-    above = c.snap_up(max(r("licon.14"),
+    # A poly licon keeps clear of the diffusion and, beside a pfet, of its psdm.
+    clear = r("licon.14")
+    if dev.polarity == "p":
+        clear = max(clear, r("nsd.5a") + r("licon.9"))
+    above = c.snap_up(max(clear,
                           li_y[1] - W + r("li.3") + li_pad,
                           strap_y[1] - W + r("m1.2") + bar_enc))
-    below = c.snap_up(max(r("licon.14"),
+    below = c.snap_up(max(clear,
                           0 - li_y[0] + r("li.3") + li_pad,
                           0 - strap_y[0] + r("m1.2") + bar_enc))
     # y of the gate licon's lower edge on each side

@@ -26,6 +26,8 @@ def centroid_order(units_per_side: int) -> str:
 
 def draw(c: Canvas, device: str, finger_w: float, l: float, fingers_per_side: int,
          ring_clearance: float = 0.3) -> dict:
+    if c.kit.device(device).polarity != "p":
+        raise ValueError(f"ra_pair is the PMOS input pair: {device} is not a pfet")
     if fingers_per_side % 2:
         raise ValueError(f"ra_pair: fingers per side must be even (two-finger units), not {fingers_per_side}")
     order = centroid_order(fingers_per_side // 2)

@@ -1,6 +1,8 @@
 """Contact and via cuts: arrays in a box, and stacks from li up to met4."""
 from __future__ import annotations
 
+import math
+
 from liagm.layout.draw import Canvas
 
 # (cut layer, cut size rule, cut spacing rule) between two conductors.
@@ -23,6 +25,7 @@ PAD_ENCLOSURE = {
     ("met4", "via3"): "m4.3",
 }
 METALS = ("li", "met1", "met2", "met3", "met4")
+AREA = {"li": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4a"}
 
 
 def cut_array(c: Canvas, layer: str, box: tuple, size: float, space: float) -> list:
@@ -55,5 +58,7 @@ def via_stack(c: Canvas, x: float, y: float, lower: str, upper: str) -> None:
         s = c.r(size_rule)
         c.rect(cut, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
         for metal in (lo, hi):
-            half = s / 2 + c.r(PAD_ENCLOSURE[(metal, cut)])
+            # A lone pad must also meet its metal's minimum area.
+            side = max(s + 2 * c.r(PAD_ENCLOSURE[(metal, cut)]), math.sqrt(c.r(AREA[metal])))
+            half = c.snap_up(side / 2)
             c.rect(metal, x - half, y - half, x + half, y + half)
