@@ -8,6 +8,8 @@ from liagm.kit import KitError
 from liagm.layout import mirror, pair
 from liagm.layout.draw import Canvas
 from liagm.layout.mos import Finger, mos_row
+from liagm.layout.route import hwire, vwire
+from liagm.layout.tap import guard_ring, tap_strip
 
 
 def _area(cell, a, b):
@@ -92,7 +94,6 @@ def test_template_writes_m_with_an_equal_mult(cell):
 
 
 def test_wire_just_below_the_minimum_width_fails_and_at_it_passes():
-    from liagm.layout.route import hwire, vwire
     c = Canvas("t", kit.get())
     with pytest.raises(ValueError, match="below the minimum width"):
         hwire(c, "met2", 0, 1, 0, 0.135)
@@ -102,20 +103,18 @@ def test_wire_just_below_the_minimum_width_fails_and_at_it_passes():
 
 
 def test_tap_kind_must_be_n_or_p():
-    from liagm.layout.tap import tap_strip
     with pytest.raises(ValueError, match="tap kind must be 'n' or 'p'"):
         tap_strip(Canvas("t", kit.get()), "x", (0, 0, 1, 0.41))
 
 
 def test_guard_ring_is_closed_in_the_generator():
-    from liagm.layout.tap import guard_ring
     c = Canvas("t", kit.get())
     outer = guard_ring(c, "p", (0, 0, 3, 2))
     k = kit.get()
     taps = [p for p in c.cell.polygons if (p.layer, p.datatype) == k.layer("tap")]
     merged = gdstk.boolean(taps, [], "or")
     hole = gdstk.rectangle((0, 0), (3, 2))
-    # One piece whose area is the outer box less the inner one: no gap, no overlap left out.
+    # The merged tap covers the outer box less the inner one: a gap would lower its area.
     area = (outer[2] - outer[0]) * (outer[3] - outer[1]) - 6
     assert sum(p.area() for p in merged) == pytest.approx(area)
     assert not gdstk.boolean(merged, [hole], "and")

@@ -22,8 +22,9 @@ open: spec; not applicable: lef, rebuilt, goals, faults`.
 | ra_pair | no violation | 2 devices and 6 ports match | 71.59 | 27.53 |
 | ra_mirror | no violation | 2 devices and 3 ports match | 59.60 | 7.89 |
 
-The areas equal the GDS bounding boxes measured with gdstk (14.01 x 5.11 um
-and 11.92 x 5.00 um). The pex netlist of ra_pair holds wiring capacitance to
+The areas equal the bounding boxes of build/CELL/CELL.gds read with gdstk
+(`gdstk.read_gds(...).top_level()[0].bounding_box()`: 14.01 x 5.11 um and
+11.92 x 5.00 um). The pex netlist of ra_pair holds wiring capacitance to
 an untied substrate node: the pair alone has no substrate tap, which ra_cl
 will have.
 
