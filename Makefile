@@ -1,28 +1,32 @@
-# liagm: build the cells from source, test them, sign them off.
-#   make        cells, then the sign-off
-#   make test   cells, pytest, then the sign-off; prints signoff/pending
-# Both create the virtual environment they need in .venv.
-
+# =============================================================================
+# Makefile  build, check, test and sign off the cells
+# =============================================================================
 PYTHON_BOOT ?= $(shell command -v python3.11 || command -v python3)
-VENV   := .venv
-PYTHON := $(VENV)/bin/python
-CELLS  := ra_pair ra_mirror
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+CELLS    := ra_pair ra_mirror
 GDS      := $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),build/$(c)/$(c).spice)
 SOURCES  := $(wildcard liagm/*.py liagm/layout/*.py) specs/cells.toml
 
-.PHONY: all cells signoff test clean
+.PHONY: all cells check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: signoff
+all: check signoff
 
+# -----------------------------------------------------------------------------
+# Environment
+# -----------------------------------------------------------------------------
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BOOT) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,check]'
 	touch $@
 
+# -----------------------------------------------------------------------------
+# Cells
+# -----------------------------------------------------------------------------
 cells: $(GDS) $(NETLISTS)
 
 build/%.gds: $(VENV)/.done $(SOURCES)
@@ -30,6 +34,12 @@ build/%.gds: $(VENV)/.done $(SOURCES)
 
 build/%.spice: $(VENV)/.done $(SOURCES) templates/$$(notdir $$*).spice.j2
 	$(PYTHON) -m liagm.cli render $(notdir $*) --out $@
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+check: cells
+	$(PYTHON) -m liagm.cli check-layout build/ra_pair/ra_pair.gds ra_pair
 
 # SIGNOFF OPEN exits 0 while every failure is on signoff/pending; the list is
 # printed either way.
@@ -39,6 +49,7 @@ signoff: cells
 
 test: cells
 	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff
 
 clean:

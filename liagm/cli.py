@@ -1,34 +1,63 @@
-"""liagm command line: one sub-command a step of the flow."""
+# =============================================================================
+# cli.py  liagm command line
+# =============================================================================
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
 
-from liagm import cells
+from liagm import cells, ngspice
 from liagm.kit import KitError
 
 
-def _layout(args) -> None:
+# -----------------------------------------------------------------------------
+# Steps
+# -----------------------------------------------------------------------------
+def _layout(args) -> int:
     params = cells.sizes(args.cell, args.sizes)
     lib = cells.layout(args.cell, params, kit=args.kit)
     out = Path(args.out or f"build/{args.cell}/{args.cell}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(out)
     print(f"{args.cell}: wrote {out}")
+    return 0
 
 
-def _render(args) -> None:
+def _render(args) -> int:
     params = cells.sizes(args.cell, args.sizes)
     text = cells.render(args.cell, params, kit=args.kit)
     out = Path(args.out or f"build/{args.cell}/{args.cell}.spice")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"{args.cell}: wrote {out}")
+    return 0
 
 
+def _check_layout(args) -> int:
+    # klayout is imported here so that the other steps run without it
+    from liagm.layout import check
+    gates = tuple(args.gates.split(","))
+    result = check.check_pair(args.gds, args.cell, gates=gates, kit=args.kit)
+    print(check.report(result))
+    return 0 if result.passed else 1
+
+
+def _sim(args) -> int:
+    deck = Path(args.deck).read_text()
+    text = ngspice.deck_with_models(deck, args.corner, args.include, kit=args.kit)
+    folder = Path(args.folder or f"build/sim/{Path(args.deck).stem}_{args.corner}")
+    figures = ngspice.run(text, folder, want=tuple(args.want or ()))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="liagm", description=__doc__)
+    ap = argparse.ArgumentParser(prog="liagm")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, fn, what in (("layout", _layout, "draw a cell's GDS"),
                            ("render", _render, "write a cell's SPICE subcircuit")):
@@ -38,13 +67,29 @@ def main(argv=None) -> int:
         p.add_argument("--sizes", default=cells.SIZES, help="TOML of cell sizes")
         p.add_argument("--kit", default="sky130A")
         p.set_defaults(fn=fn)
+
+    p = sub.add_parser("check-layout", help="guard ring and centroid of an input pair")
+    p.add_argument("gds")
+    p.add_argument("cell")
+    p.add_argument("--gates", default="INP,INN", help="gate nets of the two halves")
+    p.add_argument("--kit", default="sky130A")
+    p.set_defaults(fn=_check_layout)
+
+    p = sub.add_parser("sim", help="run one ngspice deck at a corner")
+    p.add_argument("deck")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--include", action="append", default=[], help="netlist to include")
+    p.add_argument("--want", action="append", help="figure the deck must print")
+    p.add_argument("--folder", help="run folder (default build/sim/DECK_CORNER)")
+    p.add_argument("--kit", default="sky130A")
+    p.set_defaults(fn=_sim)
+
     args = ap.parse_args(argv)
     try:
-        args.fn(args)
-    except (KitError, KeyError, ValueError, OSError) as e:
+        return args.fn(args)
+    except (KitError, KeyError, ValueError, OSError, ngspice.NgspiceError) as e:
         print(f"liagm {args.cmd}: error: {e}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

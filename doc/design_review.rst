@@ -1,0 +1,251 @@
+===========================================
+Design review of liagm: the project's table
+===========================================
+
+1. Findings
+===========
+
+The plan of liagm went through two rounds of design review. The first was
+held on the plan before any work was filed, and the second after the first
+central cells were drawn, on the pins, operating points and budgets. The
+table below carries every finding of both rounds in the project's words,
+with its severity, the fix, and the test or run that covers it. A row that
+is still open names the issue that will close it. Issue numbers are those of
+the project's issue list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - node X level
+     - A pfet diode load feeding an nfet common source puts VSG3 + VGS5
+       across the supply, so M3's current would swing over three decades
+       across the 27 points and no DC point exists at ff/125 °C/1.32 V.
+     - high
+     - The stage-1 diode load and the stage-2 common source share polarity
+       and rail (pfet pair, nfet M3 and M5), and the first pass solves every
+       node at all 27 points.
+     - open, issue 5: the 27-point DC table and a test that I5/I3 holds its
+       design ratio within 20 %
+   * - 2
+     - ol input CM
+     - Inductors from the outputs to the inputs tie the input CM to VOCM,
+       which starves the tail and opens a second state with the outputs at a
+       rail, where the ol figures would be read.
+     - high
+     - One bench include holds IBIAS, VOCM and the DC network; a DC servo
+       closes only the differential loop; the input CM comes from VICM.
+     - open, issue 10: a test that every bench's .op input and output CM
+       agree within 1 mV
+   * - 3
+     - CM loop inside the block
+     - With the CM sense wired to the outputs inside ra_cl, a probe at the
+       output pins breaks only an outer path that never reaches 0 dB, so
+       row cm_pm has no crossover.
+     - high
+     - The sense inputs SNSP and SNSN are pins that the parent joins to
+       OUTP and OUTN, so the probes at the outputs break both loops.
+     - open, issue 10: the loop bench's cm_ugf_mhz and cm_pm_deg, and a test
+       against a CM step's rise time
+   * - 4
+     - mult
+     - The kit's models use ``mult`` only in the mismatch term, so a device
+       rendered with ``mult`` alone carries one unit's current and fails LVS
+       by its width.
+     - high
+     - Templates write ``m`` with an equal ``mult``.
+     - closed (issue 2): ``tests/test_mirror.py`` (ratio 4.000 as rendered,
+       1.000 with ``m`` removed), ``tests/test_layout.py::test_template_writes_m_with_an_equal_mult``,
+       and ra_mirror's lvs in ``signoff run signoff/ra_cl.toml``
+   * - 5
+     - finger width and the .op agreement
+     - Tables made at one finger width predict 21 to 46 % more current per
+       um than narrower fingers, so clean designs miss 5 %, and a check
+       that never fails can't catch the pfet_table fault.
+     - high
+     - Tables per unit finger width from a list in kit.py, the layout draws
+       only those widths, and ``liagm opcheck`` fails on a miss that is not
+       on a reasoned known-miss list.
+     - open, issues 4 and 5: the unit widths and their refusal are in place
+       (``tests/test_kit.py::test_finger_width_off_the_unit_list_fails``);
+       the tables and opcheck are not built
+   * - 6
+     - table grid too narrow
+     - The CM-sense follower's source sits up to 0.95 V above the substrate
+       while the grid stopped at 0.4 V, and a pfet table starting at
+       L 0.35 um would make the pfet_table fault crash on an nfet lookup.
+     - medium
+     - VSB to 1.32 V, one L grid for both polarities, and an off-grid
+       lookup is an error naming device, quantity and value.
+     - open, issue 4: a test just past the grid edge and one of the fault's
+       lookup path
+   * - 7
+     - pending wildcard
+     - Keeping the lock's ``ra_cl:*`` rows would cover an item that breaks
+       again later, and CI would stay green.
+     - medium
+     - The project's list names each open item on its own row.
+     - closed (issue 2): ``tests/test_pending.py::test_no_row_is_a_wildcard``
+   * - 8
+     - noise and slew budget
+     - The kit's drain noise is 2.4 to 2.6 times 8kT/(3gm), so the first
+       budget's gm1 gave about 19 nV/√Hz, and the slew was counted for half
+       the swing per side.
+     - high
+     - Noise from the tables' density, 0.4 V per side, and the current
+       margin printed at 27 points.
+     - open, issue 5: the noise hand check against .noise within 20 % at tt
+   * - 9
+     - fault builds re-size
+     - A fault built through ``liagm size`` re-runs the refine, which takes
+       minutes and can undo the fault.
+     - medium
+     - Fault builds call ``liagm render`` or ``liagm layout`` only.
+     - partly closed (issue 3): the guard_ring_removed and centroid_broken
+       entries of signoff/ra_cl.toml build with ``liagm layout`` alone;
+       open for the netlist faults, issues 5 and 12
+   * - 10
+     - unbounded counts
+     - One .noise per table point and a bench grid over 27 points with 40
+       samples would run past CI's hour on 2 cores.
+     - medium
+     - Noise on a sub-grid, counts fixed in kit.py and §11 of the plan,
+       mismatch at tt only, ``minutes`` on every bench.
+     - open, issues 4 and 10: the run counts printed; each closing note
+       gives CI's wall time
+   * - 11
+     - phase wrap and voided runs
+     - A wrapped phase can read as a large margin under miller_open, and a
+       measure that finds no crossing voids the run, which counts as a
+       crash and not a catch.
+     - high
+     - Phase unwrapped from the lowest frequency, defined figures when there
+       is no crossing, a run voided only by a real simulation failure.
+     - open, issue 10: measurement tests on ideal two-pole, unstable
+       three-pole and first-order circuits
+   * - 12
+     - input CM window
+     - The input CM lived only in the bench include, and a parent would reset
+       INP and INN to VOCM. X - VSG1 moves by about 0.3 V over PVT, so no
+       fixed input CM serves the 27 points.
+     - high
+     - An output pin VICM made by a replica of one pair half and its M3;
+       benches tie the input CM to it; the pin table, symbol, LEF and
+       datasheet state it.
+     - open, issue 10 (``liagm:bench:vicm_tolerance`` on signoff/pending);
+       the probe of §2 below shows the case on the kit's models
+   * - 13
+     - noise budget without the loads
+     - The first budget counted the pair alone at 27 °C with gm1 2 mS; with
+       M3, M4 and 125 °C the closed-loop-input noise is above row noise.
+     - high
+     - The budget redone at 125 °C with the loads, stage 2 and Cin tied to
+       gm1, from the tables' noise density.
+     - open, issues 5 and 10 (``ra_cl:spec:noise`` on signoff/pending); the
+       probe of §2 below shows the case on the kit's models
+   * - 14
+     - crossover and node X
+     - X is a low-impedance node, so the effective compensation capacitance
+       is Cc + (G1/gm5)(CL,eff + Cc); with Cc near 1 pF the loop crosses
+       near 60 to 73 MHz, and without Cc it may still meet row pm, so
+       miller_open may not fail row 2.
+     - high
+     - Cc from the full two-pole expression (about 0.2 to 0.3 pF);
+       miller_open stands as a listed miss for row 2 if the design passes
+       without Cc.
+     - open, issues 10 and 12: the loop bench at 27 points, the ugf hand
+       check, the miller_open fault run
+   * - 15
+     - A1 without the pair's gds
+     - At the pair's VSD of about 0.25 V, gm/gds of pfet_01v8_lvt is 4 to 7,
+       so A1 is near 2, not 4, and stage 2 must give 470 to 650.
+     - high
+     - A1 = gm1/(gm3 + gds1 + gds4) from the tables at the worst corners,
+       A2 at least 1000/min(A1).
+     - open, issues 5 and 10: the a0 hand check against gm and gds at .op,
+       the first pass's printed A1 at the two extreme corners
+   * - 16
+     - load noise factor
+     - A plain M4 at gm/ID 5 lifts the noise factor to 2.8 at ss/125 °C, and
+       a longer M4 is no quieter because of flicker noise.
+     - high
+     - M4 degenerated by about 0.8 kΩ is the baseline; a resistive bleed is
+       the next way out.
+     - open, issues 5 and 10: the noise bench at 27 points and the CMFB
+       output reaching M4's gate at ss/-40 °C/1.08 V
+   * - 17
+     - input CM tolerance
+     - At ss/-40 °C/1.08 V the pair and tail share VDD - X, about 0.41 V,
+       which leaves an input CM window about 58 mV wide before the replica's
+       offset.
+     - medium
+     - The tolerance is computed from the window with the replica's offset
+       (about ±25 mV); a lower X or a low-VSD tail widens it.
+     - open, issue 10 (``liagm:bench:vicm_tolerance``)
+   * - 18
+     - floorplan
+     - The plan's floorplan still placed an NMOS pair in the middle, which
+       would draw the wrong ring, and at 300 to 400 um per side one ABBA row
+       would exceed 100 um.
+     - medium
+     - The pfet pair in an n-well of its own tied to TAIL, the replica
+       alike, NMOS below, and the pair as a 2-D common-centroid array.
+     - open, issue 12: LVS of ra_cl and the layout check on the 2-D array.
+       ra_pair as drawn today still has its n-well at VDD. The check
+       already handles several rows
+       (``tests/test_check.py::test_two_row_arrays_with_a_common_centroid_pass``
+       and ``test_two_row_arrays_without_one_fail``)
+
+2. Cases run on the kit's models
+================================
+
+Two cases of the second round were first filed from a reading of the plan
+alone (findings 12 and 13 above). Each was then run as the shortest
+simulation that shows it, on probe decks in benches/probes/ whose circuits,
+commands and full tables are in the note beside them. The probes carry a
+pair of their own (W 2 um by 160 fingers per side, L 0.35 um, well at
+TAIL), because ra_pair as drawn is smaller and has its well at VDD. The
+table below gives each case's figures and whether it held for the plan as
+it was written when the case was filed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 42 20 24
+
+   * - case
+     - figures
+     - run
+     - held for the plan
+   * - input CM missing from the interface (finding 12)
+     - At ss/-40 °C/1.08 V an input CM at VOCM (0.54 V) leaves the tail a
+       VSD of 21 mV and 178 uA against 784 uA at 0.25 V. The usable input
+       CM (VSD1 ≥ 0.20 V, VSD0 ≥ 0.15 V) is 0.210 to 0.295 V there and
+       0.550 to 1.070 V at ff/125 °C/1.32 V, which do not overlap.
+     - ``liagm sim benches/probes/input_cm.sp --corner ss`` and
+       ``--corner ff``
+     - yes. The VICM pin of the present plan answers it if the replica
+       tracks at least 0.3 V over PVT, which stays open as
+       ``liagm:bench:vicm_tolerance`` (issue 10)
+   * - noise budget without the loads (finding 13)
+     - At 125 °C/1.08 V with gm1 2.04 to 2.11 mS per side and a plain M4
+       the closed-loop-input noise of stage 1 alone is 15.0 (tt) and 14.5
+       (ss) nV/√Hz against the 12 of row noise. At the plan's 0.8 mA with M4
+       degenerated by 0.8 kΩ it is 10.4 and 10.1 nV/√Hz.
+     - ``liagm sim benches/probes/stage1_noise.sp --corner tt`` and
+       ``--corner ss``
+     - yes. The degenerated M4 at 0.8 mA leaves 13 to 16 % for the tail,
+       stage 2, the CMFB and extraction; row noise stays open as
+       ``ra_cl:spec:noise`` (issues 5 and 10)
+
+The probes leave out what the note in benches/probes/ lists: the noise case
+was not run at ff or below 125 °C, its Cin omits the Miller share of cgd, and
+its tail, CMFB loop and degeneration resistor are ideal; the input CM case
+holds M4 at a fixed share of the side current, so X falls as the tail
+starves.

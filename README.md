@@ -16,26 +16,48 @@ schematic rendered from a Jinja2 template apart from its layout:
 | ra_pair | PMOS input pair, pfet_01v8_lvt, 1-D common centroid ABBA ABBA, row-end dummies, shared source, n+ guard ring in the n-well | 2 x 8 fingers, W 2 um, L 0.35 um |
 | ra_mirror | 1:4 nfet_01v8_lvt mirror, interdigitated O O R O O, row-end dummies, p+ guard ring | 2 + 8 fingers, W 2 um, L 0.5 um |
 
+The input pair's layout is held to its own check, `liagm check-layout`: the
+gate-area centroids of the two halves coincide within a grid step, each row
+ends in dummies, and a closed, contacted tap ring of the body's type
+encloses the pair. It reads the GDS with KLayout and exits non-zero on a
+miss or on input it can't read.
+
 ## Set-up and use
 
-    make          # build the cells (GDS and SPICE in build/) and run the sign-off
-    make test     # build the cells, run pytest, run the sign-off, print signoff/pending
+    make          # build the cells (GDS and SPICE in build/), check the pair's layout, run the sign-off
+    make test     # build the cells, run pytest, check the pair's layout, run the sign-off, print signoff/pending
 
 Both create the virtual environment they need (`.venv`, Python 3.11 or
-newer). Single steps: `.venv/bin/python -m liagm.cli layout ra_pair` and
-`.venv/bin/python -m liagm.cli render ra_pair` (`--out`, `--sizes`).
+newer). Single steps: `.venv/bin/python -m liagm.cli layout ra_pair`,
+`.venv/bin/python -m liagm.cli render ra_pair` (`--out`, `--sizes`),
+`.venv/bin/python -m liagm.cli check-layout build/ra_pair/ra_pair.gds ra_pair`
+(`--gates`), and `.venv/bin/python -m liagm.cli sim DECK --corner ss
+--include NETLIST` for one ngspice deck with the kit's models of a corner.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| liagm/ | the tool: kit, ngspice runner, cells, command line; layout/ holds the gdstk primitives and the layout check |
+| templates/ | Jinja2 netlist templates |
+| specs/ | sizes of the cells |
+| benches/ | ngspice decks; probes/ holds the review probes |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the cells' datasheet section and the design review table |
+| tests/ | pytest; cases/ holds own inputs, faults/ the planted faults |
 
 ## Tools it needs
 
 On PATH: ngspice, Magic, Netgen, KLayout, and `signoff`; `PDK_ROOT` pointing
 at a tree that holds sky130A. From PyPI (installed by make): jinja2, gdstk,
-numpy, pytest.
+numpy, klayout, pytest.
 
 ## Sign-off
 
 `signoff` is the project's sign-off command: `signoff run signoff/ra_cl.toml`
 runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and
-Netgen), extraction, the specification's rows and the lock. Its last line is
+Netgen), extraction, the specification's rows, the lock, and the planted
+faults of tests/faults/. Its last line is
 the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 all that failed is listed in `signoff/pending`; CI (`.ci/run`) runs it whole on
 what it has just built and prints that list.
