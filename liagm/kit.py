@@ -1,9 +1,6 @@
-"""Everything sky130A-specific: layers, the design rules the generators use,
-devices and their limits, unit finger widths and the model files.
-
-A second kit is a second dictionary in KITS; nothing outside this module
-names a layer number, a rule value or a model path.
-"""
+# =============================================================================
+# kit.py  sky130A layers, rules, devices and model files
+# =============================================================================
 from __future__ import annotations
 
 import os

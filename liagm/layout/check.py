@@ -10,8 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 from liagm import kit as kitmod
+from liagm.layout.via import METALS
 
-METALS = ("li", "met1", "met2", "met3", "met4")
 CONDUCTORS = ("poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 IMPLANT = {"p": "psdm", "n": "nsdm"}
 RING_FOR = {"p": "n", "n": "p"}          # pair polarity -> tap type of its ring
@@ -133,7 +133,7 @@ class Nets:
             l2n.connect(layer[cut], layer[upper])
         l2n.connect(sd, layer["licon"])
         l2n.connect(layer["tap"], layer["licon"])
-        for name in ("poly", "li", "met1", "met2", "met3", "met4", "tap"):
+        for name in ("poly", "tap") + METALS:
             l2n.connect(layer[name])
         l2n.connect(sd)
         for metal in METALS:
@@ -193,7 +193,7 @@ def _check_ring(res: Result, ly, top, k, nets: Nets, pair_diff: db.Region) -> No
             res.misses.append(f"no closed {label} ring encloses the pair: gap at {_box_um(res.gap, ly.dbu)}")
             return
         size *= 2
-    other_ring = _enclosing_hole(tap.merged(), pair_diff)
+    other_ring = _enclosing_hole(tap, pair_diff)
     res.ring = "none"
     if other_ring is not None:
         res.misses.append(f"no closed {label} ring encloses the pair: the closed tap ring there "

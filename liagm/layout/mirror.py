@@ -1,10 +1,6 @@
-"""ra_mirror: an interdigitated 1:N nfet_01v8_lvt current mirror.
-
-Reference (R) and output (O) devices are two-finger units sharing sources,
-laid symmetrically (O O R O O for 1:4), with a shorted dummy at each row end
-and a p+ guard ring tying the substrate to VSS. The reference drain strap runs
-up into the common gate bar: the diode connection.
-"""
+# =============================================================================
+# mirror.py  interdigitated nfet current mirror ra_mirror
+# =============================================================================
 from __future__ import annotations
 
 from liagm.layout.draw import Canvas

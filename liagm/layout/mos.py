@@ -1,11 +1,6 @@
-"""A row of MOS fingers on one shared diffusion.
-
-Gates are vertical poly stripes; every source/drain region between them has a
-licon column, an li strip and a met1 strap. Each finger's gate is contacted
-above (top) or below (bottom) the diffusion; the contacted gates of one side
-are joined by a met1 bar. A dummy's gate is tied in li to the outer
-source/drain region beside it, so that the dummy is shorted on all terminals.
-"""
+# =============================================================================
+# mos.py  row of MOS fingers on one diffusion
+# =============================================================================
 from __future__ import annotations
 
 from dataclasses import dataclass, field

@@ -1,10 +1,6 @@
-"""ra_pair: the PMOS input pair of ra_cl, 1-D common centroid.
-
-Each half is built of two-finger units (source, gate, drain, gate, source),
-laid ABBA ABBA ... so both halves share one centroid; sources are shared
-between neighbouring units, a shorted dummy closes each row end, and an n+
-guard ring in the n-well ties the body.
-"""
+# =============================================================================
+# pair.py  common-centroid PMOS input pair ra_pair
+# =============================================================================
 from __future__ import annotations
 
 from liagm.layout.draw import Canvas

@@ -1,4 +1,6 @@
-"""Contact and via cuts: arrays in a box, and stacks from li up to met4."""
+# =============================================================================
+# via.py  contact and via cuts, via stacks
+# =============================================================================
 from __future__ import annotations
 
 import math
