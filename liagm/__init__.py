@@ -1,1 +1,3 @@
-"""liagm: gm/ID sizing, layout and sign-off of fully differential OTAs on sky130A."""
+# =============================================================================
+# __init__.py  gm/ID sizing, layout and sign-off of OTAs
+# =============================================================================

@@ -1,5 +1,6 @@
-"""The central cells: their sizes, their layout and their schematic, from one
-parameter set, so that both views change together."""
+# =============================================================================
+# cells.py  sizes, layout and netlist of the central cells
+# =============================================================================
 from __future__ import annotations
 
 import tomllib
@@ -15,7 +16,12 @@ from liagm.layout.draw import Canvas
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "specs" / "cells.toml"
 TEMPLATES = ROOT / "templates"
-DRAW = {"ra_pair": pair.draw, "ra_mirror": mirror.draw}
+
+# layout generator per cell
+DRAW = {
+    "ra_pair":   pair.draw,
+    "ra_mirror": mirror.draw,
+}
 
 
 def sizes(cell: str, path: Path = SIZES) -> dict:
@@ -31,15 +37,17 @@ def layout(cell: str, params: dict, kit: str = "sky130A") -> gdstk.Library:
     k = kitmod.get(kit)
     c = Canvas(cell, k)
     DRAW[cell](c, **params)
+
     lib = gdstk.Library(name=cell, unit=1e-6, precision=1e-9)
     lib.add(c.cell)
     return lib
 
 
 def render(cell: str, params: dict, kit: str = "sky130A") -> str:
-    """The cell's SPICE subcircuit from templates/CELL.spice.j2."""
+    # device held to the kit's limits
     k = kitmod.get(kit)
     dev = k.check_size(params["device"], params["finger_w"], params["l"])
+
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return env.get_template(f"{cell}.spice.j2").render(model=dev.model, **params)

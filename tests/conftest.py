@@ -1,3 +1,6 @@
+# =============================================================================
+# conftest.py  shared fixtures of the tests
+# =============================================================================
 import shutil
 
 import pytest
@@ -5,5 +8,6 @@ import pytest
 
 @pytest.fixture
 def needs_ngspice():
-    # A missing simulator is a failure, never a skip: the runner raises.
+    # A missing simulator fails the test rather than skipping it, as the
+    # runner itself would.
     assert shutil.which("ngspice"), "ngspice is not on PATH"

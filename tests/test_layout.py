@@ -1,3 +1,6 @@
+# =============================================================================
+# test_layout.py  layout primitives and the two cells
+# =============================================================================
 import re
 
 import gdstk
@@ -12,6 +15,9 @@ from liagm.layout.route import hwire, vwire
 from liagm.layout.tap import guard_ring, tap_strip
 
 
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
 def _area(cell, a, b):
     k = kit.get()
     la, lb = k.layer(a), k.layer(b)
@@ -20,9 +26,14 @@ def _area(cell, a, b):
     return sum(p.area() for p in gdstk.boolean(pa, pb, "and"))
 
 
-@pytest.mark.parametrize("device,w,l,nf", [("nfet_01v8_lvt", 2.0, 0.5, 4),
-                                           ("pfet_01v8_lvt", 1.0, 0.35, 3),
-                                           ("nfet_01v8_lvt", 4.0, 0.15, 2)])
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("device,w,l,nf", [
+    ("nfet_01v8_lvt", 2.0, 0.5,  4),
+    ("pfet_01v8_lvt", 1.0, 0.35, 3),
+    ("nfet_01v8_lvt", 4.0, 0.15, 2),
+])
 def test_gate_area_equals_w_times_l(device, w, l, nf):
     c = Canvas("t", kit.get())
     mos_row(c, device, w, l, [Finger("G")] * nf, ["S", "D"] * (nf // 2) + ["S"] * (1 + nf % 2))
@@ -45,6 +56,9 @@ def test_device_not_drawn_yet_is_refused():
         mos_row(c, "nfet_03v3_nvt", 1.0, 0.5, [Finger("G")], ["S", "D"])
 
 
+# -----------------------------------------------------------------------------
+# Cells
+# -----------------------------------------------------------------------------
 def test_centroid_order_needs_an_even_unit_count():
     assert pair.centroid_order(4) == "ABBAABBA"
     for bad in (1, 3):
@@ -93,6 +107,16 @@ def test_template_writes_m_with_an_equal_mult(cell):
         assert m and mult and m.group(1) == mult.group(1), line
 
 
+def test_cells_refuse_the_other_polarity():
+    with pytest.raises(ValueError, match="not a pfet"):
+        cells.layout("ra_pair", dict(cells.sizes("ra_pair"), device="nfet_01v8_lvt"))
+    with pytest.raises(ValueError, match="not an nfet"):
+        cells.layout("ra_mirror", dict(cells.sizes("ra_mirror"), device="pfet_01v8_lvt"))
+
+
+# -----------------------------------------------------------------------------
+# Wires and taps
+# -----------------------------------------------------------------------------
 def test_wire_just_below_the_minimum_width_fails_and_at_it_passes():
     c = Canvas("t", kit.get())
     with pytest.raises(ValueError, match="below the minimum width"):
@@ -114,14 +138,9 @@ def test_guard_ring_is_closed_in_the_generator():
     taps = [p for p in c.cell.polygons if (p.layer, p.datatype) == k.layer("tap")]
     merged = gdstk.boolean(taps, [], "or")
     hole = gdstk.rectangle((0, 0), (3, 2))
-    # The merged tap covers the outer box less the inner one: a gap would lower its area.
+
+    # A gap anywhere in the ring would leave the merged tap short of the
+    # outer box less the 3 x 2 inner one.
     area = (outer[2] - outer[0]) * (outer[3] - outer[1]) - 6
     assert sum(p.area() for p in merged) == pytest.approx(area)
     assert not gdstk.boolean(merged, [hole], "and")
-
-
-def test_cells_refuse_the_other_polarity():
-    with pytest.raises(ValueError, match="not a pfet"):
-        cells.layout("ra_pair", dict(cells.sizes("ra_pair"), device="nfet_01v8_lvt"))
-    with pytest.raises(ValueError, match="not an nfet"):
-        cells.layout("ra_mirror", dict(cells.sizes("ra_mirror"), device="pfet_01v8_lvt"))

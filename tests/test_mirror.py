@@ -1,4 +1,6 @@
-"""The 1:4 mirror, rendered and simulated at .op (design review, finding "mult")."""
+# =============================================================================
+# test_mirror.py  mirror ratio of the rendered ra_mirror at .op
+# =============================================================================
 import re
 from pathlib import Path
 
@@ -22,8 +24,8 @@ def test_rendered_mirror_copies_four_times(tmp_path, needs_ngspice):
 
 
 def test_mult_alone_multiplies_nothing(tmp_path, needs_ngspice):
-    # The same netlist with m taken out, mult left: the models use mult for
-    # mismatch only, so both devices carry one finger's current.
+    # Strip m and leave mult. The models read mult for mismatch only, so
+    # both devices then carry one finger's current.
     text = re.sub(r"\sm=\d+", "", cells.render("ra_mirror", cells.sizes("ra_mirror")))
     assert "mult=8" in text and " m=" not in text
     assert _ratio(text, tmp_path) == pytest.approx(1.0, rel=0.05)

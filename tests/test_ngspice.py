@@ -1,4 +1,6 @@
-"""The runner never turns a failed or garbled run into figures."""
+# =============================================================================
+# test_ngspice.py  ngspice runner on good and broken decks
+# =============================================================================
 import pytest
 
 from liagm import ngspice

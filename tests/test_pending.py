@@ -1,4 +1,6 @@
-"""signoff/pending names each open item on its own row (design review, finding "pending wildcard")."""
+# =============================================================================
+# test_pending.py  one open item per row of signoff/pending
+# =============================================================================
 from pathlib import Path
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"

@@ -1,1 +1,3 @@
-"""Own layout primitives and cells of liagm, drawn with gdstk."""
+# =============================================================================
+# __init__.py  gdstk layout primitives and cells
+# =============================================================================

@@ -1,4 +1,6 @@
-"""Rectangles and labels on named layers, snapped to the kit's grid."""
+# =============================================================================
+# draw.py  grid-snapped rectangles and labels on named layers
+# =============================================================================
 from __future__ import annotations
 
 import math
@@ -23,6 +25,8 @@ class Canvas:
         return round(round(v / self.grid) * self.grid, 6)
 
     def snap_up(self, v: float) -> float:
+        # Take 1e-6 of a step off first, so a value already on the grid is
+        # not pushed one step up by float noise.
         return round(math.ceil(v / self.grid - 1e-6) * self.grid, 6)
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> tuple:
@@ -30,17 +34,17 @@ class Canvas:
         y0, y1 = sorted((self.snap(y0), self.snap(y1)))
         if x1 - x0 <= 0 or y1 - y0 <= 0:
             raise ValueError(f"{self.cell.name}: empty {layer} rectangle at ({x0}, {y0})")
+
         lay, dt = self.kit.layer(layer)
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=lay, datatype=dt))
         return (x0, y0, x1, y1)
 
     def label(self, metal: str, text: str, x: float, y: float) -> None:
-        """A port label on a metal's label purpose, which Magic and KLayout attach to that metal."""
+        """Port label on the metal's label purpose, which Magic and KLayout attach to that metal."""
         lay, dt = self.kit.layer(f"{metal}_label")
         self.cell.add(gdstk.Label(text, (self.snap(x), self.snap(y)), layer=lay, texttype=dt))
 
     def bbox(self, layers: tuple[str, ...]) -> tuple:
-        """Bounding box of the shapes on the given layers."""
         keys = {self.kit.layer(n) for n in layers}
         xs, ys = [], []
         for p in self.cell.polygons:

@@ -1,11 +1,19 @@
-* ra_mirror at .op: reference current in, output drain held at the reference drain's voltage
+* ra_mirror current ratio at .op
+* =============================================================================
+* mirror_ratio.sp  output to reference current of ra_mirror
+* =============================================================================
 .option threads=1
-XDUT iref iout 0 ra_mirror
-* 20 uA into the diode-connected reference
-Iref 0 iref DC 20u
-* the output drain follows the reference drain, so both see the same VDS
-Ehold hold 0 iref 0 1
-Vsense hold iout DC 0
+
+* mirror and 20 uA reference
+XDUT    iref  iout  0     ra_mirror
+Iref    0     iref  DC    20u
+
+* The output drain follows the reference drain, so both devices see the
+* same VDS.
+Ehold   hold  0     iref  0     1
+Vsense  hold  iout  DC    0
+
+* ratio
 .control
 op
 let iref_ua = 20
