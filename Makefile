@@ -8,8 +8,10 @@ CELLS    := ra_pair ra_mirror
 GDS      := $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),build/$(c)/$(c).spice)
 SOURCES  := $(wildcard liagm/*.py liagm/layout/*.py) specs/cells.toml
+TABLES   := build/tables/.done
+JOBS     ?= $(shell nproc)
 
-.PHONY: all cells check signoff test clean
+.PHONY: all cells tables check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -36,6 +38,15 @@ build/%.spice: $(VENV)/.done $(SOURCES) templates/$$(notdir $$*).spice.j2
 	$(PYTHON) -m liagm.cli render $(notdir $*) --out $@
 
 # -----------------------------------------------------------------------------
+# gm/ID tables
+# -----------------------------------------------------------------------------
+tables: $(TABLES)
+
+$(TABLES): $(VENV)/.done liagm/kit.py liagm/tables.py liagm/ngspice.py
+	$(PYTHON) -m liagm.cli tables --jobs $(JOBS) --out $(dir $@)
+	touch $@
+
+# -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 check: cells
@@ -47,7 +58,7 @@ signoff: cells
 	signoff run signoff/ra_cl.toml; rc=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$rc
 
-test: cells
+test: cells tables
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff

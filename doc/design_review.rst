@@ -73,9 +73,11 @@ the project's issue list.
      - Tables per unit finger width from a list in kit.py, the layout draws
        only those widths, and ``liagm opcheck`` fails on a miss that is not
        on a reasoned known-miss list.
-     - open, issues 4 and 5: the unit widths and their refusal are in place
-       (``tests/test_kit.py::test_finger_width_off_the_unit_list_fails``);
-       the tables and opcheck are not built
+     - partly closed (issue 4): tables per unit finger width (1, 2 and
+       4 um), and a look-up off those widths fails
+       (``tests/test_tables.py::test_a_point_just_off_the_grid_fails``,
+       ``tests/test_kit.py::test_finger_width_off_the_unit_list_fails``);
+       open, issue 5: ``liagm opcheck`` and its known-miss list
    * - 6
      - table grid too narrow
      - The CM-sense follower's source sits up to 0.95 V above the substrate
@@ -84,8 +86,14 @@ the project's issue list.
      - medium
      - VSB to 1.32 V, one L grid for both polarities, and an off-grid
        lookup is an error naming device, quantity and value.
-     - open, issue 4: a test just past the grid edge and one of the fault's
-       lookup path
+     - partly closed (issue 4): VSB to 1.32 V, one L list for every
+       device, and ``tests/test_tables.py::test_a_point_just_off_the_grid_fails``
+       (each edge just past, with its message). The kit's pfet_01v8_lvt has
+       no model bin below L 0.35 um, so its table starts there, and an nfet
+       look-up at L 0.15 to 0.25 um in a pfet table fails with "below the
+       table's shortest L" rather than giving a number; open, issue 5: the
+       fault's look-up path, which gives a number only where the nfet's L
+       is 0.35 um or more
    * - 7
      - pending wildcard
      - Keeping the lock's ``ra_cl:*`` rows would cover an item that breaks
@@ -101,7 +109,11 @@ the project's issue list.
      - high
      - Noise from the tables' density, 0.4 V per side, and the current
        margin printed at 27 points.
-     - open, issue 5: the noise hand check against .noise within 20 % at tt
+     - partly closed (issue 4): the tables hold the kit's drain noise,
+       and ``tests/test_tables.py::test_noise_agrees_with_a_direct_noise_run``
+       holds the look-up against a direct .noise within 10 % (thermal part
+       2.53 and 2.58 times 8kT/(3gm) at gm/ID 14, L 0.5 um); open, issue 5:
+       the block's noise hand check against .noise within 20 % at tt
    * - 9
      - fault builds re-size
      - A fault built through ``liagm size`` re-runs the refine, which takes
@@ -118,8 +130,10 @@ the project's issue list.
      - medium
      - Noise on a sub-grid, counts fixed in kit.py and §11 of the plan,
        mismatch at tt only, ``minutes`` on every bench.
-     - open, issues 4 and 10: the run counts printed; each closing note
-       gives CI's wall time
+     - partly closed (issue 4): noise on a sub-grid of 2 VDS values by
+       30 gm/ID points per L and finger width; ``liagm tables`` prints its
+       run count and the points of every table, and doc/tables.md gives the
+       wall time; open, issue 10: the bench's counts
    * - 11
      - phase wrap and voided runs
      - A wrapped phase can read as a large margin under miller_open, and a

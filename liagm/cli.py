@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -43,6 +44,25 @@ def _check_layout(args) -> int:
     return 0 if result.passed else 1
 
 
+def _tables(args) -> int:
+    from liagm import tables
+    temps = [float(t) for t in args.temps.split(",")]
+    temps = [int(t) if t.is_integer() else t for t in temps]
+    return tables.build_all(args.devices.split(","), args.corners.split(","), temps,
+                            folder=Path(args.out), kit=args.kit, jobs=args.jobs)
+
+
+def _lookup(args) -> int:
+    from liagm import tables
+    point = tables.lookup(args.device, args.corner, args.temp, args.l, args.w, args.vds, args.vsb,
+                          args.gm_id, kit=args.kit, folder=Path(args.tables), noise=not args.no_noise)
+    for name, value in vars(point).items():
+        if name != "device":
+            print(f"{name} = {value:.6g}")
+    print(f"sid_a2_hz = {point.sid_a2_hz:.6g}")
+    return 0
+
+
 def _sim(args) -> int:
     deck = Path(args.deck).read_text()
     text = ngspice.deck_with_models(deck, args.corner, args.include, kit=args.kit)
@@ -74,6 +94,29 @@ def main(argv=None) -> int:
     p.add_argument("--gates", default="INP,INN", help="gate nets of the two halves")
     p.add_argument("--kit", default="sky130A")
     p.set_defaults(fn=_check_layout)
+
+    p = sub.add_parser("tables", help="build gm/ID tables, one ngspice run per device, corner and temperature")
+    p.add_argument("--kit", default="sky130A")
+    p.add_argument("--devices", default="nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt")
+    p.add_argument("--corners", default="tt,ss,ff")
+    p.add_argument("--temps", default="-40,27,125", help="in C; write --temps=-40,27 when the list starts with a minus")
+    p.add_argument("--out", default="build/tables")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.set_defaults(fn=_tables)
+
+    p = sub.add_parser("lookup", help="one finger of a device at gm/ID from the tables")
+    p.add_argument("device")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temp", type=float, default=27)
+    p.add_argument("--l", type=float, required=True, help="um")
+    p.add_argument("--w", type=float, required=True, help="finger width, um")
+    p.add_argument("--vds", type=float, required=True, help="V, negative for a pfet")
+    p.add_argument("--vsb", type=float, default=0.0, help="V, negative for a pfet")
+    p.add_argument("--gm-id", type=float, required=True, help="1/V")
+    p.add_argument("--no-noise", action="store_true")
+    p.add_argument("--tables", default="build/tables")
+    p.add_argument("--kit", default="sky130A")
+    p.set_defaults(fn=_lookup)
 
     p = sub.add_parser("sim", help="run one ngspice deck at a corner")
     p.add_argument("deck")

@@ -122,20 +122,22 @@ class Device:
     model: str           # subcircuit name in the models
     polarity: str        # "n" or "p"
     l_min_um: float
+    l_max_um: float      # longest L the models cover
     w_min_um: float
+    vgs_from_v: float    # first VGS of its table
     markers: tuple       # extra layers over the gate: lvtn, hvi, ...
     drawn: bool          # the layout primitives can draw it today
 
 
+# The project keeps pfet_01v8_lvt at L >= 0.35 um, which is also where the
+# model's bins start. nfet_03v3_nvt is binned only from 0.5 to 0.908 um.
 SKY130A_DEVICES = {
     d.name: d
     for d in (
-        Device("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, 0.42, ("lvtn",), True),
-        # The project keeps pfet_01v8_lvt at L >= 0.35 um: the model's gm/ID
-        # curve has kinks at shorter lengths (plan, risks).
-        Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, 0.42, ("lvtn",), True),
-        # Thick-oxide native follower of the CM sense; its markers are not drawn yet.
-        Device("nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", "n", 0.5, 0.42, ("hvi",), False),
+        #      name             model                          pol  Lmin  Lmax  Wmin  VGS0  markers   drawn
+        Device("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, 20.0, 0.42,  0.0, ("lvtn",), True),
+        Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, 20.0, 0.42,  0.0, ("lvtn",), True),
+        Device("nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", "n", 0.5,  0.9,  0.42, -0.3, ("hvi",),  False),
     )
 }
 
@@ -143,6 +145,48 @@ SKY130A_DEVICES = {
 SKY130A_FINGER_WIDTHS_UM = (1.0, 2.0, 4.0)
 
 SKY130A_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+# -----------------------------------------------------------------------------
+# Table grid
+# -----------------------------------------------------------------------------
+def axis(start: float, step: float, count: int) -> tuple:
+    return tuple(round(start + k * step, 6) for k in range(count))
+
+
+@dataclass(frozen=True)
+class Grid:
+    vgs_step_v: float
+    vgs_to_v: float
+    vds_v: tuple
+    vsb_v: tuple
+    l_um: tuple
+    temps_c: tuple
+    noise_vds_v: tuple
+    noise_points: int
+    noise_hz: float
+
+    def vgs_v(self, device: Device) -> tuple:
+        count = round((self.vgs_to_v - device.vgs_from_v) / self.vgs_step_v) + 1
+        return axis(device.vgs_from_v, self.vgs_step_v, count)
+
+    def lengths(self, device: Device) -> tuple:
+        return tuple(l for l in self.l_um if device.l_min_um - 1e-9 <= l <= device.l_max_um + 1e-9)
+
+
+# One L list for every device, so that an nfet look-up in a pfet table lands
+# on the pfet grid wherever the pfet model has a bin.
+SKY130A_GRID = Grid(
+    vgs_step_v   = 0.025,
+    vgs_to_v     = 1.4,
+    vds_v        = axis(0.0, 0.025, 57),
+    vsb_v        = axis(0.0, 0.165, 9),
+    l_um         = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 0.9, 1.2, 1.6, 2.0),
+    temps_c      = (-40, 27, 125),
+    noise_vds_v  = (0.15, 1.0),
+    noise_points = 30,
+    noise_hz     = 1e6,
+)
 
 
 @dataclass(frozen=True)
@@ -154,6 +198,7 @@ class Kit:
     finger_widths_um: tuple
     corners: tuple
     model_lib: str       # combined model library, relative to PDK_ROOT
+    grid: Grid
 
     def layer(self, name: str) -> tuple:
         try:
@@ -228,6 +273,7 @@ KITS = {
         finger_widths_um=SKY130A_FINGER_WIDTHS_UM,
         corners=SKY130A_CORNERS,
         model_lib="sky130A/libs.tech/combined/sky130.lib.spice",
+        grid=SKY130A_GRID,
     ),
 }
 

@@ -16,6 +16,12 @@ schematic rendered from a Jinja2 template apart from its layout:
 | ra_pair | PMOS input pair, pfet_01v8_lvt, 1-D common centroid ABBA ABBA, row-end dummies, shared source, n+ guard ring in the n-well | 2 x 8 fingers, W 2 um, L 0.35 um |
 | ra_mirror | 1:4 nfet_01v8_lvt mirror, interdigitated O O R O O, row-end dummies, p+ guard ring | 2 + 8 fingers, W 2 um, L 0.5 um |
 
+The sizing's first input is a set of gm/ID tables of the kit's devices
+(nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at tt, ss and ff, -40, 27
+and 125 °C), made by `make tables` into build/tables/ and never committed,
+and read by `liagm.tables.lookup`. doc/tables.md gives their grid, what
+they store and how they compare with direct ngspice runs.
+
 The input pair's layout is held to its own check, `liagm check-layout`: the
 gate-area centroids of the two halves coincide within a grid step, each row
 ends in dummies, and a closed, contacted tap ring of the body's type
@@ -25,14 +31,19 @@ miss or on input it can't read.
 ## Set-up and use
 
     make          # build the cells (GDS and SPICE in build/), check the pair's layout, run the sign-off
-    make test     # build the cells, run pytest, check the pair's layout, run the sign-off, print signoff/pending
+    make tables   # build the 27 gm/ID tables, JOBS runs at a time (default: nproc)
+    make test     # build the cells and the tables, run pytest, check the pair's layout, run the sign-off, print signoff/pending
 
 Both create the virtual environment they need (`.venv`, Python 3.11 or
 newer). Single steps: `.venv/bin/python -m liagm.cli layout ra_pair`,
 `.venv/bin/python -m liagm.cli render ra_pair` (`--out`, `--sizes`),
 `.venv/bin/python -m liagm.cli check-layout build/ra_pair/ra_pair.gds ra_pair`
-(`--gates`), and `.venv/bin/python -m liagm.cli sim DECK --corner ss
---include NETLIST` for one ngspice deck with the kit's models of a corner.
+(`--gates`), `.venv/bin/python -m liagm.cli sim DECK --corner ss
+--include NETLIST` for one ngspice deck with the kit's models of a corner,
+`.venv/bin/python -m liagm.cli tables` (`--devices`, `--corners`,
+`--temps=`, `--jobs`), and `.venv/bin/python -m liagm.cli lookup
+nfet_01v8_lvt --l 0.5 --w 2 --vds 0.6 --gm-id 12` for one finger at a
+gm/ID.
 
 ## Folders
 
