@@ -20,7 +20,6 @@ from liagm.kit import KitError
 
 FOLDER  = Path("build/tables")
 VERSION = 1
-BOLTZMANN = 1.380649e-23
 
 # ngspice expands subcircuit instances in a time that grows with the square
 # of their count: 1800 devices take 70 s, 120 devices under a second.
@@ -153,20 +152,27 @@ def noise_deck(dev, corner, temp_c, grid, points, kit) -> str:
 # -----------------------------------------------------------------------------
 # Build
 # -----------------------------------------------------------------------------
-def _descending(ratio: np.ndarray) -> int:
-    """Index of the gm/ID peak; look-ups use the branch above it, where gm/ID
-    falls with VGS. Below the peak, leakage makes gm/ID fall again."""
+def _peak(ratio: np.ndarray) -> int:
     finite = np.where(np.isfinite(ratio), ratio, -np.inf)
     return int(np.argmax(finite))
 
 
-def _vgs_at(ratio: np.ndarray, vgs: np.ndarray, target: float) -> float | None:
-    peak = _descending(ratio)
-    for k in range(peak, len(ratio) - 1):
+def _crossing(ratio: np.ndarray, target: float) -> tuple | None:
+    """Step k and fraction t where gm/ID falls through the target, searched
+    above the gm/ID peak only: below it, leakage makes gm/ID fall again."""
+    for k in range(_peak(ratio), len(ratio) - 1):
         hi, lo = ratio[k], ratio[k + 1]
         if hi >= target >= lo and hi > lo:
-            return float(vgs[k] + (hi - target) / (hi - lo) * (vgs[k + 1] - vgs[k]))
+            return k, float((hi - target) / (hi - lo))
     return None
+
+
+def _vgs_at(ratio: np.ndarray, vgs: np.ndarray, target: float) -> float | None:
+    found = _crossing(ratio, target)
+    if found is None:
+        return None
+    k, t = found
+    return float(vgs[k] + t * (vgs[k + 1] - vgs[k]))
 
 
 def _noise_points(dev, grid, lengths, widths, dc) -> list:
@@ -176,9 +182,9 @@ def _noise_points(dev, grid, lengths, widths, dc) -> list:
         for b, w in enumerate(widths):
             for vds in grid.noise_vds_v:
                 c = grid.vds_v.index(vds)
-                ratio = dc["gm_s"][a, b, 0, :, c] / dc["id_a"][a, b, 0, :, c]
-                peak = _descending(ratio)
-                hi = 0.99 * ratio[peak]
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    ratio = dc["gm_s"][a, b, 0, :, c] / dc["id_a"][a, b, 0, :, c]
+                hi = 0.99 * ratio[_peak(ratio)]
                 lo = 1.01 * ratio[-1]
                 for target in np.linspace(hi, lo, grid.noise_points):
                     v = _vgs_at(ratio, vgs, target)
@@ -285,7 +291,7 @@ def build_one(device: str, corner: str, temp_c: float, folder: Path = FOLDER,
 
     meta = dict(version=VERSION, kit=kitobj.name, device=dev.name, model=dev.model,
                 polarity=dev.polarity, corner=corner, temp_c=temp_c, noise_hz=grid.noise_hz)
-    arrays = {f"{name}": dc[name].astype(np.float32) for name in QUANTITIES}
+    arrays = {name: dc[name].astype(np.float32) for name in QUANTITIES}
     arrays.update({f"noise_{name}": sub[name] for name in NOISE})
     arrays.update({f"overlap_{name}": overlap[name] for name in overlap})
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -443,27 +449,25 @@ def _on_plane(table: Table, a: int, b: int, j: int, c: int, gm_id: float, device
     current = table.dc["id_a"][a, b, j, :, c]
     with np.errstate(divide="ignore", invalid="ignore"):
         ratio = np.where(current > 0, table.dc["gm_s"][a, b, j, :, c] / current, np.nan)
-    peak = _descending(ratio)
-    for k in range(peak, len(vgs) - 1):
-        hi, lo = ratio[k], ratio[k + 1]
-        if hi >= gm_id >= lo and hi > lo:
-            t = (hi - gm_id) / (hi - lo)
-            values = {"vgs_v": vgs[k] + t * (vgs[k + 1] - vgs[k])}
-            # ID and gds change by decades across a step, so they are
-            # interpolated in their logarithm
-            for name, series in table.dc.items():
-                y0, y1 = series[a, b, j, k, c], series[a, b, j, k + 1, c]
-                if name in ("id_a", "gds_s") and y0 > 0 and y1 > 0:
-                    values[name] = math.exp(math.log(y0) + t * (math.log(y1) - math.log(y0)))
-                else:
-                    values[name] = y0 + t * (y1 - y0)
-            values["gm_s"] = gm_id * values["id_a"]
-            return values
-    top = np.nanmax(ratio) if np.isfinite(ratio).any() else math.nan
-    bottom = ratio[-1]
-    raise TableError(f"{device}: gm/ID = {gm_id:g} /V is outside the table's range "
-                     f"({bottom:.3g} to {top:.3g} /V) at vds = {table.axes['vds_v'][c]:g} V, "
-                     f"vsb = {table.axes['vsb_v'][j]:g} V")
+    found = _crossing(ratio, gm_id)
+    if found is None:
+        top = np.nanmax(ratio) if np.isfinite(ratio).any() else math.nan
+        raise TableError(f"{device}: gm/ID = {gm_id:g} /V is outside the table's range "
+                         f"({ratio[-1]:.3g} to {top:.3g} /V) at vds = {table.axes['vds_v'][c]:g} V, "
+                         f"vsb = {table.axes['vsb_v'][j]:g} V")
+
+    k, t = found
+    values = {"vgs_v": vgs[k] + t * (vgs[k + 1] - vgs[k])}
+    # ID and gds change by decades across a step, so they are interpolated
+    # in their logarithm
+    for name, series in table.dc.items():
+        y0, y1 = series[a, b, j, k, c], series[a, b, j, k + 1, c]
+        if name in ("id_a", "gds_s") and y0 > 0 and y1 > 0:
+            values[name] = math.exp(math.log(y0) + t * (math.log(y1) - math.log(y0)))
+        else:
+            values[name] = y0 + t * (y1 - y0)
+    values["gm_s"] = gm_id * values["id_a"]
+    return values
 
 
 def _noise(table: Table, a: int, b: int, vds: float, gm_id: float, gm: float, device: str) -> tuple:
