@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from liagm import cells, ngspice
+from liagm import cells, kit, ngspice
 from liagm.kit import KitError
 
 
@@ -99,7 +99,8 @@ def main(argv=None) -> int:
     p.add_argument("--kit", default="sky130A")
     p.add_argument("--devices", default="nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt")
     p.add_argument("--corners", default="tt,ss,ff")
-    p.add_argument("--temps", default="-40,27,125", help="in C; write --temps=-40,27 when the list starts with a minus")
+    temps = ",".join(f"{t:g}" for t in kit.get().grid.temps_c)
+    p.add_argument("--temps", default=temps, help="in C; write --temps=-40,27 when the list starts with a minus")
     p.add_argument("--out", default="build/tables")
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     p.set_defaults(fn=_tables)

@@ -21,8 +21,9 @@ from liagm.kit import KitError
 FOLDER  = Path("build/tables")
 VERSION = 1
 
-# ngspice expands subcircuit instances in a time that grows with the square
-# of their count: 1800 devices take 70 s, 120 devices under a second.
+# ngspice sets up subcircuit instances in a time that grows faster than
+# their count (an .op of 1800 devices took 71 s, of 120 about 1 s), so the
+# noise sub-grid is run in parts.
 NOISE_DEVICES_PER_RUN = 120
 
 # ngspice reports a pfet's current, threshold and saturation voltage in the
@@ -229,8 +230,6 @@ def build_one(device: str, corner: str, temp_c: float, folder: Path = FOLDER,
               kit: str = "sky130A", grid=None, widths=None, keep_raw: bool = False) -> dict:
     kitobj = kitmod.get(kit)
     dev = kitobj.device(device)
-    if corner not in kitobj.corners:
-        raise KitError(f"kit {kitobj.name}: unknown corner {corner!r}")
     grid = grid or kitobj.grid
     widths = tuple(widths or kitobj.finger_widths_um)
     lengths = grid.lengths(dev)
@@ -305,11 +304,6 @@ def build_one(device: str, corner: str, temp_c: float, folder: Path = FOLDER,
                 shape=shape, seconds=time.monotonic() - started)
 
 
-def _build_job(job: tuple) -> dict:
-    device, corner, temp_c, folder, kit = job
-    return build_one(device, corner, temp_c, folder, kit)
-
-
 def build_all(devices, corners, temps, folder: Path = FOLDER, kit: str = "sky130A", jobs: int = 1) -> int:
     kitobj = kitmod.get(kit)
     for device in devices:
@@ -324,7 +318,7 @@ def build_all(devices, corners, temps, folder: Path = FOLDER, kit: str = "sky130
     started = time.monotonic()
     failed = 0
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(_build_job, job): job for job in work}
+        futures = {pool.submit(build_one, *job): job for job in work}
         for future, job in futures.items():
             name = f"{job[0]} {job[1]} {job[2]:g} C"
             try:
@@ -338,7 +332,7 @@ def build_all(devices, corners, temps, folder: Path = FOLDER, kit: str = "sky130
                   f"{nvgs} VGS x {nvds} VDS), {result['noise_points']:,} noise points, "
                   f"{result['seconds']:.1f} s", flush=True)
     print(f"tables: {len(work) - failed} of {len(work)} built in {time.monotonic() - started:.0f} s "
-          f"wall on {os.cpu_count()} cores", flush=True)
+          f"wall on {os.cpu_count()} processors", flush=True)
     return 1 if failed else 0
 
 
