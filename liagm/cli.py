@@ -26,6 +26,11 @@ def _layout(args) -> int:
 
 
 def _render(args) -> int:
+    if (Path(args.cell) / "sizing.json").is_file() or "/" in args.cell:
+        from liagm.sizing import netlist
+        out = netlist.write(Path(args.cell))
+        print(f"{args.cell}: wrote {out}")
+        return 0
     params = cells.sizes(args.cell, args.sizes)
     text = cells.render(args.cell, params, kit=args.kit)
     out = Path(args.out or f"build/{args.cell}/{args.cell}.spice")
@@ -63,6 +68,41 @@ def _lookup(args) -> int:
     return 0
 
 
+def _size(args) -> int:
+    from liagm.sizing import size, spec
+    loaded = spec.load(args.spec)
+    out = Path(args.out or f"build/{loaded.name}")
+    command = "liagm size " + " ".join(args.argv)
+    return size.size(loaded, out, Path(args.tables), args.vdd, args.beta, args.cload, command,
+                     jobs=args.jobs, known=Path(args.known))
+
+
+def _opcheck(args) -> int:
+    from liagm.sizing import opcheck
+    result = opcheck.opcheck(Path(args.folder), Path(args.tables), known=Path(args.known))
+    print(result["text"])
+    return 0 if result["passed"] else 1
+
+
+def _dc(args) -> int:
+    from liagm.sizing import opcheck
+    print(opcheck.dc_points(Path(args.folder), Path(args.tables), jobs=args.jobs)["text"])
+    return 0
+
+
+def _capacitance(text: str) -> float:
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    value = text.strip().lower()
+    if len(value) > 1 and value.endswith("f") and value[-2] in scale:
+        value = value[:-1]
+    try:
+        if value and value[-1] in scale:
+            return float(value[:-1]) * scale[value[-1]]
+        return float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a capacitance (for example 1p or 1e-12)") from None
+
+
 def _sim(args) -> int:
     deck = Path(args.deck).read_text()
     text = ngspice.deck_with_models(deck, args.corner, args.include, kit=args.kit)
@@ -87,6 +127,30 @@ def main(argv=None) -> int:
         p.add_argument("--sizes", default=cells.SIZES, help="TOML of cell sizes")
         p.add_argument("--kit", default="sky130A")
         p.set_defaults(fn=fn)
+
+    known = "tests/cases/op_known_misses.toml"
+    p = sub.add_parser("size", help="first-pass sizing of a block, then render, DC at the PVT points and opcheck")
+    p.add_argument("spec")
+    p.add_argument("--vdd", type=float, default=1.2, help="V, the supply of the design point")
+    p.add_argument("--beta", type=float, help="feedback factor without Cin, checked against the specification")
+    p.add_argument("--cload", type=_capacitance, help="load per output, e.g. 1p")
+    p.add_argument("--out", help="build folder (default build/NAME)")
+    p.add_argument("--tables", default="build/tables")
+    p.add_argument("--known", default=known, help="known .op misses")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.set_defaults(fn=_size)
+
+    p = sub.add_parser("opcheck", help="predicted gm and ID against one ngspice .op at tt")
+    p.add_argument("folder")
+    p.add_argument("--tables", default="build/tables")
+    p.add_argument("--known", default=known, help="known .op misses")
+    p.set_defaults(fn=_opcheck)
+
+    p = sub.add_parser("dc", help="the rendered block's .op at every PVT point of its specification")
+    p.add_argument("folder")
+    p.add_argument("--tables", default="build/tables")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.set_defaults(fn=_dc)
 
     p = sub.add_parser("check-layout", help="guard ring and centroid of an input pair")
     p.add_argument("gds")
@@ -129,6 +193,7 @@ def main(argv=None) -> int:
     p.set_defaults(fn=_sim)
 
     args = ap.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.fn(args)
     except (KitError, KeyError, ValueError, OSError, ngspice.NgspiceError) as e:

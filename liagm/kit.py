@@ -148,6 +148,63 @@ SKY130A_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
 # -----------------------------------------------------------------------------
+# Passives
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    sheet_ohm: float     # body, per square
+    head_ohm: float      # both heads, per um of width
+    head_dw_um: float    # head width over the body's
+    body_dl_um: float    # body length over the drawn
+    body_dw_um: float    # body width over the drawn
+    narrow_um: float     # below this width the body narrows further
+    narrow_k: float      # by this much per um below it
+    widths_um: tuple     # drawn widths the kit offers
+    l_min_um: float
+
+    def w_eff_um(self, w_um: float) -> float:
+        return w_um + self.body_dw_um - self.narrow_k * max(self.narrow_um - w_um, 0.0)
+
+    def length_um(self, ohms: float, w_um: float) -> float:
+        """Drawn length for a resistance at nominal sheet values."""
+        weff = self.w_eff_um(w_um)
+        body = ohms - self.head_ohm / (weff + self.head_dw_um)
+        return body * weff / self.sheet_ohm - self.body_dl_um
+
+    def ohms(self, w_um: float, l_um: float) -> float:
+        weff = self.w_eff_um(w_um)
+        return self.head_ohm / (weff + self.head_dw_um) + self.sheet_ohm * (l_um + self.body_dl_um) / weff
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    f_per_um2: float     # nominal area capacitance
+    dw_um: float         # edge growth on each side length
+
+    def side_um(self, farads: float) -> float:
+        """Side of a square plate for a capacitance at nominal values."""
+        return (farads / self.f_per_um2) ** 0.5 - self.dw_um
+
+    def farads(self, w_um: float, l_um: float) -> float:
+        return self.f_per_um2 * (w_um + self.dw_um) * (l_um + self.dw_um)
+
+
+# Values of the models' nominal parameter files (res_high_po body 325 ohm/sq,
+# heads 345.8 ohm um; MIM 2 fF/um2 grown by 0.15 um).
+SKY130A_RESISTOR = Resistor("res_high_po", "sky130_fd_pr__res_high_po", 325.0, 345.8312, 0.1558, 0.247,
+                            -0.001, 0.69, 0.0672, (0.35, 0.69, 1.41, 2.85, 5.73), 0.5)
+SKY130A_MIM = Capacitor("cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", 2e-15, 0.15)
+
+# Resistor and capacitor corner files of the models, by their name in a
+# specification (res = "high", cap = "low").
+SKY130A_RESCAP = {"nom": "nom", "typical": "nom", "high": "high", "low": "low"}
+
+
+# -----------------------------------------------------------------------------
 # Table grid
 # -----------------------------------------------------------------------------
 def axis(start: float, step: float, count: int) -> tuple:
@@ -199,6 +256,9 @@ class Kit:
     corners: tuple
     model_lib: str       # combined model library, relative to PDK_ROOT
     grid: Grid
+    resistor: Resistor
+    mim: Capacitor
+    rescap: dict
 
     def layer(self, name: str) -> tuple:
         try:
@@ -240,10 +300,15 @@ class Kit:
             raise KitError(f"kit {self.name}: model library {path} not found")
         return path
 
-    def model_lines(self, corner: str) -> list[str]:
+    def model_lines(self, corner: str, res: str = "nom", cap: str = "nom") -> list[str]:
         """The .param and .include lines of the corner's section of the
         combined library, read from that file now, with absolute paths:
-        including the files directly loads ten times faster than .lib."""
+        including the files directly loads ten times faster than .lib.
+        res and cap swap the section's nominal resistor and capacitor files."""
+        for kind, value in (("res", res), ("cap", cap)):
+            if value not in self.rescap:
+                raise KitError(f"kit {self.name}: unknown {kind} corner {value!r} (known: {', '.join(self.rescap)})")
+        res, cap = self.rescap[res], self.rescap[cap]
         if corner not in self.corners:
             raise KitError(f"kit {self.name}: unknown corner {corner!r} (known: {', '.join(self.corners)})")
         lib = self.model_lib_path()
@@ -256,6 +321,10 @@ class Kit:
                 break
             elif inside and line.lower().startswith(".include"):
                 name = line.split(None, 1)[1].strip().strip("'\"")
+                name = name.replace("parameters_res_nom", f"parameters_res_{res}")
+                name = name.replace("parameters_cap_nom", f"parameters_cap_{cap}")
+                if (res, cap) != ("nom", "nom"):
+                    name = name.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
                 lines.append(f".include {lib.parent / name}")
             elif inside and line.lower().startswith(".param"):
                 lines.append(line)
@@ -274,6 +343,9 @@ KITS = {
         corners=SKY130A_CORNERS,
         model_lib="sky130A/libs.tech/combined/sky130.lib.spice",
         grid=SKY130A_GRID,
+        resistor=SKY130A_RESISTOR,
+        mim=SKY130A_MIM,
+        rescap=SKY130A_RESCAP,
     ),
 }
 

@@ -348,7 +348,7 @@ class Table:
     path: Path
 
 
-@lru_cache(maxsize=16)
+@lru_cache(maxsize=32)
 def _load(path: str, stamp: float) -> Table:
     try:
         with np.load(path, allow_pickle=False) as data:
@@ -438,19 +438,34 @@ def _exact(axis: np.ndarray, value: float, device: str, quantity: str) -> int:
     return int(hits[0])
 
 
-def _on_plane(table: Table, a: int, b: int, j: int, c: int, gm_id: float, device: str) -> dict:
+def _plane_step(table: Table, a: int, b: int, j: int, c: int, key: str, value: float, device: str) -> tuple:
+    """Step k and fraction t along VGS where the plane meets the key."""
     vgs = table.axes["vgs_v"]
     current = table.dc["id_a"][a, b, j, :, c]
-    with np.errstate(divide="ignore", invalid="ignore"):
-        ratio = np.where(current > 0, table.dc["gm_s"][a, b, j, :, c] / current, np.nan)
-    found = _crossing(ratio, gm_id)
-    if found is None:
-        top = np.nanmax(ratio) if np.isfinite(ratio).any() else math.nan
-        raise TableError(f"{device}: gm/ID = {gm_id:g} /V is outside the table's range "
-                         f"({ratio[-1]:.3g} to {top:.3g} /V) at vds = {table.axes['vds_v'][c]:g} V, "
-                         f"vsb = {table.axes['vsb_v'][j]:g} V")
+    where = f"at vds = {table.axes['vds_v'][c]:g} V, vsb = {table.axes['vsb_v'][j]:g} V"
+    if key == "gm_id":
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.where(current > 0, table.dc["gm_s"][a, b, j, :, c] / current, np.nan)
+        found = _crossing(ratio, value)
+        if found is None:
+            top = np.nanmax(ratio) if np.isfinite(ratio).any() else math.nan
+            raise TableError(f"{device}: gm/ID = {value:g} /V is outside the table's range "
+                             f"({ratio[-1]:.3g} to {top:.3g} /V) {where}")
+        return found
+    if key == "id":
+        for k in range(len(current) - 1):
+            lo, hi = current[k], current[k + 1]
+            if 0 < lo <= value <= hi and hi > lo:
+                return k, float(math.log(value / lo) / math.log(hi / lo))
+        raise TableError(f"{device}: ID = {value:g} A per finger is outside the table's range "
+                         f"({max(current[0], 0):.3g} to {current[-1]:.3g} A) {where}")
+    k, t = _bracket(vgs, value, device, "vgs", "V")
+    return k, t
 
-    k, t = found
+
+def _on_plane(table: Table, a: int, b: int, j: int, c: int, key: str, value: float, device: str) -> dict:
+    vgs = table.axes["vgs_v"]
+    k, t = _plane_step(table, a, b, j, c, key, value, device)
     values = {"vgs_v": vgs[k] + t * (vgs[k + 1] - vgs[k])}
     # ID and gds change by decades across a step, so they are interpolated
     # in their logarithm
@@ -460,7 +475,8 @@ def _on_plane(table: Table, a: int, b: int, j: int, c: int, gm_id: float, device
             values[name] = math.exp(math.log(y0) + t * (math.log(y1) - math.log(y0)))
         else:
             values[name] = y0 + t * (y1 - y0)
-    values["gm_s"] = gm_id * values["id_a"]
+    if key == "gm_id":
+        values["gm_s"] = value * values["id_a"]
     return values
 
 
@@ -486,8 +502,10 @@ def _noise(table: Table, a: int, b: int, vds: float, gm_id: float, gm: float, de
 
 
 def lookup(device: str, corner: str, temp: float, L: float, finger_w: float, vds: float, vsb: float,
-           gm_id: float, *, kit: str = "sky130A", folder: Path = FOLDER, noise: bool = True) -> Point:
-    """One finger of a device at gm/ID, with vds and vsb signed as the
+           gm_id: float | None = None, *, id_a: float | None = None, vgs: float | None = None,
+           kit: str = "sky130A", folder: Path = FOLDER, noise: bool = True) -> Point:
+    """One finger of a device at gm/ID, or at a drain current per finger
+    (id_a), or at a gate voltage (vgs), with the voltages signed as the
     device's own (negative for a pfet). Currents, conductances and
     capacitances come back as magnitudes per finger."""
     try:
@@ -507,8 +525,18 @@ def lookup(device: str, corner: str, temp: float, L: float, finger_w: float, vds
             want = "at least 0" if sign > 0 else "at most 0"
             raise TableError(f"{device}: {quantity} = {value:g} V has the wrong sign for "
                              f"an {dev.polarity}fet (it must be {want})")
-    if not gm_id > 0:
-        raise TableError(f"{device}: gm/ID = {gm_id!r} /V is not a positive number")
+    given = [(name, value) for name, value in (("gm_id", gm_id), ("id", id_a), ("vgs", vgs)) if value is not None]
+    if len(given) != 1:
+        raise TableError(f"{device}: give exactly one of gm_id, id_a and vgs (got {len(given)})")
+    key, value = given[0]
+    if key == "gm_id" and not value > 0:
+        raise TableError(f"{device}: gm/ID = {value!r} /V is not a positive number")
+    if key == "id" and not value > 0:
+        raise TableError(f"{device}: ID = {value!r} A is not a positive current")
+    if key == "vgs":
+        if sign * value < -1e-12 and dev.vgs_from_v >= 0:
+            raise TableError(f"{device}: vgs = {value:g} V has the wrong sign for an {dev.polarity}fet")
+        value = sign * value
 
     table = load(device, corner, temp, folder, kit)
     if L < float(table.axes["l_um"][0]) - 1e-9:
@@ -524,16 +552,17 @@ def lookup(device: str, corner: str, temp: float, L: float, finger_w: float, vds
         for cc, wc in ((c, 1 - tc), (c + 1, tc)):
             if wj * wc == 0:
                 continue
-            values = _on_plane(table, a, b, jj, cc, gm_id, device)
-            for name, value in values.items():
-                blended[name] = blended.get(name, 0.0) + wj * wc * value
+            values = _on_plane(table, a, b, jj, cc, key, value, device)
+            for name, item in values.items():
+                blended[name] = blended.get(name, 0.0) + wj * wc * item
 
-    thermal, flicker = (_noise(table, a, b, sign * vds, gm_id, blended["gm_s"], device)
+    ratio = gm_id if key == "gm_id" else blended["gm_s"] / blended["id_a"]
+    thermal, flicker = (_noise(table, a, b, sign * vds, ratio, blended["gm_s"], device)
                         if noise else (math.nan, math.nan))
-    blended = {name: float(value) for name, value in blended.items()}
+    blended = {name: float(item) for name, item in blended.items()}
     return Point(
         device=device,
-        gm_id_per_v=float(gm_id),
+        gm_id_per_v=float(ratio),
         vgs_v=sign * blended["vgs_v"],
         id_a=blended["id_a"],
         gm_s=blended["gm_s"],

@@ -1,0 +1,259 @@
+# =============================================================================
+# first_pass.py  first-pass sizing of ra_cl from the tables
+# =============================================================================
+from __future__ import annotations
+
+import itertools
+import json
+import math
+import tomllib
+from pathlib import Path
+
+from liagm import tables
+from liagm.sizing import circuit, equations
+from liagm.sizing.circuit import ROSTER, Sizes, SizingError
+from liagm.sizing.spec import Spec
+
+OUTER = 6           # passes of the equations over the 27 points
+TT = ("tt", 27.0)
+
+# VDS and VSB at which each group's density is read before the first DC
+# solution exists, in magnitudes
+HINT = {"pair": 0.25, "source": 0.2, "load": 0.55, "sink": 0.4, "cascode_n": 0.3, "cascode_p": 0.3,
+        "bias_n": 0.5, "sense": 0.4, "sense_load": 0.5}
+
+
+# -----------------------------------------------------------------------------
+# Test conditions of the specification
+# -----------------------------------------------------------------------------
+def conditions(limits: Path) -> dict:
+    """Corner params and the PVT points of the binding rows."""
+    data = tomllib.loads(Path(limits).read_text())
+    corners = data.get("corner", [])
+    if not corners:
+        raise SizingError(f"{limits}: no [[corner]]")
+    typical = next((c for c in corners if c.get("process") == "tt"), None)
+    if typical is None or "params" not in typical:
+        raise SizingError(f"{limits}: no tt corner with params")
+    rows = {r["name"]: r for r in data.get("spec", [])}
+    if "a0" not in rows or "at" not in rows["a0"]:
+        raise SizingError(f"{limits}: row a0 names no temperatures and supplies")
+    at = rows["a0"]["at"]
+    temps = at["temp"] if isinstance(at["temp"], list) else [at["temp"]]
+    vdds = at["vdd"] if isinstance(at["vdd"], list) else [at["vdd"]]
+    rescap = {c["process"]: (c.get("res", "nom"), c.get("cap", "nom")) for c in corners}
+    points = [(c["process"], float(t), float(v)) for c in corners for t in temps for v in vdds]
+    idd_at = rows.get("idd", {}).get("at", {}).get("vdd", typical["vdd"])
+    return {"params": dict(typical["params"]), "points": points, "vdd_typical": float(typical["vdd"]),
+            "idd_vdd": float(idd_at if not isinstance(idd_at, list) else idd_at[0]), "rescap": rescap}
+
+
+# -----------------------------------------------------------------------------
+# Fingers from currents
+# -----------------------------------------------------------------------------
+def design_currents(spec: Spec, v: dict) -> dict:
+    c = spec.choice
+    i1, i8 = v["pair_ua"] * 1e-6, v["stage2_ua"] * 1e-6
+    i3 = c["load_share"] * i1
+    ib, it = c["branch_ua"] * 1e-6, c["sense_tail_ua"] * 1e-6
+    i4d = c["sense_gain"] * it
+    r = c["replica_ratio"]
+    i1r, i3r = i1 / r, i3 / r
+    return {
+        "M0": 2 * i1, "M1P": i1, "M1N": i1, "M3P": i3, "M3N": i3, "M4P": i1 - i3, "M4N": i1 - i3,
+        "M5P": i8, "M5N": i8, "M6P": i8, "M6N": i8, "M7P": i8, "M7N": i8, "M8P": i8, "M8N": i8,
+        "MSA1": it / 2, "MSA2": it / 2, "MSB1": it / 2, "MSB2": it / 2, "MTA": it, "MTB": it,
+        "MLS": it, "MLR": it, "MLM": i4d, "M4D": i4d,
+        "MB1": v["ibias_ua"] * 1e-6, "MB2": ib, "MB3": ib, "MBP": ib, "MBD": ib, "MBQ": ib,
+        "MBN": ib, "MRA": i1r + i3r, "M3R": i3r, "M1R": i1r, "MRS": i1r,
+    }
+
+
+def _finger(spec: Spec, group: str, vds: float, vsb: float, folder: Path, gm_id=None, vgs=None):
+    """One finger of a group's device at its density (gm_id) or at a gate
+    voltage, voltages in magnitudes."""
+    g = spec.groups[group]
+    s = -1 if g.device.startswith("pfet") else 1
+    key = {"vgs": s * vgs} if vgs is not None else {"gm_id": gm_id or g.gm_id}
+    try:
+        return tables.lookup(g.device, *TT, g.l_um, g.finger_w_um, s * vds, s * vsb,
+                             kit=spec.kit, folder=folder, noise=False, **key)
+    except tables.TableError as err:
+        raise SizingError(f"group {group}: {err}") from None
+
+
+# Mirror families: the reference sets the gate voltage at its group's
+# density, and each member gets the fingers that carry its current at that
+# gate voltage and its own VDS, so that channel-length modulation is sized in.
+FAMILIES = (
+    ("MB1", ("MB2", "MB3", "MTA", "MTB", "MRS")),
+    ("MBP", ("M0", "M8P", "M8N", "MBQ", "MRA")),
+    ("M5P", ("M5N", "M3P", "M3N")),
+    ("M4D", ("M4P", "M4N")),
+    ("MLR", ("MLS", "MLM")),
+    ("MBN", ("M6P", "M6N")),
+    ("MBD", ("M7P", "M7N")),
+    ("MSA1", ("MSA2", "MSB1", "MSB2")),
+    ("M1P", ("M1N",)),
+)
+
+
+def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
+    group_of = {name: group for name, group, *_ in ROSTER}
+
+    def bias(name):
+        return hints.get(name, (HINT[group_of[name]], 0.0))
+
+    f = {}
+    for ref, members in FAMILIES:
+        group = group_of[ref]
+        vds, vsb = bias(ref)
+        unit = _finger(spec, group, vds, vsb, folder)
+        if ref == "M1P":
+            f[ref] = max(2, 2 * round(currents[ref] / unit.id_a / 2))
+        else:
+            f[ref] = max(1, round(currents[ref] / unit.id_a))
+        # the reference's own gate voltage at the current its fingers carry
+        per = currents[ref] / f[ref]
+        g = spec.groups[group]
+        s = -1 if g.device.startswith("pfet") else 1
+        try:
+            vgs = abs(tables.lookup(g.device, *TT, g.l_um, g.finger_w_um, s * vds, s * vsb, id_a=per,
+                                    kit=spec.kit, folder=folder, noise=False).vgs_v)
+        except tables.TableError as err:
+            raise SizingError(f"{ref}: {err}") from None
+        for name in members:
+            m_vds, m_vsb = bias(name)
+            unit = _finger(spec, group_of[name], m_vds, m_vsb, folder, vgs=vgs)
+            f[name] = max(1, round(currents[name] / unit.id_a))
+
+    # replicas at their originals' density
+    ratio = spec.choice["replica_ratio"]
+    f["M3R"] = max(1, round(f["M3P"] / ratio))
+    f["M1R"] = max(1, round(f["M1P"] / ratio))
+    missing = [name for name, *_ in ROSTER if name not in f]
+    if missing:
+        raise SizingError(f"no finger count for {', '.join(missing)}")
+    return f
+
+
+def resistors(spec: Spec, currents: dict) -> dict:
+    c = spec.choice
+    return {
+        "R4P": c["deg_m4_v"] / currents["M4P"],
+        "R4N": c["deg_m4_v"] / currents["M4N"],
+        "R4D": c["deg_m4_v"] / currents["M4D"],
+        "RBP": c["vds_source_v"] / currents["MB3"],
+        "RBN": c["vds_source_v"] / currents["MBQ"],
+        "RX":  c["vsd_pair_v"] / currents["M3R"],
+    }
+
+
+def build_sizes(spec: Spec, v: dict, hints: dict, folder: Path) -> Sizes:
+    currents = design_currents(spec, v)
+    return Sizes(fingers(spec, currents, hints, folder), resistors(spec, currents), v["cc_pf"] * 1e-12,
+                 v["ibias_ua"] * 1e-6, spec.groups, folder, spec.kit)
+
+
+# -----------------------------------------------------------------------------
+# Evaluation at the PVT points
+# -----------------------------------------------------------------------------
+def evaluate(sizes: Sizes, points: list, params: dict, pm_points: int) -> dict:
+    out = {}
+    for corner, temp, vdd in points:
+        op = circuit.solve_dc(sizes, corner, temp, vdd)
+        out[(corner, temp, vdd)] = circuit.figures(sizes, op, params, pm_points)
+    return out
+
+
+def _label(key) -> str:
+    corner, temp, vdd = key
+    return f"{corner}/{temp:g} C/{vdd:g} V"
+
+
+def worst_points(results: dict, idd_vdd: float) -> dict:
+    pick = equations.worst
+    return {
+        "a0":       pick({k: f.a0_db for k, f in results.items()}, "min"),
+        "ugf":      pick({k: f.ugf_hz for k, f in results.items()}, "min"),
+        "pm":       pick({k: f.pm_deg for k, f in results.items()}, "min"),
+        "noise":    pick({k: f.noise_v_rthz for k, f in results.items()}, "max"),
+        "settle":   pick({k: f.settle_s for k, f in results.items()}, "max"),
+        "idd":      pick({k: f.idd_a for k, f in results.items() if abs(k[2] - idd_vdd) < 1e-9}, "max"),
+        "cm_error": pick({k: f.cm_error_v for k, f in results.items()}, "abs"),
+    }
+
+
+# -----------------------------------------------------------------------------
+# First pass
+# -----------------------------------------------------------------------------
+def _hints(op) -> dict:
+    return {name: (vds, vsb) for name, (current, vgs, vds, vsb) in op.bias.items()}
+
+
+def _mirror_hints(hints: dict) -> dict:
+    pairs = {"M1N": "M1P", "M3N": "M3P", "M4N": "M4P", "M5N": "M5P", "M6N": "M6P", "M7N": "M7P",
+             "M8N": "M8P", "MSB1": "MSA1", "MSB2": "MSA2", "MTB": "MTA"}
+    return {**hints, **{a: hints[b] for a, b in pairs.items() if b in hints}}
+
+
+def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float | None, log=print) -> dict:
+    cond = conditions(spec.limits)
+    params = dict(cond["params"])
+    if cload is not None:
+        params["cload"] = cload
+    if beta is not None:
+        implied = params["cfb"] / (params["cfb"] + params["csamp"])
+        if abs(beta - implied) > 0.01:
+            raise SizingError(f"--beta {beta:g} disagrees with the specification's cfb/(cfb+csamp) = {implied:.3f}")
+    points = cond["points"]
+    typical = ("tt", 27.0, vdd)
+    t = spec.targets
+    v = {name: var.start for name, var in spec.variables.items()}
+    history = []
+    hints = {}
+    for step in range(OUTER + 1):
+        sizes = build_sizes(spec, v, hints, folder)
+        op = circuit.solve_dc(sizes, *typical)
+        hints = _mirror_hints(_hints(op))
+        sizes = build_sizes(spec, v, hints, folder)
+        results = evaluate(sizes, points, params, spec.choice["pm_points"])
+        worst = worst_points(results, cond["idd_vdd"])
+        history.append({"pass": step, **{k: round(x, 4) for k, x in v.items()},
+                        **{name: [_label(key), value] for name, (key, value) in worst.items()}})
+        log(f"pass {step}: pair {v['pair_ua']:.0f} uA, stage 2 {v['stage2_ua']:.0f} uA, Cc {v['cc_pf']:.3f} pF; "
+            f"worst noise {worst['noise'][1] * 1e9:.2f} nV/rtHz, ugf {worst['ugf'][1] / 1e6:.1f} MHz, "
+            f"pm {worst['pm'][1]:.1f} deg, idd {worst['idd'][1] * 1e3:.3f} mA")
+        if step == OUTER:
+            break
+
+        # gm1 from noise at its worst point
+        f = results[worst["noise"][0]]
+        m1 = f.devices["M1P"]
+        gm1 = equations.gm1_from_noise(t["noise"].aim * 1e-9, f.beta, f.gain, m1["sid_a2_hz"] / m1["gm_s"],
+                                       f.load_factor)
+        pair = v["pair_ua"] * gm1 / m1["gm_s"]
+
+        # Cc from crossover at its worst point
+        f = results[worst["ugf"][0]]
+        d = f.devices
+        cc = equations.cc_from_crossover(t["ugf"].aim * 1e6, f.beta, d["M1P"]["gm_s"], f.g1_s,
+                                         d["M5P"]["gm_s"], f.cl_f)
+
+        # gm5 from phase margin at its worst point
+        f = results[worst["pm"][0]]
+        d = f.devices
+        fc = t["ugf"].aim * 1e6
+        lag = (math.degrees(math.atan(fc / (d["M5P"]["gm_s"] / (2 * math.pi * max(sizes.cc_f, 1e-16)))))
+               + math.degrees(math.atan(2 * math.pi * fc * f.cn5_f / (d["M6P"]["gm_s"] + d["M6P"]["gmb_s"]))))
+        gm5 = equations.gm5_from_pm(t["pm"].aim, fc, f.g1_s, f.gout_s, f.cx_f, f.cl_f, sizes.cc_f, lag)
+        stage2 = v["stage2_ua"] * (gm5 / d["M5P"]["gm_s"] if math.isfinite(gm5) and gm5 > 0 else 1.0)
+
+        # damped steps, held inside the bounds
+        var = spec.variables
+        v["pair_ua"] = var["pair_ua"].clip(math.sqrt(v["pair_ua"] * pair))
+        v["cc_pf"] = var["cc_pf"].clip(math.sqrt(v["cc_pf"] * max(cc * 1e12, 1e-3)))
+        v["stage2_ua"] = var["stage2_ua"].clip(math.sqrt(v["stage2_ua"] * stage2))
+
+    return {"sizes": sizes, "variables": v, "results": results, "worst": worst, "history": history,
+            "params": params, "conditions": cond, "typical": typical}

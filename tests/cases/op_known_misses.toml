@@ -1,0 +1,3 @@
+# =============================================================================
+# op_known_misses.toml  .op misses of ra_cl that stand, with their reasons
+# =============================================================================
