@@ -1,5 +1,5 @@
 # =============================================================================
-# Makefile  build, check, test and sign off the cells
+# Makefile  build, size, check, test and sign off ra_cl
 # =============================================================================
 PYTHON_BOOT ?= $(shell command -v python3.11 || command -v python3)
 VENV     := .venv
@@ -9,9 +9,12 @@ GDS      := $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),build/$(c)/$(c).spice)
 SOURCES  := $(wildcard liagm/*.py liagm/layout/*.py) specs/cells.toml
 TABLES   := build/tables/.done
+RA_CL    := build/ra_cl/sizing.json
+SIZING   := $(wildcard liagm/sizing/*.py) liagm/tables.py liagm/kit.py liagm/ngspice.py \
+            specs/ra_cl.toml templates/ra_cl.spice.j2 tests/cases/op_known_misses.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cells tables check signoff test clean
+.PHONY: all cells tables ra_cl check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -47,18 +50,27 @@ $(TABLES): $(VENV)/.done liagm/kit.py liagm/tables.py liagm/ngspice.py
 	touch $@
 
 # -----------------------------------------------------------------------------
+# ra_cl: first pass, netlist, DC at the PVT points, .op check
+# -----------------------------------------------------------------------------
+ra_cl: $(RA_CL)
+
+$(RA_CL): $(VENV)/.done $(TABLES) $(SIZING)
+	$(PYTHON) -m liagm.cli size specs/ra_cl.toml --vdd 1.2 --beta 0.33 --cload 1p --jobs $(JOBS)
+
+# -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
-check: cells
+check: cells $(RA_CL)
 	$(PYTHON) -m liagm.cli check-layout build/ra_pair/ra_pair.gds ra_pair
+	$(PYTHON) -m liagm.cli opcheck build/ra_cl
 
 # SIGNOFF OPEN exits 0 while every failure is on signoff/pending; the list is
 # printed either way.
-signoff: cells
+signoff: cells $(RA_CL)
 	signoff run signoff/ra_cl.toml; rc=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$rc
 
-test: cells tables
+test: cells tables $(RA_CL)
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff

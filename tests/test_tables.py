@@ -232,3 +232,42 @@ def test_a_text_file_is_not_a_raw_file(tmp_path):
         ngspice.read_raw(path)
     with pytest.raises(ngspice.NgspiceError, match="can't be read"):
         ngspice.read_raw(tmp_path / "missing.raw")
+
+
+# -----------------------------------------------------------------------------
+# Look-up by drain current and by gate voltage
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_lookup_by_current_and_by_gate_voltage_return_the_gm_id_point(folder, device):
+    p = point(folder, device)
+    by_id = point(folder, device, gm_id=None, id_a=p.id_a)
+    by_vgs = point(folder, device, gm_id=None, vgs=p.vgs_v)
+    assert by_id.vgs_v == pytest.approx(p.vgs_v, abs=1e-3)
+    assert by_id.gm_s == pytest.approx(p.gm_s, rel=0.01)
+    assert by_vgs.id_a == pytest.approx(p.id_a, rel=0.01)
+    assert by_vgs.gm_id_per_v == pytest.approx(12.0, rel=0.01)
+
+
+def test_lookup_by_current_agrees_with_a_direct_op(folder, tmp_path):
+    p = point(folder, gm_id=None, id_a=5e-6)
+    op = direct(tmp_path, "nfet_01v8_lvt", p.vgs_v, 0.61, 0.2)
+    assert op["id_a"] == pytest.approx(5e-6, rel=0.01)
+    assert p.gm_s == pytest.approx(op["gm_s"], rel=0.01)
+
+
+@pytest.mark.parametrize("keys", [{}, {"id_a": 1e-6, "vgs": 0.6}, {"gm_id": 12.0, "id_a": 1e-6}])
+def test_lookup_needs_exactly_one_key(folder, keys):
+    args = dict(device="nfet_01v8_lvt", corner="tt", temp=27, L=0.5, finger_w=2.0, vds=0.6, vsb=0.0,
+                folder=folder, **keys)
+    with pytest.raises(TableError, match="exactly one"):
+        tables.lookup(**args)
+
+
+def test_lookup_current_past_the_table_fails(folder):
+    with pytest.raises(TableError, match="ID = 1 A per finger is outside"):
+        point(folder, gm_id=None, id_a=1.0)
+
+
+def test_lookup_gate_voltage_off_the_grid_fails(folder):
+    with pytest.raises(TableError, match="vgs = 1.5"):
+        point(folder, gm_id=None, vgs=1.5)

@@ -86,15 +86,15 @@ def _finger(spec: Spec, group: str, vds: float, vsb: float, folder: Path, gm_id=
 # density, and each member gets the fingers that carry its current at that
 # gate voltage and its own VDS, so that channel-length modulation is sized in.
 FAMILIES = (
+    ("M1P", ("M1N",)),
+    ("M5P", ("M5N", "M3P", "M3N")),
     ("MB1", ("MB2", "MB3", "MTA", "MTB", "MRS")),
     ("MBP", ("M0", "M8P", "M8N", "MBQ", "MRA")),
-    ("M5P", ("M5N", "M3P", "M3N")),
     ("M4D", ("M4P", "M4N")),
     ("MLR", ("MLS", "MLM")),
     ("MBN", ("M6P", "M6N")),
     ("MBD", ("M7P", "M7N")),
     ("MSA1", ("MSA2", "MSB1", "MSB2")),
-    ("M1P", ("M1N",)),
 )
 
 
@@ -106,6 +106,8 @@ def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
 
     f = {}
     for ref, members in FAMILIES:
+        if ref == "MB1":
+            _replicas(spec, currents, f)
         group = group_of[ref]
         vds, vsb = bias(ref)
         unit = _finger(spec, group, vds, vsb, folder)
@@ -127,14 +129,21 @@ def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
             unit = _finger(spec, group_of[name], m_vds, m_vsb, folder, vgs=vgs)
             f[name] = max(1, round(currents[name] / unit.id_a))
 
-    # replicas at their originals' density
-    ratio = spec.choice["replica_ratio"]
-    f["M3R"] = max(1, round(f["M3P"] / ratio))
-    f["M1R"] = max(1, round(f["M1P"] / ratio))
     missing = [name for name, *_ in ROSTER if name not in f]
     if missing:
         raise SizingError(f"no finger count for {', '.join(missing)}")
     return f
+
+
+def _replicas(spec: Spec, currents: dict, f: dict) -> None:
+    """Replica fingers first, then their currents from the finger ratio, so
+    that a replica keeps its original's density whatever the rounding."""
+    ratio = spec.choice["replica_ratio"]
+    for replica, original in (("M1R", "M1P"), ("M3R", "M3P")):
+        f[replica] = max(1, round(f[original] / ratio))
+        currents[replica] = currents[original] * f[replica] / f[original]
+    currents["MRS"] = currents["M1R"]
+    currents["MRA"] = currents["M1R"] + currents["M3R"]
 
 
 def resistors(spec: Spec, currents: dict) -> dict:
@@ -151,8 +160,9 @@ def resistors(spec: Spec, currents: dict) -> dict:
 
 def build_sizes(spec: Spec, v: dict, hints: dict, folder: Path) -> Sizes:
     currents = design_currents(spec, v)
-    return Sizes(fingers(spec, currents, hints, folder), resistors(spec, currents), v["cc_pf"] * 1e-12,
-                 v["ibias_ua"] * 1e-6, spec.groups, folder, spec.kit)
+    counts = fingers(spec, currents, hints, folder)    # also sets the replicas' currents
+    return Sizes(counts, resistors(spec, currents), v["cc_pf"] * 1e-12, v["ibias_ua"] * 1e-6,
+                 spec.groups, folder, spec.kit)
 
 
 # -----------------------------------------------------------------------------
