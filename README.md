@@ -22,6 +22,16 @@ and 125 °C), made by `make tables` into build/tables/ and never committed,
 and read by `liagm.tables.lookup`. doc/tables.md gives their grid, what
 they store and how they compare with direct ngspice runs.
 
+ra_cl itself is sized by `liagm size specs/ra_cl.toml --vdd 1.2 --beta 0.33
+--cload 1p` (`make ra_cl`): a first pass from the specification's rows and
+the tables, which writes build/ra_cl/sizing.json, renders the netlist
+build/ra_cl/ra_cl.spice (`liagm render build/ra_cl`), simulates its DC point
+at the 27 PVT points of the specification (`liagm dc build/ra_cl`) and holds
+the tables' gm and ID against one ngspice .op at tt (`liagm opcheck
+build/ra_cl`, which fails on a miss above 5 % that is not on
+tests/cases/op_known_misses.toml). doc/sizing.md gives the circuit, the
+method and the figures of the present sizing.
+
 The input pair's layout is held to its own check, `liagm check-layout`: the
 gate-area centroids of the two halves coincide within a grid step, each row
 ends in dummies, and a closed, contacted tap ring of the body's type
@@ -30,9 +40,10 @@ miss or on input it can't read.
 
 ## Set-up and use
 
-    make          # build the cells (GDS and SPICE in build/), check the pair's layout, run the sign-off
+    make          # build the cells and ra_cl, check the pair's layout and the .op agreement, run the sign-off
     make tables   # build the 27 gm/ID tables, JOBS runs at a time (default: nproc)
-    make test     # build the cells and the tables, run pytest, check the pair's layout, run the sign-off, print signoff/pending
+    make ra_cl    # size ra_cl: sizing.json, netlist, DC at 27 points, .op check
+    make test     # build the cells, the tables and ra_cl, run pytest, the checks and the sign-off, print signoff/pending
 
 Both create the virtual environment they need (`.venv`, Python 3.11 or
 newer). Single steps: `.venv/bin/python -m liagm.cli layout ra_pair`,
@@ -49,12 +60,12 @@ gm/ID.
 
 | folder | holds |
 |---|---|
-| liagm/ | the tool: kit, ngspice runner, cells, command line; layout/ holds the gdstk primitives and the layout check |
+| liagm/ | the tool: kit, ngspice runner, tables, cells, command line; layout/ holds the gdstk primitives and the layout check, sizing/ the first pass, netlist, DC and .op check |
 | templates/ | Jinja2 netlist templates |
-| specs/ | sizes of the cells |
+| specs/ | sizes of the cells, design targets of ra_cl |
 | benches/ | ngspice decks; probes/ holds the review probes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the cells' datasheet section and the design review table |
+| doc/ | datasheet sections (cells, tables, sizing) and the design review table |
 | tests/ | pytest; cases/ holds own inputs, faults/ the planted faults |
 
 ## Tools it needs

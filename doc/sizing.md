@@ -91,3 +91,144 @@ M8P and M8N, MBQ and MRA. VBPC is a pfet diode MBD at M7's density below
 the resistor RBP, so M8's source-drain voltage is RBP·I. VBNC is a nfet
 diode MBN at M6's density above the resistor RBN, so M5's drain sits at
 RBN·I. Both drops are the choice vds_source_v of specs/ra_cl.toml.
+
+## 2. First pass
+
+`liagm size specs/ra_cl.toml --vdd 1.2 --beta 0.33 --cload 1p` (also `make
+ra_cl`) sizes every device from the gm/ID tables (doc/tables.md). The
+specification file specs/ra_cl.toml holds the aims (each cited by its row of
+signoff/ra_cl.limits.toml), the free variables with their bounds, the
+design choices and the device groups. A group is one mirror family: its
+members share device, L and finger width, and its gm/ID is the density of
+its reference at tt, 27 °C and 1.2 V. A garbled or incomplete spec file is
+an error that names the key.
+
+Finger counts are whole. Each family's reference takes the fingers that
+carry its current at the group's gm/ID. Every member then takes the fingers
+that carry its own current at the reference's gate voltage and at its own
+VDS, so channel-length modulation is sized in. The pair halves have an even
+count. The VICM replicas take 1/40 of the pair's and of M3's fingers, and
+their currents follow from the finger counts.
+
+The DC point of every node is solved from the tables at each of the 27
+points (tt, ss and ff at -40, 27 and 125 °C and 1.08, 1.2 and 1.32 V), with
+the output CM held by the CM loop. The small-signal figures follow from the
+tables at that point.
+
+| figure | how |
+|---|---|
+| A1 | gm1/(gm3 + gds3 + gds1 + gds4/(1 + (gm4 + gmb4)·R4)) |
+| a0 | A1·gm5·(Rout of the n cascode ∥ Rout of the p cascode) |
+| ugf, pm | loop gain β·A(f) of the two-node model (X and the output) with the n cascode's pole, phase unwrapped from 1 kHz |
+| noise | 2·(S1 + S3 + S4,deg + (S5 + S8)·(G1/gm5)²)/gm1², divided by (β·G)², with every S the table's drain noise at 1 MHz |
+| settle | 0.2 V·(CL + Cc)/I8 + ln(1000)/(2π·ugf) |
+| idd | the sum of the VDD branches and IBIAS |
+| cm_error | (I_tail - I_DR)/gm of one sense device |
+
+Three hand equations move the free variables, each at the worst of the 27
+points for its row, over six passes with damped steps inside the bounds.
+The pair current follows gm1 from noise, gm1 = 2·(S1/gm1)·F/(vn·β·G)². Cc
+follows the crossover, fc = β·gm1/(2π·Ceff) with
+Ceff = Cc + (G1/gm5)·(CL + Cc). The output-stage current follows gm5 from
+the phase margin, with the second pole a1/a2 of the two-node denominator.
+tests/test_sizing.py holds each equation to a figure worked by hand
+within 10 %.
+
+## 3. Device table
+
+The sizes below are those of `make ra_cl` at commit d38fed7. The operating
+point is tt, 27 °C, 1.2 V, and the noise column gives the share of the
+input-referred noise power (both sides of a pair on its P row).
+
+| device | type | W (um) | L (um) | fingers | gm/ID (1/V) | gm (mS) | noise |
+|---|---|---|---|---|---|---|---|
+| M0 | pfet_01v8_lvt | 5144 | 2.0 | 1286 | 11.9 | 10.92 | |
+| M1P, M1N | pfet_01v8_lvt | 344 | 0.35 | 172 | 9.9 | 4.556 | 42.8 % |
+| M3P, M3N | nfet_01v8_lvt | 96 | 0.5 | 48 | 19.9 | 1.822 | 22.8 % |
+| M4P, M4N | nfet_01v8_lvt | 152 | 0.5 | 76 | 16.3 | 5.990 | 13.2 % |
+| M5P, M5N | nfet_01v8_lvt | 278 | 0.5 | 139 | 20.2 | 4.935 | 16.2 % |
+| M6P, M6N | nfet_01v8_lvt | 50 | 0.5 | 25 | 12.9 | 3.147 | |
+| M7P, M7N | pfet_01v8_lvt | 1198 | 2.0 | 599 | 11.9 | 2.915 | |
+| M8P, M8N | pfet_01v8_lvt | 1428 | 2.0 | 357 | 11.8 | 2.878 | 5.0 % |
+| MSA1 to MSB2 | nfet_03v3_nvt | 8 | 0.9 | 4 | 18.8 | 0.089 | |
+
+The resistors and capacitors of the same run are listed below.
+
+| part | value | drawn |
+|---|---|---|
+| R4P, R4N | 556 Ω | res_high_po, 5.73 by 8.51 um |
+| R4D | 20.0 kΩ | res_high_po, 0.35 by 19.1 um |
+| RBP, RBN | 25.0 kΩ | res_high_po, 0.35 by 24.1 um |
+| RX | 106.7 kΩ | res_high_po, 0.35 by 106.1 um |
+| CCP, CCN | 0.265 pF | cap_mim_m3_1, 11.36 by 11.36 um |
+
+The free variables ended at a pair current of 450 uA per side (its upper
+bound), 240 uA per output branch and Cc = 0.265 pF.
+
+## 4. Predicted figures
+
+The table gives the first pass's prediction for each binding row, worst
+over the 27 points (idd at 1.2 V only), from the same run. These are the
+tables' predictions, not bench measurements.
+
+| row | predicted | worst at | limit |
+|---|---|---|---|
+| a0 | 58.4 dB | ff/125 °C/1.08 V | ≥ 60 dB |
+| ugf | 105.5 MHz | ff/125 °C/1.08 V | ≥ 100 MHz |
+| pm | 60.5° | ss/-40 °C/1.32 V | ≥ 60° |
+| noise | 11.90 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 nV/√Hz |
+| settle | 13.55 ns | ss/125 °C/1.08 V | ≤ 15 ns |
+| idd | 1.622 mA | ff/125 °C/1.2 V | ≤ 1.5 mA |
+| cm_error | +8.8 mV | ff/125 °C/1.32 V | ±25 mV |
+
+Rows a0 and idd are predicted to miss. Noise and idd pull against each
+other, so the pair current sits at its bound, and the tail current rises
+by 9 % from tt/27 °C to ff/125 °C because M0 works at a larger VSD than its
+diode MBP. The refine and the benches take these up.
+
+## 5. DC at the 27 points
+
+`liagm dc build/ra_cl` (run by `liagm size`) simulates the rendered netlist
+at every point with one ngspice .op, the differential loop closed by an
+ideal unity follower from VICM, and writes build/ra_cl/dc.md and dc.json.
+The worst VDS - Vdsat margins of the same run are given below.
+
+| device | worst margin | at |
+|---|---|---|
+| M1P, M1N | 46 mV | ff/125 °C/1.08 V |
+| M8P, M8N | 61 mV | ff/125 °C/1.08 V |
+| M6P, M6N | 97 mV | ss/125 °C/1.08 V |
+| MSA2, MSB2 | 9 mV | ss/-40 °C/1.08 V |
+| MB3 | 9 mV | ss/-40 °C/1.08 V |
+| MBQ | -7 mV | ss/125 °C/1.08 V |
+
+One point has a device out of saturation: MBQ, the source of the VBNC
+branch, at ss/125 °C/1.08 V. I5/I3 stays within 0.954 to 1.035 of its
+design ratio 2.670 at all 27 points. The simulated output CM offset lies
+between -15.5 mV (ss/-40 °C/1.08 V) and +14.1 mV (ff/125 °C/1.32 V), and
+the CM sense output G4 reaches 0.878 V at ss/-40 °C/1.08 V with 125 mV
+left across MLM.
+
+## 6. .op agreement
+
+`liagm opcheck build/ra_cl` looks every device up in the tables at its
+recorded design point (current per finger, VDS and VSB at tt, 27 °C,
+1.2 V) and compares gm and ID with one ngspice .op of the rendered netlist.
+A difference above 5 % is a miss, and a miss that is not on
+tests/cases/op_known_misses.toml (with its reason) fails the command. In
+the same run, all 72 comparisons of the 36 devices agreed within 5 %, and
+the largest difference was -1.1 % (gm of M3R). The known-miss list is
+empty. The planted fault tests/faults/pfet_table.patch makes every nfet
+look-up read the pfet table. Applied to a copy of the same build, it made
+opcheck miss gm on 21 nfet devices by +62 to +122 %, and opcheck failed.
+
+## 7. Limits
+
+- The first pass runs with nominal resistors and capacitors, and the DC
+  points with each corner's res and cap files of the specification.
+- The noise sub-grid spans VDS 0.15 to 1 V at VSB 0. Outside it the
+  nearest edge stands in, with the density scaled by gm.
+- The predicted settling is a slew-plus-first-order estimate with no
+  ringing term.
+- The first pass drops the junction capacitance of the drains, which the
+  tables do not hold.
