@@ -72,7 +72,7 @@ def _size(args) -> int:
     from liagm.sizing import size, spec
     loaded = spec.load(args.spec)
     out = Path(args.out or f"build/{loaded.name}")
-    command = "liagm size " + " ".join(args.argv)
+    command = "liagm " + " ".join(args.argv)
     return size.size(loaded, out, Path(args.tables), args.vdd, args.beta, args.cload, command,
                      jobs=args.jobs, known=Path(args.known))
 

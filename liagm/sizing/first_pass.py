@@ -14,7 +14,7 @@ from liagm.sizing import circuit, equations
 from liagm.sizing.circuit import ROSTER, Sizes, SizingError
 from liagm.sizing.spec import Spec
 
-OUTER = 6           # passes of the equations over the 27 points
+OUTER = 10          # passes of the equations over the 27 points
 TT = ("tt", 27.0)
 
 # VDS and VSB at which each group's density is read before the first DC
@@ -57,8 +57,7 @@ def design_currents(spec: Spec, v: dict) -> dict:
     i3 = c["load_share"] * i1
     ib, it = c["branch_ua"] * 1e-6, c["sense_tail_ua"] * 1e-6
     i4d = c["sense_gain"] * it
-    r = c["replica_ratio"]
-    i1r, i3r = i1 / r, i3 / r
+    i1r, i3r = i1 / c["replica_pair"], i3 / c["replica_load"]
     return {
         "M0": 2 * i1, "M1P": i1, "M1N": i1, "M3P": i3, "M3N": i3, "M4P": i1 - i3, "M4N": i1 - i3,
         "M5P": i8, "M5N": i8, "M6P": i8, "M6N": i8, "M7P": i8, "M7N": i8, "M8P": i8, "M8N": i8,
@@ -138,8 +137,8 @@ def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
 def _replicas(spec: Spec, currents: dict, f: dict) -> None:
     """Replica fingers first, then their currents from the finger ratio, so
     that a replica keeps its original's density whatever the rounding."""
-    ratio = spec.choice["replica_ratio"]
-    for replica, original in (("M1R", "M1P"), ("M3R", "M3P")):
+    for replica, original, ratio in (("M1R", "M1P", spec.choice["replica_pair"]),
+                                     ("M3R", "M3P", spec.choice["replica_load"])):
         f[replica] = max(1, round(f[original] / ratio))
         currents[replica] = currents[original] * f[replica] / f[original]
     currents["MRS"] = currents["M1R"]
@@ -152,8 +151,8 @@ def resistors(spec: Spec, currents: dict) -> dict:
         "R4P": c["deg_m4_v"] / currents["M4P"],
         "R4N": c["deg_m4_v"] / currents["M4N"],
         "R4D": c["deg_m4_v"] / currents["M4D"],
-        "RBP": c["vds_source_v"] / currents["MB3"],
-        "RBN": c["vds_source_v"] / currents["MBQ"],
+        "RBP": c["vsd_m8_v"] / currents["MB3"],
+        "RBN": c["vds_m5_v"] / currents["MBQ"],
         "RX":  c["vsd_pair_v"] / currents["M3R"],
     }
 
@@ -257,7 +256,21 @@ def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float |
         lag = (math.degrees(math.atan(fc / (d["M5P"]["gm_s"] / (2 * math.pi * max(sizes.cc_f, 1e-16)))))
                + math.degrees(math.atan(2 * math.pi * fc * f.cn5_f / (d["M6P"]["gm_s"] + d["M6P"]["gmb_s"]))))
         gm5 = equations.gm5_from_pm(t["pm"].aim, fc, f.g1_s, f.gout_s, f.cx_f, f.cl_f, sizes.cc_f, lag)
-        stage2 = v["stage2_ua"] * (gm5 / d["M5P"]["gm_s"] if math.isfinite(gm5) and gm5 > 0 else 1.0)
+        need = [gm5 / d["M5P"]["gm_s"] if math.isfinite(gm5) and gm5 > 0 else 0.0]
+
+        # the margin alone would let gm5 fall; the crossover at the least Cc
+        # and the slew of the settling estimate hold it up
+        f = results[worst["ugf"][0]]
+        d = f.devices
+        least = spec.variables["cc_pf"].low * 1e-12
+        room = f.beta * d["M1P"]["gm_s"] / (2 * math.pi * fc) - least
+        need.append(f.g1_s * (f.cl_f + least) / room / d["M5P"]["gm_s"] if room > 0 else math.inf)
+        f = results[worst["settle"][0]]
+        budget = t["settle"].aim * 1e-9 - math.log(1000) / (2 * math.pi * fc)
+        swing = params["vstep_out"] / 2
+        i8 = swing * (f.cl_f + sizes.cc_f) / budget if budget > 0 else math.inf
+        need.append(i8 / f.devices["M8P"]["id_a"])
+        stage2 = v["stage2_ua"] * max(need)
 
         # damped steps, held inside the bounds
         var = spec.variables

@@ -122,7 +122,7 @@ def dc_points(folder: Path, tables_folder: Path | None = None, jobs: int = 1) ->
         tag = " (d)" if n in DIODES else ""
         out.append(f"{n + tag:<10}  {margins[n][k]:7.3f}  {_label(points[k]):<17}  {len(below)}")
     out += ["", "Per point:",
-            "point              worst device  margin V  I5/I3 / design  X V    TAIL V  VICM V  out CM mV  idd mA",
+            "point              worst device  margin V  I5/I3 / design  X V    VSD1 V  VICM V  out CM mV  idd mA",
             "-----------------  ------------  --------  --------------  -----  ------  ------  ---------  ------"]
     for i, p in enumerate(points):
         n = min(counted, key=lambda name: margins[name][i])
@@ -130,7 +130,7 @@ def dc_points(folder: Path, tables_folder: Path | None = None, jobs: int = 1) ->
         if below:
             starved.append((_label(p), below))
         out.append(f"{_label(p):<17}  {n:<12}  {margins[n][i]:8.3f}  {ratios[i]:14.3f}  {p['nodes']['XP']:5.3f}  "
-                   f"{p['nodes']['TAIL']:6.3f}  {p['nodes']['VICM']:6.3f}  {cm[i]:9.1f}  {p['idd_a'] * 1e3:6.3f}")
+                   f"{p['nodes']['TAIL'] - p['nodes']['XP']:6.3f}  {p['nodes']['VICM']:6.3f}  {cm[i]:9.1f}  {p['idd_a'] * 1e3:6.3f}")
     out.append("")
     if starved:
         out.append(f"Points with a device out of saturation: {len(starved)} of {len(points)}")

@@ -90,7 +90,7 @@ loads the pfet diode MBP, whose gate VBP drives the tail M0, the sources
 M8P and M8N, MBQ and MRA. VBPC is a pfet diode MBD at M7's density below
 the resistor RBP, so M8's source-drain voltage is RBP·I. VBNC is a nfet
 diode MBN at M6's density above the resistor RBN, so M5's drain sits at
-RBN·I. Both drops are the choice vds_source_v of specs/ra_cl.toml.
+RBN·I. The drops are the choices vsd_m8_v and vds_m5_v of specs/ra_cl.toml.
 
 ## 2. First pass
 
@@ -121,7 +121,7 @@ tables at that point.
 | a0 | A1·gm5·(Rout of the n cascode ∥ Rout of the p cascode) |
 | ugf, pm | loop gain β·A(f) of the two-node model (X and the output) with the n cascode's pole, phase unwrapped from 1 kHz |
 | noise | 2·(S1 + S3 + S4,deg + (S5 + S8)·(G1/gm5)²)/gm1², divided by (β·G)², with every S the table's drain noise at 1 MHz |
-| settle | 0.2 V·(CL + Cc)/I8 + ln(1000)/(2π·ugf) |
+| settle | 0.4 V·(CL + Cc)/I8 + ln(1000)/(2π·ugf), 0.4 V being the move of each side |
 | idd | the sum of the VDD branches and IBIAS |
 | cm_error | (I_tail - I_DR)/gm of one sense device |
 
@@ -130,7 +130,9 @@ points for its row, over six passes with damped steps inside the bounds.
 The pair current follows gm1 from noise, gm1 = 2·(S1/gm1)·F/(vn·β·G)². Cc
 follows the crossover, fc = β·gm1/(2π·Ceff) with
 Ceff = Cc + (G1/gm5)·(CL + Cc). The output-stage current follows gm5 from
-the phase margin, with the second pole a1/a2 of the two-node denominator.
+the phase margin, with the second pole a1/a2 of the two-node denominator,
+and is held at least where the crossover can be met with Cc at its lower
+bound and where the settling estimate's slew fits its aim.
 tests/test_sizing.py holds each equation to a figure worked by hand
 within 10 %.
 
