@@ -33,7 +33,8 @@ the project's issue list.
        and rail (pfet pair, nfet M3 and M5), and the first pass solves every
        node at all 27 points.
      - closed (issue 5): ``liagm dc build/ra_cl`` prints the VDS - Vdsat
-       margin of every device at the 27 points (doc/sizing.md, section 5),
+       margin of every device at the 27 points ("First-pass sizing of ra_cl",
+       section 5),
        and ``tests/test_sizing.py::test_i5_over_i3_holds_its_design_ratio_at_every_point``
        holds I5/I3 within 20 % of its design ratio (0.954 to 1.035 in
        ``make ra_cl``)
@@ -124,7 +125,8 @@ the project's issue list.
        holds the look-up against a direct .noise within 10 % (thermal part
        2.53 and 2.58 times 8kT/(3gm) at gm/ID 14, L 0.5 um); issue 5: the
        first pass takes every device's noise from the tables and prints the
-       current at 27 points (doc/sizing.md, sections 2 and 4); open, issue
+       current at 27 points ("First-pass sizing of ra_cl", sections 2 and
+       4); open, issue
        10: the block's noise hand check against .noise within 20 % at tt
    * - 9
      - fault builds re-size
@@ -235,7 +237,101 @@ the project's issue list.
        (``tests/test_check.py::test_two_row_arrays_with_a_common_centroid_pass``
        and ``test_two_row_arrays_without_one_fail``)
 
-2. Cases run on the kit's models
+2. Review of the changed circuit
+================================
+
+The first pass of issue 5 changed the plan's circuit in three places: the
+CM sense is a native differential-difference pair directly on SNSP, SNSN
+and VOCM, the VICM replica lifts its pfet's source above a replica of X by
+a resistor RX, and VBP comes from a plain pfet diode ("First-pass sizing
+of ra_cl", section 1). One fresh reviewer read only the specification and the plan
+with these changes, and ran seven short ngspice decks at test sizes of its
+own choosing. It closed no loop in simulation. The table gives its five
+findings and what the sized design of ``make ra_cl`` (commit e9fd6e0)
+shows for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 19
+     - sense pair headroom and range
+     - With pfet diode loads at 2.5 uA/um the native sense devices have
+       5 mV of VDS at ss/-40 °C/1.08 V. At ±0.2 V per side, the ends of the
+       0.8 V step, both pairs steer fully and the CM transconductance falls
+       6 to 80 times, so the CM loop nearly opens at the ends of every
+       full-scale step (sim, reviewer's sizes).
+     - high
+     - Loads at low density (MLS and MLR at L 1.2 um, gm/ID 14) are in the
+       sized design. Degenerating each sense pair between split tails for a
+       range beyond ±0.3 V is not done yet, because it multiplies the CM
+       error of finding 20.
+     - partly closed (issue 5): the DC table gives MSA2 and MSB2 11 mV and
+       MSA1 and MSB1 29 mV of margin at ss/-40 °C/1.08 V, all in
+       saturation; open, issues 10 and 11: rows settle and cm_pm on the
+       step and loop benches at 27 points, and the degenerated sense
+   * - 20
+     - CM error from bookkeeping
+     - The CM loop settles where I5 = I8, so the output CM error is the
+       missing DR current over the sense transconductance, which stage 2's
+       gain does not reduce. With MLM at L 0.35 um its current strays by
+       0.63 to 1.61 times, which gives 54 to 110 mV against ±25 mV (sim,
+       reviewer's sizes); mismatch passes through the same lever.
+     - high
+     - MLR and MLM at L 1.2 um in the sized design. Gain in the CM path (a
+       mirror-loaded sense driving G4 through a compensated stage), or a
+       tracking fixed part of I4 with a small CMFB trim, is the next step.
+     - partly closed (issue 5): the 27-point DC table gives an output CM
+       offset of -11.8 to +13.2 mV without mismatch; open, issue 10: rows
+       cm_error and cm_error_mc on the ol bench, and issue 11: gain in the
+       CM path if they miss
+   * - 21
+     - G4 pole against the CM crossover
+     - M4D, degenerated, has about a quarter of its gm and drives the
+       gates of M4P and M4N, 2n times its size. The G4 pole sits at 30 to
+       34 MHz for n = 20 (sim, reviewer's sizes), below the CM crossover
+       that the sense's transconductance implies, so row cm_pm fails.
+     - high
+     - Not fixed: the sized design has n = 38 (M4D 2 fingers, M4 76),
+       which puts the pole lower still. A capacitor across R4D, or a
+       smaller CMFB share of I4, are the fixes to try against the loop
+       bench.
+     - open, issue 10: row cm_pm on the loop bench at 27 points
+   * - 22
+     - replica VSD from a difference
+     - MRA feeds both RX and M1R, so I3R = I(MRA) - I(MRS). At 1/40 of the
+       pair and of M3 each, an error in I(MRA) reaches VSD1 five times
+       over, and VSD1 ran from 0.08 V (ss/-40 °C/1.08 V, pair out of
+       saturation) to 0.44 V (ff/125 °C/1.32 V) (sim, reviewer's sizes).
+     - high
+     - M1R runs at 1/160 of a pair half and M3R at 1/6 of M3, so RX carries
+       about five times M1R's current, and MRA is at L 2 um.
+     - closed (issue 5): ``liagm dc build/ra_cl`` prints VSD1 at every
+       point, 0.232 to 0.333 V over the 27 points, the pair in saturation
+       at all of them (40 mV least margin, ff/125 °C/1.08 V)
+   * - 23
+     - plain diode bias spread
+     - MBP sits at VSD = VSG while M8 sits near 0.2 V and M0 at
+       VDD - X - VSD1, so at L 0.35 um the copies stray by 0.60 to 1.21 of
+       their ratio over the corners; stage 2 loses 13 % at -40 °C and gains
+       11 to 20 % at 125 °C, which takes row idd to 1.46 to 1.5 mA. The
+       resistor-set cascode drops follow res_high_po's +14 % and -15 %
+       corners (sim, reviewer's sizes).
+     - medium
+     - The source family is at L 2 um in the sized design. A reference at
+       matched VSD (a wide-swing cascode does not fit: VSG of MBP falls to
+       0.29 V at ff/125 °C) is left to the refine.
+     - partly closed (issue 5): the DC table's idd at 1.2 V runs from
+       1.256 mA (ss/-40 °C) to 1.495 mA (ff/125 °C), with each corner's
+       res and cap files; open, issue 11: row idd with margin at 125 °C
+
+3. Cases run on the kit's models
 ================================
 
 Two cases of the second round were first filed from a reading of the plan

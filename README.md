@@ -29,8 +29,9 @@ build/ra_cl/ra_cl.spice (`liagm render build/ra_cl`), simulates its DC point
 at the 27 PVT points of the specification (`liagm dc build/ra_cl`) and holds
 the tables' gm and ID against one ngspice .op at tt (`liagm opcheck
 build/ra_cl`, which fails on a miss above 5 % that is not on
-tests/cases/op_known_misses.toml). doc/sizing.md gives the circuit, the
-method and the figures of the present sizing.
+tests/cases/op_known_misses.toml). The datasheet section "First-pass
+sizing of ra_cl" gives the circuit, the method and the figures of the
+present sizing.
 
 The input pair's layout is held to its own check, `liagm check-layout`: the
 gate-area centroids of the two halves coincide within a grid step, each row

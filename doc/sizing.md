@@ -71,12 +71,14 @@ and the first pass predicts it at every point.
 ### 1.3 VICM replica
 
 VICM must sit at X - VSG1 + VSD1, with VSD1 the pair's chosen
-source-drain voltage (0.2 V), at every corner. MRA (a pfet source) feeds
+source-drain voltage (the choice vsd_pair_v), at every corner. MRA (a pfet source) feeds
 node XS. From XS a resistor RX carries the current of M3R, a nfet diode at
 M3's density, so XS sits RX·I3R above a replica of X. M1R, a pfet at the
 pair's density in its own n-well tied to XS, is diode-connected from XS to
 VICM, and MRS sinks its current. VICM = X + RX·I3R - VSG1, and the pair's
-VSD is RX·I3R. The replica runs at 1/40 of the pair's and of M3's current.
+VSD is RX·I3R (0.26 V). MRA feeds both RX and M1R, so I3R is a
+difference of two currents; M1R runs at 1/160 of a pair half's current
+and M3R at 1/6 of M3's, which keeps I3R at about five times I1R.
 The plan's words do not fix the replica's wiring. A replica whose pfet
 drain sits at the replica of X would need VICM below X by VSG1 - VSD1,
 which a passive network cannot take from the replica without the level
@@ -95,7 +97,7 @@ RBN·I. The drops are the choices vsd_m8_v and vds_m5_v of specs/ra_cl.toml.
 ## 2. First pass
 
 `liagm size specs/ra_cl.toml --vdd 1.2 --beta 0.33 --cload 1p` (also `make
-ra_cl`) sizes every device from the gm/ID tables (doc/tables.md). The
+ra_cl`) sizes every device from the gm/ID tables ("gm/ID tables of the sky130A devices"). The
 specification file specs/ra_cl.toml holds the aims (each cited by its row of
 signoff/ra_cl.limits.toml), the free variables with their bounds, the
 design choices and the device groups. A group is one mirror family: its
@@ -107,8 +109,9 @@ Finger counts are whole. Each family's reference takes the fingers that
 carry its current at the group's gm/ID. Every member then takes the fingers
 that carry its own current at the reference's gate voltage and at its own
 VDS, so channel-length modulation is sized in. The pair halves have an even
-count. The VICM replicas take 1/40 of the pair's and of M3's fingers, and
-their currents follow from the finger counts.
+count. The VICM replica M1R takes 1/160 of the pair's fingers and M3R 1/6 of M3's,
+so that RX carries five times the current of M1R, and the replicas'
+currents follow from the finger counts.
 
 The DC point of every node is solved from the tables at each of the 27
 points (tt, ss and ff at -40, 27 and 125 °C and 1.08, 1.2 and 1.32 V), with
@@ -126,7 +129,7 @@ tables at that point.
 | cm_error | (I_tail - I_DR)/gm of one sense device |
 
 Three hand equations move the free variables, each at the worst of the 27
-points for its row, over six passes with damped steps inside the bounds.
+points for its row, over ten passes with damped steps inside the bounds.
 The pair current follows gm1 from noise, gm1 = 2·(S1/gm1)·F/(vn·β·G)². Cc
 follows the crossover, fc = β·gm1/(2π·Ceff) with
 Ceff = Cc + (G1/gm5)·(CL + Cc). The output-stage current follows gm5 from
@@ -138,21 +141,21 @@ within 10 %.
 
 ## 3. Device table
 
-The sizes below are those of `make ra_cl` at commit d38fed7. The operating
+The sizes below are those of `make ra_cl` at commit e9fd6e0. The operating
 point is tt, 27 °C, 1.2 V, and the noise column gives the share of the
 input-referred noise power (both sides of a pair on its P row).
 
 | device | type | W (um) | L (um) | fingers | gm/ID (1/V) | gm (mS) | noise |
 |---|---|---|---|---|---|---|---|
-| M0 | pfet_01v8_lvt | 5144 | 2.0 | 1286 | 11.9 | 10.92 | |
-| M1P, M1N | pfet_01v8_lvt | 344 | 0.35 | 172 | 9.9 | 4.556 | 42.8 % |
-| M3P, M3N | nfet_01v8_lvt | 96 | 0.5 | 48 | 19.9 | 1.822 | 22.8 % |
-| M4P, M4N | nfet_01v8_lvt | 152 | 0.5 | 76 | 16.3 | 5.990 | 13.2 % |
-| M5P, M5N | nfet_01v8_lvt | 278 | 0.5 | 139 | 20.2 | 4.935 | 16.2 % |
-| M6P, M6N | nfet_01v8_lvt | 50 | 0.5 | 25 | 12.9 | 3.147 | |
-| M7P, M7N | pfet_01v8_lvt | 1198 | 2.0 | 599 | 11.9 | 2.915 | |
-| M8P, M8N | pfet_01v8_lvt | 1428 | 2.0 | 357 | 11.8 | 2.878 | 5.0 % |
-| MSA1 to MSB2 | nfet_03v3_nvt | 8 | 0.9 | 4 | 18.8 | 0.089 | |
+| M0 | pfet_01v8_lvt | 5148 | 2.0 | 1287 | 11.9 | 10.92 | |
+| M1P, M1N | pfet_01v8_lvt | 344 | 0.35 | 172 | 9.9 | 4.564 | 40.0 % |
+| M3P, M3N | nfet_01v8_lvt | 96 | 0.5 | 48 | 19.9 | 1.828 | 21.3 % |
+| M4P, M4N | nfet_01v8_lvt | 152 | 0.5 | 76 | 16.3 | 5.986 | 12.3 % |
+| M5P, M5N | nfet_01v8_lvt | 214 | 0.5 | 107 | 20.2 | 3.691 | 20.2 % |
+| M6P, M6N | nfet_01v8_lvt | 38 | 0.5 | 19 | 13.0 | 2.379 | |
+| M7P, M7N | pfet_01v8_lvt | 896 | 2.0 | 448 | 11.9 | 2.180 | |
+| M8P, M8N | pfet_01v8_lvt | 1068 | 2.0 | 267 | 11.8 | 2.152 | 6.2 % |
+| MSA1 to MSB2 | nfet_03v3_nvt | 8 | 0.9 | 4 | 18.3 to 18.8 | 0.089 to 0.094 | |
 
 The resistors and capacitors of the same run are listed below.
 
@@ -160,12 +163,13 @@ The resistors and capacitors of the same run are listed below.
 |---|---|---|
 | R4P, R4N | 556 Ω | res_high_po, 5.73 by 8.51 um |
 | R4D | 20.0 kΩ | res_high_po, 0.35 by 19.1 um |
-| RBP, RBN | 25.0 kΩ | res_high_po, 0.35 by 24.1 um |
-| RX | 106.7 kΩ | res_high_po, 0.35 by 106.1 um |
-| CCP, CCN | 0.265 pF | cap_mim_m3_1, 11.36 by 11.36 um |
+| RBP | 25.0 kΩ | res_high_po, 0.35 by 24.1 um |
+| RBN | 18.0 kΩ | res_high_po, 0.35 by 17.1 um |
+| RX | 17.3 kΩ | res_high_po, 0.35 by 16.4 um |
+| CCP, CCN | 0.095 pF | cap_mim_m3_1, 6.76 by 6.76 um |
 
 The free variables ended at a pair current of 450 uA per side (its upper
-bound), 240 uA per output branch and Cc = 0.265 pF.
+bound), 179 uA per output branch and Cc = 0.095 pF.
 
 ## 4. Predicted figures
 
@@ -175,41 +179,45 @@ tables' predictions, not bench measurements.
 
 | row | predicted | worst at | limit |
 |---|---|---|---|
-| a0 | 58.4 dB | ff/125 °C/1.08 V | ≥ 60 dB |
-| ugf | 105.5 MHz | ff/125 °C/1.08 V | ≥ 100 MHz |
-| pm | 60.5° | ss/-40 °C/1.32 V | ≥ 60° |
-| noise | 11.90 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 nV/√Hz |
-| settle | 13.55 ns | ss/125 °C/1.08 V | ≤ 15 ns |
-| idd | 1.622 mA | ff/125 °C/1.2 V | ≤ 1.5 mA |
-| cm_error | +8.8 mV | ff/125 °C/1.32 V | ±25 mV |
+| a0 | 58.3 dB | ff/125 °C/1.08 V | ≥ 60 dB |
+| ugf | 104.4 MHz | ff/125 °C/1.08 V | ≥ 100 MHz |
+| pm | 63.1° | ss/-40 °C/1.32 V | ≥ 60° |
+| noise | 12.41 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 nV/√Hz |
+| settle | 13.99 ns | ff/125 °C/1.08 V | ≤ 15 ns |
+| idd | 1.498 mA | ff/125 °C/1.2 V | ≤ 1.5 mA |
+| cm_error | +8.0 mV | ff/125 °C/1.32 V | ±25 mV |
 
-Rows a0 and idd are predicted to miss. Noise and idd pull against each
-other, so the pair current sits at its bound, and the tail current rises
-by 9 % from tt/27 °C to ff/125 °C because M0 works at a larger VSD than its
-diode MBP. The refine and the benches take these up.
+Rows a0 and noise are predicted to miss. Noise and idd pull against each
+other, so the pair current sits at its bound. The tail current rises by
+about 9 % from tt/27 °C to ff/125 °C because M0 works at a larger VSD than
+its diode MBP, and the ten passes of the equations had not settled (the
+output-stage current and Cc were still falling by 1 to 8 % a pass). The
+refine and the benches take these up. A1 runs from 1.58 to 1.96 over the
+27 points (1.85 at ss/-40 °C/1.08 V, 1.69 at ff/125 °C/1.32 V).
 
 ## 5. DC at the 27 points
 
 `liagm dc build/ra_cl` (run by `liagm size`) simulates the rendered netlist
 at every point with one ngspice .op, the differential loop closed by an
 ideal unity follower from VICM, and writes build/ra_cl/dc.md and dc.json.
-The worst VDS - Vdsat margins of the same run are given below.
+No device that is not diode-connected is out of saturation at any point
+in the same run. The smallest VDS - Vdsat margins are given below.
 
 | device | worst margin | at |
 |---|---|---|
-| M1P, M1N | 46 mV | ff/125 °C/1.08 V |
-| M8P, M8N | 61 mV | ff/125 °C/1.08 V |
-| M6P, M6N | 97 mV | ss/125 °C/1.08 V |
-| MSA2, MSB2 | 9 mV | ss/-40 °C/1.08 V |
 | MB3 | 9 mV | ss/-40 °C/1.08 V |
-| MBQ | -7 mV | ss/125 °C/1.08 V |
+| MSA2, MSB2 | 11 mV | ss/-40 °C/1.08 V |
+| MSA1, MSB1 | 29 mV | ss/-40 °C/1.08 V |
+| M1P, M1N | 40 mV | ff/125 °C/1.08 V |
+| M8P, M8N | 61 mV | ff/125 °C/1.08 V |
+| MBQ | 64 mV | ss/125 °C/1.08 V |
+| M5P, M5N | 78 mV | ff/125 °C/1.08 V |
 
-One point has a device out of saturation: MBQ, the source of the VBNC
-branch, at ss/125 °C/1.08 V. I5/I3 stays within 0.954 to 1.035 of its
-design ratio 2.670 at all 27 points. The simulated output CM offset lies
-between -15.5 mV (ss/-40 °C/1.08 V) and +14.1 mV (ff/125 °C/1.32 V), and
-the CM sense output G4 reaches 0.878 V at ss/-40 °C/1.08 V with 125 mV
-left across MLM.
+I5/I3 stays within 0.958 to 1.037 of its design ratio 1.987 at all 27
+points. The pair's VSD, set by the VICM replica, runs from 0.232 to
+0.333 V. The simulated output CM offset lies between -11.8 mV
+(ss/-40 °C/1.08 V) and +13.2 mV (ff/125 °C/1.32 V), and the CM sense
+output G4 reaches 0.871 V at ss/-40 °C/1.08 V with 133 mV left across MLM.
 
 ## 6. .op agreement
 
@@ -219,10 +227,13 @@ recorded design point (current per finger, VDS and VSB at tt, 27 °C,
 A difference above 5 % is a miss, and a miss that is not on
 tests/cases/op_known_misses.toml (with its reason) fails the command. In
 the same run, all 72 comparisons of the 36 devices agreed within 5 %, and
-the largest difference was -1.1 % (gm of M3R). The known-miss list is
-empty. The planted fault tests/faults/pfet_table.patch makes every nfet
-look-up read the pfet table. Applied to a copy of the same build, it made
-opcheck miss gm on 21 nfet devices by +62 to +122 %, and opcheck failed.
+the largest difference was -1.0 % (gm of the sense devices MSA1 and
+MSB1). The known-miss list is empty. The planted fault
+tests/faults/pfet_table.patch makes every nfet look-up read the pfet
+table. Applied to a copy of an earlier build of this design (commit
+d38fed7), it made opcheck miss gm on 21 nfet devices by +62 to +122 %,
+and opcheck failed. The faults check of `signoff run signoff/ra_cl.toml`
+repeats it on every run.
 
 ## 7. Limits
 
