@@ -459,8 +459,7 @@ def _plane_step(table: Table, a: int, b: int, j: int, c: int, key: str, value: f
                 return k, float(math.log(value / lo) / math.log(hi / lo))
         raise TableError(f"{device}: ID = {value:g} A per finger is outside the table's range "
                          f"({max(current[0], 0):.3g} to {current[-1]:.3g} A) {where}")
-    k, t = _bracket(vgs, value, device, "vgs", "V")
-    return k, t
+    return _bracket(vgs, value, device, "vgs", "V")
 
 
 def _on_plane(table: Table, a: int, b: int, j: int, c: int, key: str, value: float, device: str) -> dict:

@@ -3,16 +3,13 @@
 # =============================================================================
 from __future__ import annotations
 
-import itertools
-import json
 import math
-import tomllib
 from pathlib import Path
 
 from liagm import tables
 from liagm.sizing import circuit, equations
 from liagm.sizing.circuit import ROSTER, Sizes, SizingError
-from liagm.sizing.spec import Spec
+from liagm.sizing.spec import Spec, read_toml
 
 OUTER = 10          # passes of the equations over the 27 points
 TT = ("tt", 27.0)
@@ -28,7 +25,7 @@ HINT = {"pair": 0.25, "source": 0.2, "load": 0.55, "sink": 0.4, "cascode_n": 0.3
 # -----------------------------------------------------------------------------
 def conditions(limits: Path) -> dict:
     """Corner params and the PVT points of the binding rows."""
-    data = tomllib.loads(Path(limits).read_text())
+    data = read_toml(Path(limits), "limits file", SizingError)
     corners = data.get("corner", [])
     if not corners:
         raise SizingError(f"{limits}: no [[corner]]")

@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import json
 import math
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from liagm import ngspice, tables
 from liagm.sizing import first_pass
 from liagm.sizing.circuit import SizingError
 from liagm.sizing.netlist import read_sizing
+from liagm.sizing.spec import read_toml
 
 TOLERANCE = 0.05
 QUANTITIES = ("id", "gm", "vds", "vdsat", "vgs")
@@ -177,12 +177,7 @@ def known_misses(path: Path | None) -> dict:
     if path is None:
         return {}
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"known-miss list {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise SizingError(f"known-miss list {path} is not TOML: {err}") from None
+    data = read_toml(path, "known-miss list", SizingError)
     listed = {}
     for k, entry in enumerate(data.get("miss", [])):
         for key in ("device", "quantity", "reason"):

@@ -110,25 +110,27 @@ def _section(table: dict, key: str, where: str) -> dict:
     return table[key]
 
 
+def read_toml(path: Path, what: str, error=SpecError) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise error(f"{what} {path} is not TOML: {err}") from None
+
+
 def _limits(path: Path, where: str) -> dict:
     if not path.is_file():
         raise SpecError(f"{where}: block.limits names {path}, which is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise SpecError(f"{where}: limits file {path} is not TOML: {err}") from None
+    data = read_toml(path, f"{where}: limits file")
     return {row["name"]: row for row in data.get("spec", []) if "name" in row}
 
 
 def load(path: Path | str, root: Path | None = None) -> Spec:
     path = Path(path)
     where = str(path)
-    if not path.is_file():
-        raise SpecError(f"{where}: spec file is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise SpecError(f"{where}: not TOML: {err}") from None
+    data = read_toml(path, "spec file")
 
     block = _section(data, "block", where)
     name = _text(block, "name", f"{where}: block")
