@@ -313,7 +313,7 @@ shows for each.
      - M1R runs at 1/160 of a pair half and M3R at 1/6 of M3, so RX carries
        about five times M1R's current, and MRA is at L 2 um.
      - closed (issue 5): ``liagm dc build/ra_cl`` prints VSD1 at every
-       point, 0.232 to 0.333 V over the 27 points, the pair in saturation
+       point, 0.231 to 0.333 V over the 27 points, the pair in saturation
        at all of them (40 mV least margin, ff/125 °C/1.08 V)
    * - 23
      - plain diode bias spread

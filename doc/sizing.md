@@ -214,7 +214,7 @@ in the same run. The smallest VDS - Vdsat margins are given below.
 | M5P, M5N | 78 mV | ff/125 °C/1.08 V |
 
 I5/I3 stays within 0.958 to 1.037 of its design ratio 1.987 at all 27
-points. The pair's VSD, set by the VICM replica, runs from 0.232 to
+points. The pair's VSD, set by the VICM replica, runs from 0.231 to
 0.333 V. The simulated output CM offset lies between -11.8 mV
 (ss/-40 °C/1.08 V) and +13.2 mV (ff/125 °C/1.32 V), and the CM sense
 output G4 reaches 0.871 V at ss/-40 °C/1.08 V with 133 mV left across MLM.
