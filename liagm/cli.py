@@ -86,7 +86,7 @@ def _opcheck(args) -> int:
 
 def _dc(args) -> int:
     from liagm.sizing import opcheck
-    print(opcheck.dc_points(Path(args.folder), Path(args.tables), jobs=args.jobs)["text"])
+    print(opcheck.dc_points(Path(args.folder), jobs=args.jobs)["text"])
     return 0
 
 
@@ -148,7 +148,6 @@ def main(argv=None) -> int:
 
     p = sub.add_parser("dc", help="the rendered block's .op at every PVT point of its specification")
     p.add_argument("folder")
-    p.add_argument("--tables", default="build/tables")
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     p.set_defaults(fn=_dc)
 

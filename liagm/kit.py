@@ -155,7 +155,7 @@ class Resistor:
     name: str
     model: str
     sheet_ohm: float     # body, per square
-    head_ohm: float      # both heads, per um of width
+    head_ohm: float      # head resistance times width, ohm um
     head_dw_um: float    # head width over the body's
     body_dl_um: float    # body length over the drawn
     body_dw_um: float    # body width over the drawn

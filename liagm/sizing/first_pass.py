@@ -197,12 +197,6 @@ def _hints(op) -> dict:
     return {name: (vds, vsb) for name, (current, vgs, vds, vsb) in op.bias.items()}
 
 
-def _mirror_hints(hints: dict) -> dict:
-    pairs = {"M1N": "M1P", "M3N": "M3P", "M4N": "M4P", "M5N": "M5P", "M6N": "M6P", "M7N": "M7P",
-             "M8N": "M8P", "MSB1": "MSA1", "MSB2": "MSA2", "MTB": "MTA"}
-    return {**hints, **{a: hints[b] for a, b in pairs.items() if b in hints}}
-
-
 def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float | None, log=print) -> dict:
     cond = conditions(spec.limits)
     params = dict(cond["params"])
@@ -221,7 +215,7 @@ def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float |
     for step in range(OUTER + 1):
         sizes = build_sizes(spec, v, hints, folder)
         op = circuit.solve_dc(sizes, *typical)
-        hints = _mirror_hints(_hints(op))
+        hints = _hints(op)
         sizes = build_sizes(spec, v, hints, folder)
         results = evaluate(sizes, points, params, spec.choice["pm_points"])
         worst = worst_points(results, cond["idd_vdd"])

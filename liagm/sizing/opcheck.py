@@ -82,10 +82,10 @@ def run_op(args) -> dict:
 # DC at the PVT points
 # -----------------------------------------------------------------------------
 def _label(point) -> str:
-    return f"{point['corner']}/{point['temp']:g} C/{point['vdd']:g} V"
+    return first_pass._label((point["corner"], point["temp"], point["vdd"]))
 
 
-def dc_points(folder: Path, tables_folder: Path | None = None, jobs: int = 1) -> dict:
+def dc_points(folder: Path, jobs: int = 1) -> dict:
     folder = Path(folder)
     rec = read_sizing(folder)
     netlist = folder / f"{rec['block']}.spice"

@@ -126,7 +126,7 @@ def points_table(rec: dict) -> str:
     lines = ["point               A1     a0 dB  ugf MHz  pm deg  noise nV  settle ns  idd mA  cm mV",
              "-----------------  -----  ------  -------  ------  --------  ---------  ------  ------"]
     for p in rec["points"]:
-        label = f"{p['corner']}/{p['temp']:g} C/{p['vdd']:g} V"
+        label = first_pass._label((p["corner"], p["temp"], p["vdd"]))
         lines.append(f"{label:<17}  {p['a1']:5.2f}  {p['a0']:6.1f}  {p['ugf']:7.1f}  {p['pm']:6.1f}  "
                      f"{p['noise']:8.2f}  {p['settle']:9.2f}  {p['idd']:6.3f}  {p['cm_error']:6.1f}"
                      + (f"  {'; '.join(p['flags'])}" if p["flags"] else ""))
@@ -157,7 +157,7 @@ def size(spec: Spec, out: Path, tables: Path, vdd: float, beta, cload, command: 
     log(f"{spec.name}: wrote {path}")
 
     log("")
-    dc = opcheck.dc_points(out, tables, jobs=jobs)
+    dc = opcheck.dc_points(out, jobs=jobs)
     log(dc["text"])
     log("")
     check = opcheck.opcheck(out, tables, known=known)
