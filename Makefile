@@ -10,11 +10,13 @@ NETLISTS := $(foreach c,$(CELLS),build/$(c)/$(c).spice)
 SOURCES  := $(wildcard liagm/*.py liagm/layout/*.py) specs/cells.toml
 TABLES   := build/tables/.done
 RA_CL    := build/ra_cl/sizing.json
+VICM     := build/ra_cl/vicm_tolerance.md
+BENCHES  := $(wildcard benches/*.sp) benches/operating_point.inc $(wildcard liagm/bench/*.py)
 SIZING   := $(wildcard liagm/sizing/*.py) liagm/tables.py liagm/kit.py liagm/ngspice.py \
             specs/ra_cl.toml templates/ra_cl.spice.j2 tests/cases/op_known_misses.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cells tables ra_cl check signoff test clean
+.PHONY: all cells tables ra_cl vicm-tolerance check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -58,6 +60,14 @@ $(RA_CL): $(VENV)/.done $(TABLES) $(SIZING)
 	$(PYTHON) -m liagm.cli size specs/ra_cl.toml --vdd 1.2 --beta 0.33 --cload 1p --jobs $(JOBS)
 
 # -----------------------------------------------------------------------------
+# Input CM tolerance: window, replica offset, ol and step at its ends
+# -----------------------------------------------------------------------------
+vicm-tolerance: $(VICM)
+
+$(VICM): $(RA_CL) $(BENCHES) signoff/ra_cl.limits.toml
+	$(PYTHON) -m liagm.cli vicm build/ra_cl --jobs $(JOBS)
+
+# -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 check: cells $(RA_CL)
@@ -71,8 +81,9 @@ signoff: cells $(RA_CL)
 	echo "--- signoff/pending"; cat signoff/pending; exit $$rc
 
 test: cells tables $(RA_CL)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 	$(MAKE) --no-print-directory check
+	$(MAKE) --no-print-directory vicm-tolerance
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -9,7 +9,8 @@ The plan of liagm went through two rounds of design review. The first was
 held on the plan before any work was filed, and the second after the first
 central cells were drawn, on the pins, operating points and budgets. The
 table below carries every finding of both rounds in the project's words,
-with its severity, the fix, and the test or run that covers it. A row that
+with its severity, the fix, and the test or run that covers it. The third
+round, held on the sized circuit, is in section 4. A row that
 is still open names the issue that will close it. Issue numbers are those of
 the project's issue list.
 
@@ -46,8 +47,13 @@ the project's issue list.
      - high
      - One bench include holds IBIAS, VOCM and the DC network; a DC servo
        closes only the differential loop; the input CM comes from VICM.
-     - open, issue 10: a test that every bench's .op input and output CM
-       agree within 1 mV
+     - closed (issue 10): benches/operating_point.inc ties the input CM to
+       VICM through 100 GΩ noiseless conductances and closes only the
+       differential DC loop by a servo;
+       ``tests/test_bench.py::test_every_bench_sits_at_the_same_operating_point``
+       holds VICM, the input CM and the output CM of the five benches within
+       1 mV at tt/27 °C/1.2 V, and ``test_the_input_cm_is_vicm`` the input CM
+       at VICM within 0.1 mV
    * - 3
      - CM loop inside the block
      - With the CM sense wired to the outputs inside ra_cl, a probe at the
@@ -56,8 +62,13 @@ the project's issue list.
      - high
      - The sense inputs SNSP and SNSN are pins that the parent joins to
        OUTP and OUTN, so the probes at the outputs break both loops.
-     - open, issue 10: the loop bench's cm_ugf_mhz and cm_pm_deg, and a test
-       against a CM step's rise time
+     - partly closed (issue 10): the loop bench's double injection at the
+       outputs, the sense pins on the load side, prints cm_ugf_mhz and
+       cm_pm_deg at 27 points in ``signoff run signoff/ra_cl.toml``
+       (48 to 72 MHz, -69.4 to -53.8°, doc/benches.md section 3); the test
+       against a CM step's rise time,
+       ``tests/test_bench.py::test_cm_ugf_agrees_with_the_rise_of_a_cm_step``,
+       is a listed miss while the CM loop is unstable (issue 17)
    * - 4
      - mult
      - The kit's models use ``mult`` only in the mismatch term, so a device
@@ -127,8 +138,10 @@ the project's issue list.
        2.53 and 2.58 times 8kT/(3gm) at gm/ID 14, L 0.5 um); issue 5: the
        first pass takes every device's noise from the tables and prints the
        current at 27 points ("First-pass sizing of ra_cl", sections 2 and
-       4); open, issue
-       10: the block's noise hand check against .noise within 20 % at tt
+       4); closed (issue 10):
+       ``tests/test_bench.py::test_noise_agrees_with_the_hand_formula``
+       holds the noise bench (8.99 nV/√Hz) to the first pass's formula with
+       the tables' densities (8.95 nV/√Hz) within 20 % at tt/27 °C/1.2 V
    * - 9
      - fault builds re-size
      - A fault built through ``liagm size`` re-runs the refine, which takes
@@ -150,7 +163,10 @@ the project's issue list.
      - partly closed (issue 4): noise on a sub-grid of 2 VDS values by
        30 gm/ID points per L and finger width; ``liagm tables`` prints its
        run count and the points of every table, and doc/tables.md gives the
-       wall time; open, issue 10: the bench's counts
+       wall time; issue 10: every [[bench]] of signoff/ra_cl.toml has
+       ``minutes``, and a sign-off run holds 27 points of each of five
+       benches plus 40 samples of ol (doc/benches.md section 1); the CI wall
+       time is in the closing note of issue 10
    * - 11
      - phase wrap and voided runs
      - A wrapped phase can read as a large margin under miller_open, and a
@@ -159,8 +175,12 @@ the project's issue list.
      - high
      - Phase unwrapped from the lowest frequency, defined figures when there
        is no crossing, a run voided only by a real simulation failure.
-     - open, issue 10: measurement tests on ideal two-pole, unstable
-       three-pole and first-order circuits
+     - closed (issue 10): liagm/bench/measure.py applies the rules of
+       doc/benches.md section 2, and tests/test_measure.py holds them on
+       ideal circuits of tests/cases/: a two-pole loop (45.08° by hand,
+       45.081° measured), an unstable three-pole loop, a loop that never
+       reaches 0 dB, a wrapped phase, first-order steps and both orders of
+       the slower edge; a garbled or truncated waveform file fails
    * - 12
      - input CM window
      - The input CM lived only in the bench include, and a parent would reset
@@ -170,8 +190,11 @@ the project's issue list.
      - An output pin VICM made by a replica of one pair half and its M3;
        benches tie the input CM to it; the pin table, symbol, LEF and
        datasheet state it.
-     - open, issue 10 (``liagm:bench:vicm_tolerance`` on signoff/pending);
-       the probe of §2 below shows the case on the kit's models
+     - partly closed (issue 10): VICM runs from 0.235 V at ss/-40 °C/1.08 V
+       to 0.567 V at ff/125 °C/1.32 V, and the benches tie the input CM to
+       it at every point (``make vicm-tolerance``, doc/benches.md
+       section 5); ``liagm:bench:vicm_tolerance`` stays on signoff/pending
+       because row settle is missed at the tolerance's ends
    * - 13
      - noise budget without the loads
      - The first budget counted the pair alone at 27 °C with gm1 2 mS; with
@@ -179,8 +202,10 @@ the project's issue list.
      - high
      - The budget redone at 125 °C with the loads, stage 2 and Cin tied to
        gm1, from the tables' noise density.
-     - open, issues 5 and 10 (``ra_cl:spec:noise`` on signoff/pending); the
-       probe of §2 below shows the case on the kit's models
+     - open, issue 11: the noise bench at 27 points gives 6.87 to
+       12.66 nV/√Hz, over row noise at 3 points (12.66 at ff/125 °C/1.08 V,
+       ``ra_cl:spec:noise/schematic``); the probe of §3 below shows the case
+       on the kit's models
    * - 14
      - crossover and node X
      - X is a low-impedance node, so the effective compensation capacitance
@@ -191,8 +216,11 @@ the project's issue list.
      - Cc from the full two-pole expression (about 0.2 to 0.3 pF);
        miller_open stands as a listed miss for row 2 if the design passes
        without Cc.
-     - open, issues 10 and 12: the loop bench at 27 points, the ugf hand
-       check, the miller_open fault run
+     - partly closed (issue 10): the loop bench at 27 points gives 90.2 to
+       162.2 MHz with Cc 0.095 pF, and
+       ``tests/test_bench.py::test_ugf_and_pm_agree_with_beta_times_the_open_loop_gain``
+       holds it to β·A(f) (127.4 against 130.7 MHz, 61.0 against 63.9° at
+       tt/27 °C/1.2 V); open, issue 12: the miller_open fault run
    * - 15
      - A1 without the pair's gds
      - At the pair's VSD of about 0.25 V, gm/gds of pfet_01v8_lvt is 4 to 7,
@@ -203,8 +231,10 @@ the project's issue list.
      - partly closed (issue 5): the first pass computes A1 as written and
        prints it at all 27 points (1.58 to 1.96; 1.85 at ss/-40 °C/1.08 V
        and 1.69 at ff/125 °C/1.32 V in ``make ra_cl`` at commit e9fd6e0);
-       open, issue 10: the
-       a0 hand check against gm and gds at .op
+       closed (issue 10):
+       ``tests/test_bench.py::test_a0_agrees_with_gm_and_gds_at_the_operating_point``
+       (A1 1.81 and A2 1542 from one .op give 68.92 dB against the ol
+       bench's 68.61 dB at tt/27 °C/1.2 V)
    * - 16
      - load noise factor
      - A plain M4 at gm/ID 5 lifts the noise factor to 2.8 at ss/125 °C, and
@@ -215,8 +245,8 @@ the project's issue list.
      - partly closed (issue 5): M4 is degenerated by 0.2 V (556 Ω), and
        the DC table of ``make ra_cl`` at commit e9fd6e0 shows the CMFB
        output G4 at 0.871 V at ss/-40 °C/1.08 V with 133 mV left across
-       MLM; open, issue 10: the noise bench at 27
-       points
+       MLM; issue 10: the noise bench at 27 points gives 6.87 to
+       12.66 nV/√Hz, 3 points over row noise (open, issue 11)
    * - 17
      - input CM tolerance
      - At ss/-40 °C/1.08 V the pair and tail share VDD - X, about 0.41 V,
@@ -225,7 +255,12 @@ the project's issue list.
      - medium
      - The tolerance is computed from the window with the replica's offset
        (about ±25 mV); a lower X or a low-VSD tail widens it.
-     - open, issue 10 (``liagm:bench:vicm_tolerance``)
+     - partly closed (issue 10): ``make vicm-tolerance`` computes the window
+       (-71.1 to +70.9 mV around VICM at ss/-40 °C/1.08 V, 142 mV wide
+       because X sits lower than the plan assumed) and the replica's offset
+       (σ 14.2 mV over 40 samples), which leave ±28.2 mV; a0 and cm_error
+       are met at both ends at ss/-40 °C/1.08 V and ff/125 °C/1.32 V, settle
+       is not (``liagm:bench:vicm_tolerance``, doc/benches.md section 5)
    * - 18
      - floorplan
      - The plan's floorplan still placed an NMOS pair in the middle, which
@@ -279,8 +314,9 @@ shows for each.
        error of finding 20.
      - partly closed (issue 5): the DC table gives MSA2 and MSB2 11 mV and
        MSA1 and MSB1 29 mV of margin at ss/-40 °C/1.08 V, all in
-       saturation; open, issues 10 and 11: rows settle and cm_pm on the
-       step and loop benches at 27 points, and the degenerated sense
+       saturation; issue 10: rows settle and cm_pm miss at all 27 points on
+       the step and loop benches (open, issue 17), and the degenerated
+       sense is not built
    * - 20
      - CM error from bookkeeping
      - The CM loop settles where I5 = I8, so the output CM error is the
@@ -293,9 +329,11 @@ shows for each.
        mirror-loaded sense driving G4 through a compensated stage), or a
        tracking fixed part of I4 with a small CMFB trim, is the next step.
      - partly closed (issue 5): the 27-point DC table gives an output CM
-       offset of -11.8 to +13.2 mV without mismatch; open, issue 10: rows
-       cm_error and cm_error_mc on the ol bench, and issue 11: gain in the
-       CM path if they miss
+       offset of -11.8 to +13.2 mV without mismatch; issue 10: on the ol
+       bench row cm_error is met at 27 points (-12.0 to +12.2 mV) and row
+       cm_error_mc over 40 samples (-14.8 to +13.6 mV) on the schematic;
+       the lever through the sense's transconductance stays, and gain in
+       the CM path is left to issues 11 and 17
    * - 21
      - G4 pole against the CM crossover
      - M4D, degenerated, has about a quarter of its gm and drives the
@@ -307,7 +345,8 @@ shows for each.
        which puts the pole lower still. A capacitor across R4D, or a
        smaller CMFB share of I4, are the fixes to try against the loop
        bench.
-     - open, issue 10: row cm_pm on the loop bench at 27 points
+     - open, issue 17: row cm_pm on the loop bench misses at all 27 points
+       (-69.4 to -53.8°, ``ra_cl:spec:cm_pm/schematic``)
    * - 22
      - replica VSD from a difference
      - MRA feeds both RX and M1R, so I3R = I(MRA) - I(MRS). At 1/40 of the
@@ -382,3 +421,107 @@ was not run at ff or below 125 °C, its Cin omits the Miller share of cgd, and
 its tail, CMFB loop and degeneration resistor are ideal; the input CM case
 holds M4 at a fixed share of the side current, so X falls as the tail
 starves.
+
+4. Third round: the sized circuit
+=================================
+
+The third round was held after the first-pass sizing landed, on the
+netlist that ``make ra_cl`` renders at commit 3676d70. Its findings came
+from a loop-gain probe at the gates, a closed-loop .noise, ``liagm size``
+on spec variants and one fresh reviewer who simulated the circuit at limits
+and mode changes. The table gives each finding and what the benches of
+issue 10 show for it. A figure named "loop bench", "ol bench" or "step
+bench" comes from ``signoff run signoff/ra_cl.toml`` on the schematic,
+doc/benches.md section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 24
+     - CM loop unstable
+     - Broken at the sense pins the CM loop has 66 dB at DC and crosses
+       near 58 MHz with -45 to -62° of margin, and a 2 ns CM pulse grows
+       into a ±0.5 V oscillation. DR and G4 add poles below the CM
+       crossover.
+     - high
+     - CM loop gain and inner poles sized in the first pass, ≥ 45° at every
+       point with its crossover below the differential one; a kick bench.
+     - open, issue 17: the loop bench gives -69.4 to -53.8° at 27 points,
+       crossing at 48 to 72 MHz (``ra_cl:spec:cm_pm/schematic``); the kick
+       bench is not written (``liagm:bench:kick``)
+   * - 25
+     - power-up
+     - With VDD and IBIAS ramped in 1 us or 10 ns the output CM ends 59 to
+       529 mV from VOCM at five points, and VBP stays near VDD for about
+       1 us after a 10 ns ramp.
+     - high
+     - A start-up path with no ideal element; a powerup bench.
+     - open, issue 17 (``liagm:bench:powerup``)
+   * - 26
+     - step at the swing's edge
+     - The 0.8 Vpp step never settles in 60 ns, and at its peaks M5 leaves
+       saturation and the summing-node CM leaves the pair's window.
+     - high
+     - Fixed by 24; then the headroom of the plan's section 2.3 holds.
+     - open, issue 17: the step bench prints the whole 60 ns window at all
+       27 points (``ra_cl:spec:settle/schematic``) and the summing-node CM
+       swing during the steps (180 mV at tt/27 °C/1.2 V); the swing bench
+       puts the 6 dB gain drop at 0.40 to 0.88 Vpp, inside the 0.8 V step at
+       most points
+   * - 27
+     - bias headroom
+     - MB3 has 9 mV and the sense devices 11 mV of VDS - Vdsat at
+       ss/-40 °C/1.08 V.
+     - medium
+     - ≥ 50 mV on every device not diode-connected at 27 points.
+     - open, issue 17: the first pass's DC table
+   * - 28
+     - idd margin
+     - 1.495 mA at ff/125 °C/1.2 V, 0.3 % under row idd.
+     - medium
+     - The refine minimises idd with margin; constant-gm bias and the load
+       share move current.
+     - open, issue 11: the ol bench gives 1.255 to 1.494 mA at the 9 points
+       of row idd, met on the schematic with 0.4 % margin
+   * - 29
+     - no junctions
+     - The netlist has no AD, AS, PD or PS, so no drain or source junction
+       is simulated; with them the crossover fell 12 to 14 %.
+     - high
+     - AD, AS, PD and PS as drawn in every netlist; junctions in the first
+       pass.
+     - open, issue 18; the benches' figures in doc/benches.md are without
+       junctions
+   * - 30
+     - crossover model
+     - The first pass's ugf is 5 to 13.5 % high and its pm up to 3.2° high
+       against the loop probe.
+     - high
+     - Crossover and pm model held to the loop bench within 5 % and 2°.
+     - open, issue 18: the loop bench gives 90.2 MHz at ff/125 °C/1.08 V
+       against the first pass's 104.4 MHz, and 59.9° at ss/-40 °C/1.32 V
+       against its 63.1°
+   * - 31
+     - crossover spread
+     - Under constant bias currents the loop crosses at 90 MHz at
+       ff/125 °C/1.08 V and 163 MHz at ss/-40 °C/1.32 V.
+     - medium
+     - A constant-gm reference as a way out; the refine moves the load share
+       and the pair's VSD.
+     - open, issue 11: the loop bench gives the same ends, 90.2 and
+       162.2 MHz
+   * - 32
+     - silent sizing
+     - ``liagm size`` exits 0 on predicted misses, and a few bad inputs end
+       in errors that name nothing to change.
+     - medium
+     - Figures marked against their rows, a summary of predicted misses,
+       errors that name what to change.
+     - open, issue 18

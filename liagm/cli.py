@@ -90,6 +90,16 @@ def _dc(args) -> int:
     return 0
 
 
+def _vicm(args) -> int:
+    from liagm.bench import vicm
+    folder = Path(args.folder)
+    result = vicm.study(folder, jobs=args.jobs, samples=args.samples)
+    text = vicm.report(result, command="liagm " + " ".join(args.argv))
+    (folder / "vicm_tolerance.md").write_text(text)
+    print(text, end="")
+    return 0
+
+
 def _capacitance(text: str) -> float:
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     value = text.strip().lower()
@@ -151,6 +161,12 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     p.set_defaults(fn=_dc)
 
+    p = sub.add_parser("vicm", help="input CM window and tolerance around VICM, ol and step at its ends")
+    p.add_argument("folder")
+    p.add_argument("--samples", type=int, default=40, help="mismatch samples for the replica's offset")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.set_defaults(fn=_vicm)
+
     p = sub.add_parser("check-layout", help="guard ring and centroid of an input pair")
     p.add_argument("gds")
     p.add_argument("cell")
@@ -195,7 +211,7 @@ def main(argv=None) -> int:
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.fn(args)
-    except (KitError, KeyError, ValueError, OSError, ngspice.NgspiceError) as e:
+    except (KitError, KeyError, ValueError, OSError, RuntimeError) as e:
         print(f"liagm {args.cmd}: error: {e}", file=sys.stderr)
         return 1
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from liagm import tables
+from liagm.bench.measure import loop_crossing as crossing
 from liagm.tables import TableError
 
 BOLTZMANN = 1.380649e-23
@@ -370,26 +371,6 @@ def loop_response(freq, beta, gm1, g1, cx, gm5, gout, cl, cc, pc):
     det = (g1 + s * (cx + cc)) * (gout + s * (cl + cc)) - (s * cc) * (s * cc - gm5 * h)
     vo = gm1 * (gm5 * h - s * cc) / det
     return beta * vo
-
-
-def crossing(freq, t) -> tuple:
-    """First downward crossing of |T| = 1 and the phase margin there, the
-    phase unwrapped from the lowest frequency. No crossing: (0, nan) when
-    the loop never reaches 1, (top, margin at top) when it stays above."""
-    mag = np.abs(t)
-    phase = np.degrees(np.unwrap(np.angle(t)))
-    phase -= 360.0 * round(phase[0] / 360.0)
-    if mag[0] < 1.0:
-        return 0.0, math.nan
-    below = np.flatnonzero(mag < 1.0)
-    if len(below) == 0:
-        return float(freq[-1]), float(180.0 + phase[-1])
-    k = int(below[0])
-    lm0, lm1 = math.log(mag[k - 1]), math.log(mag[k])
-    t_ = lm0 / (lm0 - lm1)
-    lf = math.log(freq[k - 1]) + t_ * (math.log(freq[k]) - math.log(freq[k - 1]))
-    ph = phase[k - 1] + t_ * (phase[k] - phase[k - 1])
-    return float(math.exp(lf)), float(180.0 + ph)
 
 
 def figures(sizes: Sizes, point: OperatingPoint, params: dict, pm_points: int = 2000) -> Figures:

@@ -6,10 +6,11 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
+from liagm import limits as limits_mod
 from liagm import tables
 from liagm.sizing import circuit, equations
 from liagm.sizing.circuit import ROSTER, Sizes, SizingError
-from liagm.sizing.spec import Spec, read_toml
+from liagm.sizing.spec import Spec
 
 OUTER = 10          # passes of the equations over the 27 points
 TT = ("tt", 27.0)
@@ -24,25 +25,7 @@ HINT = {"pair": 0.25, "source": 0.2, "load": 0.55, "sink": 0.4, "cascode_n": 0.3
 # Test conditions of the specification
 # -----------------------------------------------------------------------------
 def conditions(limits: Path) -> dict:
-    """Corner params and the PVT points of the binding rows."""
-    data = read_toml(Path(limits), "limits file", SizingError)
-    corners = data.get("corner", [])
-    if not corners:
-        raise SizingError(f"{limits}: no [[corner]]")
-    typical = next((c for c in corners if c.get("process") == "tt"), None)
-    if typical is None or "params" not in typical:
-        raise SizingError(f"{limits}: no tt corner with params")
-    rows = {r["name"]: r for r in data.get("spec", [])}
-    if "a0" not in rows or "at" not in rows["a0"]:
-        raise SizingError(f"{limits}: row a0 names no temperatures and supplies")
-    at = rows["a0"]["at"]
-    temps = at["temp"] if isinstance(at["temp"], list) else [at["temp"]]
-    vdds = at["vdd"] if isinstance(at["vdd"], list) else [at["vdd"]]
-    rescap = {c["process"]: (c.get("res", "nom"), c.get("cap", "nom")) for c in corners}
-    points = [(c["process"], float(t), float(v)) for c in corners for t in temps for v in vdds]
-    idd_at = rows.get("idd", {}).get("at", {}).get("vdd", typical["vdd"])
-    return {"params": dict(typical["params"]), "points": points, "vdd_typical": float(typical["vdd"]),
-            "idd_vdd": float(idd_at if not isinstance(idd_at, list) else idd_at[0]), "rescap": rescap}
+    return limits_mod.conditions(limits, SizingError)
 
 
 # -----------------------------------------------------------------------------

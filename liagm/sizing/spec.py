@@ -4,16 +4,20 @@
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from liagm import kit as kitmod
 from liagm.kit import KitError
+from liagm.limits import read_toml as _read_toml
 
 
 class SpecError(ValueError):
     pass
+
+
+def read_toml(path: Path, what: str, error=SpecError) -> dict:
+    return _read_toml(path, what, error)
 
 
 GROUPS  = ("pair", "source", "load", "sink", "cascode_n", "cascode_p", "bias_n", "sense", "sense_load")
@@ -108,16 +112,6 @@ def _section(table: dict, key: str, where: str) -> dict:
     if not isinstance(table[key], dict):
         raise SpecError(f"{where}: {key} is not a section")
     return table[key]
-
-
-def read_toml(path: Path, what: str, error=SpecError) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"{what} {path} is missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise error(f"{what} {path} is not TOML: {err}") from None
 
 
 def _limits(path: Path, where: str) -> dict:

@@ -1,0 +1,137 @@
+# =============================================================================
+# post.py  figures from the waveforms a bench deck wrote
+# =============================================================================
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from liagm import ngspice
+from liagm.bench import measure
+from liagm.bench.measure import MeasureError
+
+
+def _vectors(folder: Path, name: str, need: tuple) -> dict:
+    raw = ngspice.read_raw(folder / name)
+    missing = [k for k in need if k not in raw]
+    if missing:
+        raise MeasureError(f"{folder / name} lacks {', '.join(missing)}")
+    return raw
+
+
+# -----------------------------------------------------------------------------
+# Loop gain
+# -----------------------------------------------------------------------------
+LOOP_VECTORS = ("frequency", "v(outp)", "v(outn)", "v(op)", "v(on)", "i(vzp)", "i(vzn)")
+
+
+def loop_gain(folder: Path, mode: str) -> tuple[np.ndarray, np.ndarray]:
+    runs = {}
+    for kind in ("v", "i"):
+        raw = _vectors(folder, f"loop_{mode}_{kind}.raw", LOOP_VECTORS)
+        runs[kind] = {"r": (raw["v(outp)"], raw["v(outn)"]), "f": (raw["v(op)"], raw["v(on)"]),
+                      "iz": (raw["i(vzp)"], raw["i(vzn)"]), "freq": raw["frequency"].real}
+    if not np.array_equal(runs["v"]["freq"], runs["i"]["freq"]):
+        raise MeasureError(f"{folder}: the {mode} runs were swept over different frequencies")
+    return runs["v"]["freq"], measure.double_injection(runs["v"], runs["i"], mode)
+
+
+def loop(folder: Path, args) -> dict:
+    out = {}
+    for mode, prefix in (("dm", ""), ("cm", "cm_")):
+        ugf, pm = measure.loop_crossing(*loop_gain(folder, mode))
+        out[f"{prefix}ugf_mhz"] = ugf / 1e6
+        out[f"{prefix}pm_deg"] = pm
+    return out
+
+
+# -----------------------------------------------------------------------------
+# Step
+# -----------------------------------------------------------------------------
+STEP_VECTORS = ("time", "v(vd)", "v(outp)", "v(outn)", "v(inp)", "v(inn)")
+
+
+def edges(time, source) -> list[tuple[float, float]]:
+    """(start time, change) of each ramp of a piecewise-linear source."""
+    moving = np.abs(np.diff(source)) > 1e-9
+    found, k = [], 0
+    while k < len(moving):
+        if moving[k]:
+            j = k
+            while j + 1 < len(moving) and moving[j + 1]:
+                j += 1
+            found.append((float(time[k]), float(source[j + 1] - source[k])))
+            k = j + 1
+        else:
+            k += 1
+    return found
+
+
+def step(folder: Path, args) -> dict:
+    if args.vstep is None:
+        raise MeasureError("the step's size is not given (--vstep or SIGNOFF_VSTEP_OUT)")
+    raw = _vectors(folder, "step.raw", STEP_VECTORS)
+    time = raw["time"].real
+    vod = (raw["v(outp)"] - raw["v(outn)"]).real
+    ramps = edges(time, raw["v(vd)"].real)
+    if len(ramps) < 2 or ramps[-2][1] <= 0 or ramps[-1][1] >= 0:
+        raise MeasureError(f"{folder}: the source does not end on a rising and a falling step "
+                           f"({len(ramps)} ramps)")
+    (t_rise, _), (t_fall, _) = ramps[-2], ramps[-1]
+    rise = measure.settle_time(time, vod, t_rise, t_fall, args.vstep)
+    fall = measure.settle_time(time, vod, t_fall, time[-1], -args.vstep)
+    vin_cm = (raw["v(inp)"] + raw["v(inn)"]).real / 2
+    during = time >= t_rise
+    return {"tsettle_ns": measure.worst_edge(rise, fall) * 1e9,
+            "tsettle_rise_ns": rise * 1e9, "tsettle_fall_ns": fall * 1e9,
+            "window_ns": (t_fall - t_rise) * 1e9,
+            "vin_cm_swing_mv": float(np.ptp(vin_cm[during])) * 1e3}
+
+
+# -----------------------------------------------------------------------------
+# Swing
+# -----------------------------------------------------------------------------
+SWING_VECTORS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)")
+
+
+def swing(folder: Path, args) -> dict:
+    raw = _vectors(folder, "swing.raw", SWING_VECTORS)
+    vod = (raw["v(outp)"] - raw["v(outn)"]).real
+    vid = (raw["v(inp)"] - raw["v(inn)"]).real
+    return {"vpp_diff": measure.swing(vod, vid)}
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
+KINDS = {"loop": loop, "step": step, "swing": swing}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m liagm.bench.post")
+    ap.add_argument("kind", choices=sorted(KINDS))
+    ap.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                    help="the run's folder (default $SIGNOFF_DIR)")
+    env_step = os.environ.get("SIGNOFF_VSTEP_OUT")
+    ap.add_argument("--vstep", type=float, default=float(env_step) if env_step else None,
+                    help="V, the differential output step (default $SIGNOFF_VSTEP_OUT)")
+    args = ap.parse_args(argv)
+    if not args.folder:
+        print("post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = KINDS[args.kind](Path(args.folder), args)
+    except (MeasureError, ngspice.NgspiceError) as err:
+        print(f"post {args.kind}: error: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+# =============================================================================
+# run.py  one bench deck at one PVT point, with its figures
+# =============================================================================
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from liagm import kit as kitmod
+from liagm import limits as limits_mod
+from liagm import ngspice
+
+ROOT    = Path(__file__).resolve().parent.parent.parent
+BENCHES = ROOT / "benches"
+LIMITS  = ROOT / "signoff" / "ra_cl.limits.toml"
+
+# the benches whose figures come from liagm.bench.post
+POST = {"loop", "step", "swing"}
+
+# the settings signoff runs its benches under, so that both converge alike
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+INCLUDE = re.compile(r"^\s*\.include\s+(benches/\S+)\s*$", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck_path(bench: str | Path) -> Path:
+    """A bench by name (benches/NAME.sp) or a deck by its path."""
+    path = Path(bench)
+    return path if path.suffix == ".sp" else BENCHES / f"{bench}.sp"
+
+
+def deck(bench: str | Path, netlist: Path, corner: str, temp: float, vdd: float,
+         overrides: dict | None = None, limits: Path = LIMITS, kit: str = "sky130A",
+         seed: int | None = None) -> str:
+    """The bench deck with the corner's models and params in front, its
+    project includes inlined, and overrides of their .params after them
+    (or in front of the deck where it includes none).
+    A seed switches the models' mismatch on and draws with it."""
+    path = deck_path(bench)
+    if not path.is_file():
+        raise BenchError(f"no bench deck {path}")
+    cond = limits_mod.conditions(limits, BenchError)
+    if corner not in cond["rescap"]:
+        raise BenchError(f"{limits} has no corner {corner!r}")
+    res, cap = cond["rescap"][corner]
+    title, _, body = path.read_text().partition("\n")
+
+    def inline(match):
+        text = (ROOT / match.group(1)).read_text()
+        extra = "".join(f".param {k} = {v}\n" for k, v in (overrides or {}).items())
+        return text + extra
+
+    body, count = INCLUDE.subn(inline, body)
+    if count == 0:
+        body = "".join(f".param {k} = {v}\n" for k, v in (overrides or {}).items()) + body
+    models = kitmod.get(kit).model_lines(corner, res, cap)
+    if seed is not None:
+        if ".param MC_MM_SWITCH=0" not in models:
+            raise BenchError(f"the {corner} models have no mismatch switch to set")
+        models = [".param MC_MM_SWITCH=1" if m == ".param MC_MM_SWITCH=0" else m for m in models]
+        models.append(f".option seed={int(seed)}")
+    head = [title, *models,
+            ".option threads=1", f".temp {temp:g}", f".param vdd = {vdd:g}",
+            *[f".param {k} = {v:g}" for k, v in cond["params"].items()],
+            f".include {Path(netlist).resolve()}"]
+    return "\n".join(head) + "\n" + body
+
+
+def run(bench: str | Path, netlist: Path, folder: Path, corner: str = "tt", temp: float = 27.0,
+        vdd: float = 1.2, overrides: dict | None = None, limits: Path = LIMITS,
+        seed: int | None = None) -> dict:
+    """Figures of one run: what the deck prints, then what post prints."""
+    folder = Path(folder)
+    text = deck(bench, netlist, corner, temp, vdd, overrides, limits, seed=seed)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    figures = ngspice.run(text, folder)
+    name = deck_path(bench).stem
+    if name in POST:
+        cond = limits_mod.conditions(limits, BenchError)
+        env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()),
+                   **{f"SIGNOFF_{k.upper()}": f"{v:g}" for k, v in cond["params"].items()})
+        proc = subprocess.run([sys.executable, "-m", "liagm.bench.post", name], cwd=ROOT, env=env,
+                              capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise BenchError(f"post {name} in {folder} failed: {proc.stderr.strip()}")
+        for line in proc.stdout.splitlines():
+            m = ngspice.FIGURE.match(line)
+            if not m:
+                raise BenchError(f"post {name} printed a line that is no figure: {line!r}")
+            figures[m.group(1)] = float(m.group(2))
+    return figures

@@ -1,0 +1,240 @@
+# =============================================================================
+# test_bench.py  ra_cl benches at tt against second simulations
+# =============================================================================
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from liagm import limits, ngspice
+from liagm.bench import measure, run, vicm
+
+ROOT    = Path(__file__).resolve().parent.parent
+BUILD   = ROOT / "build" / "ra_cl"
+NETLIST = BUILD / "ra_cl.spice"
+RUNS    = ROOT / "build" / "bench_check"
+BENCHES = ("ol", "loop", "noise", "step", "swing")
+TT      = ("tt", 27.0, 1.2)
+OP      = ("vicm_v", "vin_cm_v", "vout_cm_v")
+
+# A check here that the design misses today stays in and is marked, so that
+# it does not fail CI; each is listed in doc/benches.md, section 5.
+CM_UNSTABLE = pytest.mark.xfail(
+    reason="listed miss: the CM loop of the first-pass design is unstable (row cm_pm, issue 17)",
+    strict=False)
+
+
+def sizing() -> dict:
+    path = BUILD / "sizing.json"
+    assert path.is_file(), f"{path} is missing: run make ra_cl first"
+    return json.loads(path.read_text())
+
+
+def limit(row: str, key: str) -> float:
+    return limits.conditions(run.LIMITS)["rows"][row][key]
+
+
+@pytest.fixture(scope="module")
+def figures():
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make ra_cl first"
+    return {b: run.run(b, NETLIST, RUNS / b, *TT) for b in BENCHES}
+
+
+def op_values(names: list[str]) -> dict:
+    """Device quantities at the ol bench's operating point, from one .op."""
+    text = run.deck("ol", NETLIST, *TT)
+    body, _, _ = text.partition(".control")
+    lines = [".control", "op"]
+    for k, name in enumerate(names):
+        lines.append(f"let q{k} = {name}")
+        lines.append(f"print q{k}")
+    folder = RUNS / "op"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(run.SPICEINIT)
+    got = ngspice.run(body + "\n".join(lines + [".endc", ".end", ""]), folder)
+    return {name: got[f"q{k}"] for k, name in enumerate(names)}
+
+
+def second_order(fc_hz: float, pm_deg: float, time: np.ndarray) -> np.ndarray:
+    """Unit step response of the closed loop T/(1+T) for the two-pole loop
+    T = wt/(s (1 + s/w2)) that crosses at fc with margin pm:
+    w2 = wc tan(pm), wt = wc/sin(pm)."""
+    assert 0 < pm_deg < 90, f"a two-pole loop has a margin between 0 and 90 deg, not {pm_deg:.1f}"
+    wc = 2 * math.pi * fc_hz
+    w2 = wc * math.tan(math.radians(pm_deg))
+    wt = wc / math.sin(math.radians(pm_deg))
+    p1, p2 = np.roots([1.0, w2, wt * w2])
+    y = 1 + (p2 * np.exp(p1 * time) - p1 * np.exp(p2 * time)) / (p1 - p2)
+    return y.real
+
+
+# -----------------------------------------------------------------------------
+# One operating point for every bench
+# -----------------------------------------------------------------------------
+def test_every_bench_sits_at_the_same_operating_point(figures):
+    for name in OP:
+        values = [figures[b][name] for b in BENCHES]
+        assert max(values) - min(values) < 1e-3, f"{name}: {dict(zip(BENCHES, values))}"
+
+
+def test_the_input_cm_is_vicm(figures):
+    assert figures["ol"]["vin_cm_v"] == pytest.approx(figures["ol"]["vicm_v"], abs=1e-4)
+
+
+def test_the_bench_bias_current_is_the_sizing_s():
+    text = (ROOT / "benches" / "operating_point.inc").read_text()
+    m = re.search(r"^\.param\s+ibias\s*=\s*([\d.]+)u\s*$", text, re.M)
+    assert m, "benches/operating_point.inc sets no ibias in uA"
+    assert float(m.group(1)) * 1e-6 == pytest.approx(sizing()["ibias_a"], rel=1e-6)
+
+
+def test_each_step_window_is_four_times_the_settle_limit(figures):
+    assert figures["step"]["window_ns"] >= 4 * limit("settle", "max")
+
+
+# -----------------------------------------------------------------------------
+# Second simulations and hand figures at tt, 27 C, 1.2 V
+# -----------------------------------------------------------------------------
+def test_ugf_and_pm_agree_with_beta_times_the_open_loop_gain(figures):
+    # beta = cfb / (cfb + csamp + Cin), Cin the pair half's cgg at its
+    # design point; A(f) from the ol bench's sweep at the OTA's own pins
+    cond = limits.conditions(run.LIMITS)["params"]
+    m1 = next(d for d in sizing()["devices"] if d["name"] == "M1P")
+    beta = cond["cfb"] / (cond["cfb"] + cond["csamp"] + m1["design"]["cgg_f"])
+    raw = ngspice.read_raw(RUNS / "ol" / "ol_ac.raw")
+    a = (raw["v(outp)"] - raw["v(outn)"]) / (raw["v(inp)"] - raw["v(inn)"])
+    ugf, pm = measure.loop_crossing(raw["frequency"].real, beta * a)
+    assert figures["loop"]["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.1)
+    assert figures["loop"]["pm_deg"] == pytest.approx(pm, abs=5.0)
+
+
+def test_noise_agrees_with_the_hand_formula(figures):
+    # the first pass's figure at this point: 2 (S1 + S3 + S4' + stage 2
+    # referred through (G1/gm5)^2) / gm1^2 over (beta G)^2, each density
+    # from the tables at 1 MHz
+    point = next(p for p in sizing()["points"] if (p["corner"], p["temp"], p["vdd"]) == TT)
+    assert figures["noise"]["vn_nv"] == pytest.approx(point["noise"], rel=0.2)
+
+
+def test_a0_agrees_with_gm_and_gds_at_the_operating_point(figures):
+    names = {}
+    for d in sizing()["devices"]:
+        if d["name"] in ("M1P", "M3P", "M4P", "M5P", "M6P", "M7P", "M8P"):
+            for q in ("gm", "gds", "gmbs"):
+                names[(d["name"], q)] = f"@m.xdut.x{d['name'].lower()}.m{d['model']}[{q}]"
+    got = op_values(list(names.values()))
+    g = {key: abs(got[path]) for key, path in names.items()}
+    r4 = next(r["ohms"] for r in sizing()["resistors"] if r["name"] == "R4P")
+
+    deg = 1 + (g["M4P", "gm"] + g["M4P", "gmbs"]) * r4
+    g1 = g["M3P", "gm"] + g["M3P", "gds"] + g["M1P", "gds"] + g["M4P", "gds"] / deg
+    a1 = g["M1P", "gm"] / g1
+
+    def cascode(top, bottom):
+        return (1 / g[top, "gds"] + 1 / g[bottom, "gds"]
+                + (g[top, "gm"] + g[top, "gmbs"]) / (g[top, "gds"] * g[bottom, "gds"]))
+
+    a2 = g["M5P", "gm"] / (1 / cascode("M6P", "M5P") + 1 / cascode("M7P", "M8P"))
+    assert figures["ol"]["a0_db"] == pytest.approx(20 * math.log10(a1 * a2), abs=1.5)
+
+
+def test_vocm_err_agrees_with_the_dc_table(figures):
+    # liagm dc closes the differential loop by a unity follower of its own
+    path = BUILD / "dc.json"
+    assert path.is_file(), f"{path} is missing: run make ra_cl first"
+    points = json.loads(path.read_text())["points"]
+    p = next(p for p in points if p["point"] == "tt/27 C/1.2 V")
+    assert figures["ol"]["vocm_err_mv"] == pytest.approx(p["out_cm_mv"], abs=0.5)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_swing_ends_agree_with_the_ac_gain_there(figures, side):
+    # the ol bench with the servo holding V(OUTP,OUTN) at an end of the
+    # swing: its small-signal gain there is 6 dB below the gain at zero
+    end = side * figures["swing"]["vpp_diff"] / 2
+    there = run.run("ol", NETLIST, RUNS / f"ol_swing_{side:+d}", *TT, overrides={"vtarget": end})
+    assert figures["ol"]["a0_db"] - there["a0_db"] == pytest.approx(measure.SWING_DROP_DB, abs=1.0)
+
+
+@CM_UNSTABLE
+def test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew(figures):
+    # slew of one side by vstep_out/2 with M8's current into the load, then
+    # the last exit of the two-pole closed loop from the 0.1 % band
+    rec = sizing()
+    cond = limits.conditions(run.LIMITS)["params"]
+    i8 = next(d for d in rec["devices"] if d["name"] == "M8P")["design"]["id_a"]
+    cc = next(c for c in rec["capacitors"] if c["name"] == "CCP")["farads"]
+    m1 = next(d for d in rec["devices"] if d["name"] == "M1P")
+    cin = m1["design"]["cgg_f"]
+    cl = cond["cload"] + cond["cfb"] * (cond["csamp"] + cin) / (cond["cfb"] + cond["csamp"] + cin)
+    slew = cond["vstep_out"] / 2 * (cl + cc) / i8
+
+    time = np.linspace(0, 60e-9, 60001)
+    y = second_order(figures["loop"]["ugf_mhz"] * 1e6, figures["loop"]["pm_deg"], time)
+    linear = time[np.flatnonzero(np.abs(y - 1) > 1e-3)[-1]]
+    assert figures["step"]["tsettle_ns"] == pytest.approx((slew + linear) * 1e9, rel=0.35)
+
+
+@CM_UNSTABLE
+def test_cm_ugf_agrees_with_the_rise_of_a_cm_step(figures):
+    # a 1 mV step in front of both sense pins moves the output CM by about
+    # -1 mV; its 10 to 90 % rise against the two-pole closed loop's
+    folder = RUNS / "cm_step"
+    run.run(ROOT / "tests" / "cases" / "cm_step.sp", NETLIST, folder, *TT)
+    raw = ngspice.read_raw(folder / "cm_step.raw")
+    time = raw["time"].real
+    cm = ((raw["v(outp)"] + raw["v(outn)"]) / 2).real
+    moved = np.interp(5e-9, time, cm) - cm
+    after = time > 5e-9
+    t10 = time[after][np.flatnonzero(moved[after] > 0.1e-3)[0]]
+    t90 = time[after][np.flatnonzero(moved[after] > 0.9e-3)[0]]
+
+    model_t = np.linspace(0, 50e-9, 50001)
+    y = second_order(figures["loop"]["cm_ugf_mhz"] * 1e6, figures["loop"]["cm_pm_deg"], model_t)
+    rise = model_t[np.flatnonzero(y > 0.9)[0]] - model_t[np.flatnonzero(y > 0.1)[0]]
+    assert t90 - t10 == pytest.approx(rise, rel=0.3)
+
+
+# -----------------------------------------------------------------------------
+# Input CM window and replica offset
+# -----------------------------------------------------------------------------
+def test_window_edges_agree_with_the_headroom_in_the_dc_table():
+    # one sweep against the .op of liagm dc at dvicm = 0: with the pair's
+    # source following its gate, the low edge sits near -(VSD1 - 0.20 V)
+    # and the high edge near VSD0 - 0.15 V
+    point = ("ss", -40.0, 1.08)
+    _, (lo, hi) = vicm._window_run((NETLIST, RUNS / "window", point))
+    out = BUILD / "dc" / "ss_-40_1.08" / "run.out"
+    assert out.is_file(), f"{out} is missing: run make ra_cl first"
+    v = {}
+    for line in out.read_text().splitlines():
+        m = ngspice.FIGURE.match(line)
+        if m:
+            v[m.group(1)] = float(m.group(2))
+    vsd1, vsd0 = v["v__tail"] - v["v__xp"], point[2] - v["v__tail"]
+    assert lo == pytest.approx(-(vsd1 - vicm.VSD_PAIR_MIN), rel=0.3)
+    assert hi == pytest.approx(vsd0 - vicm.VSD_TAIL_MIN, rel=0.3)
+
+
+def test_replica_offset_agrees_with_its_devices_mismatch():
+    # VICM = XR + RX I3R - VSG(M1R): its spread is about the root sum of
+    # squares of VSG(M1R), VGS(M3R) and RX times MRA's current, each run
+    # alone over the same seeds
+    rec = sizing()
+    dev = {d["name"]: d for d in rec["devices"]}
+    params = {"vsg_mra": dev["MRA"]["design"]["vgs_v"], "vsd_mra": dev["MRA"]["design"]["vds_v"]}
+    for name in ("M1R", "M3R", "MRA"):
+        key = name.lower()
+        params |= {f"w_{key}": dev[name]["finger_w_um"], f"l_{key}": dev[name]["l_um"],
+                   f"m_{key}": dev[name]["fingers"], f"i_{key}": dev[name]["design"]["id_a"]}
+    rx = next(r["ohms"] for r in rec["resistors"] if r["name"] == "RX")
+    seeds = range(1, vicm.SAMPLES + 1)
+    alone = [run.run(ROOT / "tests" / "cases" / "replica_devices.sp", NETLIST, RUNS / f"replica_{s}", *TT,
+                     overrides=params, seed=s) for s in seeds]
+    spread = {k: np.std([a[k] for a in alone], ddof=1) for k in ("vsg_m1r_v", "vgs_m3r_v", "i_mra_a")}
+    hand = math.sqrt(spread["vsg_m1r_v"] ** 2 + spread["vgs_m3r_v"] ** 2 + (rx * spread["i_mra_a"]) ** 2)
+    whole = [vicm._sample_run((NETLIST, RUNS / f"vicm_{s}", s)) for s in seeds]
+    assert np.std(whole, ddof=1) == pytest.approx(hand, rel=0.35)

@@ -33,6 +33,17 @@ tests/cases/op_known_misses.toml). The datasheet section "First-pass
 sizing of ra_cl" gives the circuit, the method and the figures of the
 present sizing.
 
+Every binding row of ra_cl is measured by five ngspice benches in
+benches/ (ol, loop, noise, step, swing), each the closed-loop gain-2
+network of the specification around the block, with the supply, bias and DC
+network in benches/operating_point.inc. The input CM is tied to the block's
+VICM pin and only the differential DC loop is closed by a servo. The loop,
+step and swing benches write waveforms, and `python -m liagm.bench.post`
+prints their figures. `make vicm-tolerance` (`liagm vicm build/ra_cl`)
+computes the input CM window and tolerance around VICM and runs ol and step
+at its ends. doc/benches.md gives the benches, the measurement rules and
+the figures of the present design at the 27 points.
+
 The input pair's layout is held to its own check, `liagm check-layout`: the
 gate-area centroids of the two halves coincide within a grid step, each row
 ends in dummies, and a closed, contacted tap ring of the body's type
@@ -44,7 +55,8 @@ miss or on input it can't read.
     make          # build the cells and ra_cl, check the pair's layout and the .op agreement, run the sign-off
     make tables   # build the 27 gm/ID tables, JOBS runs at a time (default: nproc)
     make ra_cl    # size ra_cl: sizing.json, netlist, DC at 27 points, .op check
-    make test     # build the cells, the tables and ra_cl, run pytest, the checks and the sign-off, print signoff/pending
+    make vicm-tolerance  # input CM window and tolerance around VICM, ol and step at its ends
+    make test     # build the cells, the tables and ra_cl, run pytest, the checks, the VICM study and the sign-off, print signoff/pending
 
 Both create the virtual environment they need (`.venv`, Python 3.11 or
 newer). Single steps: `.venv/bin/python -m liagm.cli layout ra_pair`,
@@ -61,12 +73,12 @@ gm/ID.
 
 | folder | holds |
 |---|---|
-| liagm/ | the tool: kit, ngspice runner, tables, cells, command line; layout/ holds the gdstk primitives and the layout check, sizing/ the first pass, netlist, DC and .op check |
+| liagm/ | the tool: kit, ngspice runner, tables, cells, command line; layout/ holds the gdstk primitives and the layout check, sizing/ the first pass, netlist, DC and .op check, bench/ the bench runner, the measurements and the VICM study |
 | templates/ | Jinja2 netlist templates |
 | specs/ | sizes of the cells, design targets of ra_cl |
-| benches/ | ngspice decks; probes/ holds the review probes |
+| benches/ | the sign-off benches, their shared include and the VICM window deck; probes/ holds the review probes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet sections (cells, tables, sizing) and the design review table |
+| doc/ | datasheet sections (cells, tables, sizing, benches) and the design review table |
 | tests/ | pytest; cases/ holds own inputs, faults/ the planted faults |
 
 ## Tools it needs
@@ -79,8 +91,10 @@ numpy, klayout, pytest.
 
 `signoff` is the project's sign-off command: `signoff run signoff/ra_cl.toml`
 runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and
-Netgen), extraction, the specification's rows, the lock, and the planted
-faults of tests/faults/. Its last line is
+Netgen), extraction, the specification's rows on the five benches, the
+lock, and the planted faults of tests/faults/. Until ra_cl is laid out,
+each row is held on the schematic netlist (item ROW/schematic) and stays
+open for the extracted one. Its last line is
 the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 all that failed is listed in `signoff/pending`; CI (`.ci/run`) runs it whole on
 what it has just built and prints that list.
