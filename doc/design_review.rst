@@ -455,7 +455,11 @@ doc/benches.md section 3.
        point with its crossover below the differential one; a kick bench.
      - open, issue 17: the loop bench gives -69.4 to -53.8° at 27 points,
        crossing at 48 to 72 MHz (``ra_cl:spec:cm_pm/schematic``); the kick
-       bench is not written (``liagm:bench:kick``)
+       bench is not written (``liagm:bench:kick``). Issue 10 isolated the
+       second CM path that the review saw: with the summing nodes floating,
+       the output CM returns through cfb, the summing nodes, the tail's drain
+       conductance and X as positive feedback of about 24 dB at DC
+       (doc/benches.md section 4); the repair must count it
    * - 25
      - power-up
      - With VDD and IBIAS ramped in 1 us or 10 ns the output CM ends 59 to

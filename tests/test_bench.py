@@ -178,6 +178,22 @@ def test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew(figures):
     assert figures["step"]["tsettle_ns"] == pytest.approx((slew + linear) * 1e9, rel=0.35)
 
 
+def test_cm_loop_agrees_with_a_break_at_the_sense_pins(figures):
+    # The sense pins follow the outputs at DC only and carry the test
+    # source. The summing nodes float, so this break keeps a second CM path
+    # closed (outputs, cfb, summing nodes, tail, X) whose own loop gain is
+    # positive and above one at DC: the low-frequency phase then starts at
+    # 180 deg, and the margin agrees with the probe's only modulo 360 deg.
+    folder = RUNS / "cm_break"
+    run.run(ROOT / "tests" / "cases" / "cm_break.sp", NETLIST, folder, *TT)
+    raw = ngspice.read_raw(folder / "cm_break.raw")
+    t = -(raw["v(outp)"] + raw["v(outn)"]) / 2
+    ugf, pm = measure.loop_crossing(raw["frequency"].real, t)
+    assert figures["loop"]["cm_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.1)
+    apart = (figures["loop"]["cm_pm_deg"] - pm + 180) % 360 - 180
+    assert abs(apart) < 10
+
+
 @CM_UNSTABLE
 def test_cm_ugf_agrees_with_the_rise_of_a_cm_step(figures):
     # a 1 mV step in front of both sense pins moves the output CM by about

@@ -321,3 +321,9 @@ def test_a_tolerance_without_windows_or_with_a_bad_spread_fails():
         vicm.tolerance({}, 0.01)
     with pytest.raises(MeasureError):
         vicm.tolerance({"a": (-0.05, 0.05)}, math.nan)
+
+
+def test_the_vicm_study_of_a_missing_build_fails(tmp_path, capsys):
+    from liagm import cli
+    assert cli.main(["vicm", str(tmp_path / "nothing")]) == 1
+    assert "is missing" in capsys.readouterr().err

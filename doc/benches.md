@@ -165,9 +165,24 @@ test.
 | vocm_err_mv | -4.32 | -4.30 | `liagm dc` .op, unity-follower DC loop | 0.5 mV | test_vocm_err_agrees_with_the_dc_table |
 | vpp_diff | 0.740 | 6.28 dB drop | ol a0 with the servo at ±vpp/2 | 6 ± 1 dB | test_swing_ends_agree_with_the_ac_gain_there |
 | tsettle_ns | 60 | 11.6 | M8 slew (3.2 ns) plus a two-pole closed loop from ugf and pm (8.4 ns) | 35 % | test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew (listed miss) |
+| cm_ugf_mhz | 60.47 | 59.68 | CM loop broken at the sense pins (tests/cases/cm_break.sp) | 10 % | test_cm_loop_agrees_with_a_break_at_the_sense_pins |
+| cm_pm_deg | -62.38 | -69.23 (read 290.77) | the same break, compared modulo 360° | 10° | the same |
 | cm_ugf_mhz | 60.47 | none | 10 to 90 % rise of the output CM after a 1 mV step ahead of the sense | 30 % | test_cm_ugf_agrees_with_the_rise_of_a_cm_step (listed miss) |
 | window edges | -71.1, +70.9 mV | -60.4, +59.2 mV | VSD1 - 0.20 V and VSD0 - 0.15 V from the `liagm dc` .op at ss/-40 °C/1.08 V | 30 % | test_window_edges_agree_with_the_headroom_in_the_dc_table |
 | VICM σ | 14.24 mV | 12.04 mV | root sum of squares of VSG(M1R), VGS(M3R) and RX·I(MRA), each device alone under the same 40 seeds | 35 % | test_replica_offset_agrees_with_its_devices_mismatch |
+
+The break at the sense pins shows a second CM path. With the summing nodes
+floating, as in the benches and in the MDAC during amplification, the output
+CM reaches the summing nodes through cfb and returns to the outputs through
+the pair. The likely route is the pair's common source, which follows the
+summing nodes and changes M0's current by its drain conductance, then X and
+M5; this was reasoned and not isolated further. The break at the sense pins
+keeps that path closed and reads -140 (42.9 dB at 180°) at 10 Hz, so the
+path is positive feedback of about -16 (24 dB) at DC, as inferred from this
+reading and the probe's. The same break with the summing nodes held
+through 1 kΩ reads +2075 (66.4 dB at 0°), 57.7 MHz and -58.6°, the review's
+figures. The probe at the outputs breaks both paths and reads 66.3 dB at
+0°. Both paths must be counted when the CM loop is repaired (issue 17).
 
 The measurement code itself is tested on ideal circuits in tests/cases/ by
 tests/test_measure.py. The cases and their hand figures are listed below.

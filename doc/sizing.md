@@ -195,6 +195,13 @@ output-stage current and Cc were still falling by 1 to 8 % a pass). The
 refine and the benches take these up. A1 runs from 1.58 to 1.96 over the
 27 points (1.85 at ss/-40 °C/1.08 V, 1.69 at ff/125 °C/1.32 V).
 
+The benches measured the same netlist at the 27 points ("Benches of
+ra_cl", section 3). a0, noise and idd came within 1.1 dB, 2 % and 0.3 %
+of these predictions at their worst points. The crossover came 14 % lower
+(90.2 MHz) and the margin 3.1° lower (59.9°). Settling was not reached at
+any point, because the CM loop, which the first pass does not model, is
+unstable.
+
 ## 5. DC at the 27 points
 
 `liagm dc build/ra_cl` (run by `liagm size`) simulates the rendered netlist
