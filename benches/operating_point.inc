@@ -22,14 +22,16 @@ Vdvicm  CMREF  CMB    {dvicm}
 * -----------------------------------------------------------------------------
 * Differential DC servo
 * -----------------------------------------------------------------------------
-* An integrator on V(OUTP,OUTN) - vtarget, 10 F against 1 S, leaks through
-* 100 kOhm; its unity gain lies near 16 mHz, far below the 10 Hz of the
-* lowest measurement. The tanh holds the correction within 0.2 V, so a
-* target the output cannot reach saturates the servo, not the solver.
+* An integrator on V(OUTP,OUTN) - vtarget, 1 S into 1 MF, leaking through
+* 100 kOhm. Its loop through the OTA and the 10 pS conductances stays near
+* 4e-6 at 10 Hz, the lowest measurement; with 10 F it was 0.34 there and
+* turned the loop bench's phase at 10 Hz by 2 deg. The tanh holds the
+* correction within 0.2 V, so a target the output cannot reach saturates
+* the servo, not the solver.
 Eerr    ERR    0      OUTP   OUTN   1
 Vtgt    ERR    ERRT   {vtarget}
 Gserv   SERV   0      ERRT   0      1
-Cserv   SERV   0      10
+Cserv   SERV   0      1meg
 Rserv   SERV   0      100k
 Bfbp    FBP    0      V = V(CMREF) + 0.1*tanh(V(SERV)/0.2)
 Bfbn    FBN    0      V = V(CMREF) - 0.1*tanh(V(SERV)/0.2)

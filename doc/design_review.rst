@@ -179,8 +179,13 @@ the project's issue list.
        doc/benches.md section 2, and tests/test_measure.py holds them on
        ideal circuits of tests/cases/: a two-pole loop (45.08° by hand,
        45.081° measured), an unstable three-pole loop, a loop that never
-       reaches 0 dB, a wrapped phase, first-order steps and both orders of
-       the slower edge; a garbled or truncated waveform file fails
+       reaches 0 dB, a wrapped phase, a loop with positive feedback at DC, a
+       loop that crosses down twice, first-order steps, both orders of the
+       slower edge and a slow tail; a garbled or truncated waveform file
+       fails. A fresh reviewer of issue 10 found the positive-feedback start,
+       the second crossing, a settling band half as tight as row settle's
+       words and a final value that a slow tail could shift; each is fixed
+       and has its case
    * - 12
      - input CM window
      - The input CM lived only in the bench include, and a parent would reset

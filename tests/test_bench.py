@@ -162,7 +162,8 @@ def test_swing_ends_agree_with_the_ac_gain_there(figures, side):
 @CM_UNSTABLE
 def test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew(figures):
     # slew of one side by vstep_out/2 with M8's current into the load, then
-    # the last exit of the two-pole closed loop from the 0.1 % band
+    # the last exit of the two-pole closed loop from the band, 0.1 % of the
+    # final +-vstep_out/2, which is 0.05 % of the step
     rec = sizing()
     cond = limits.conditions(run.LIMITS)["params"]
     i8 = next(d for d in rec["devices"] if d["name"] == "M8P")["design"]["id_a"]
@@ -174,24 +175,23 @@ def test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew(figures):
 
     time = np.linspace(0, 60e-9, 60001)
     y = second_order(figures["loop"]["ugf_mhz"] * 1e6, figures["loop"]["pm_deg"], time)
-    linear = time[np.flatnonzero(np.abs(y - 1) > 1e-3)[-1]]
+    linear = time[np.flatnonzero(np.abs(y - 1) > 5e-4)[-1]]
     assert figures["step"]["tsettle_ns"] == pytest.approx((slew + linear) * 1e9, rel=0.35)
 
 
 def test_cm_loop_agrees_with_a_break_at_the_sense_pins(figures):
     # The sense pins follow the outputs at DC only and carry the test
     # source. The summing nodes float, so this break keeps a second CM path
-    # closed (outputs, cfb, summing nodes, tail, X) whose own loop gain is
-    # positive and above one at DC: the low-frequency phase then starts at
-    # 180 deg, and the margin agrees with the probe's only modulo 360 deg.
+    # closed (outputs, cfb, summing nodes, pair) whose own loop gain is
+    # positive feedback above one at DC: the phase starts near 180 deg and
+    # is taken from -180 deg, as for any loop that starts there.
     folder = RUNS / "cm_break"
     run.run(ROOT / "tests" / "cases" / "cm_break.sp", NETLIST, folder, *TT)
     raw = ngspice.read_raw(folder / "cm_break.raw")
     t = -(raw["v(outp)"] + raw["v(outn)"]) / 2
     ugf, pm = measure.loop_crossing(raw["frequency"].real, t)
     assert figures["loop"]["cm_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.1)
-    apart = (figures["loop"]["cm_pm_deg"] - pm + 180) % 360 - 180
-    assert abs(apart) < 10
+    assert figures["loop"]["cm_pm_deg"] == pytest.approx(pm, abs=10.0)
 
 
 @CM_UNSTABLE

@@ -13,7 +13,9 @@ from liagm.bench import measure, post, vicm
 from liagm.bench.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
-LN_1000 = math.log(1000)
+# The spec's band is 0.1 % of the final value; the bench steps between
+# -0.4 and +0.4 V, so a first-order edge of 0.8 V settles in tau ln 2000.
+LN_2000 = math.log(2000)
 
 
 def run_case(name: str, folder: Path, **params) -> Path:
@@ -72,12 +74,24 @@ def test_unstable_three_pole_loop_gives_a_negative_margin(tmp_path, needs_ngspic
     assert f["pm_deg"] == pytest.approx(hand_pm, abs=0.5)
 
 
-def test_loop_that_never_reaches_one_gives_zero_crossover(tmp_path, needs_ngspice):
+def test_loop_that_never_reaches_one_gives_zero_crossover_and_margin(tmp_path, needs_ngspice):
     folder = run_case("loop_ideal.sp", tmp_path, t0_dm=0.5, f1=1e6, f2=1e15, f3=1e15,
                       t0_cm=10, fc=1e6)
     f = loop_figures(folder)
     assert f["ugf_mhz"] == 0.0
-    assert f["pm_deg"] == pytest.approx(180.0, abs=0.1)
+    assert f["pm_deg"] == 0.0
+
+
+@pytest.mark.parametrize("lead", [1e-4, -1e-4])
+def test_positive_feedback_at_dc_gives_a_failing_margin(lead):
+    # T = -100 / (1 + jf/1 MHz) latches (1 + T has a root at +99 MHz); a
+    # hair of lead or lag at the lowest frequency must not turn its phase
+    # start from -180 to +180 deg, which would read as a 270 deg margin
+    freq = np.logspace(1, 10, 451)
+    t = -100 / (1 + 1j * freq / 1e6) * np.exp(1j * lead)
+    ugf, pm = measure.loop_crossing(freq, t)
+    assert ugf == pytest.approx(100e6, rel=0.01)
+    assert pm < 0
 
 
 def test_crossing_above_the_sweep_reports_the_top():
@@ -85,6 +99,18 @@ def test_crossing_above_the_sweep_reports_the_top():
     ugf, pm = measure.loop_crossing(freq, 1e9 / (1 + 1j * freq / 1e3))
     assert ugf == pytest.approx(1e10)
     assert pm == pytest.approx(90.0, abs=0.1)
+
+
+def test_a_loop_that_crosses_again_takes_its_worst_margin():
+    # one pole at 1 MHz crosses down at 100 MHz with 90 deg; a resonance
+    # at 1 GHz (Q 50) lifts |T| above one again and crosses down with the
+    # phase past -180 deg, so the worst margin is negative
+    freq = np.logspace(6, 10, 4001)
+    s = 1j * freq / 1e9
+    t = 100 / (1 + 1j * freq / 1e6) / (1 + s / 50 + s * s)
+    ugf, pm = measure.loop_crossing(freq, t)
+    assert ugf == pytest.approx(100e6, rel=0.02)
+    assert pm < 0
 
 
 def test_crossing_after_a_rise_through_one_is_the_first_downward():
@@ -136,20 +162,20 @@ def test_double_injection_returns_the_true_loop_gain_of_a_loaded_driver():
 # -----------------------------------------------------------------------------
 # Settling
 # -----------------------------------------------------------------------------
-def test_first_order_step_settles_in_tau_ln_1000(tmp_path, needs_ngspice):
+def test_first_order_step_settles_in_tau_ln_2000(tmp_path, needs_ngspice):
     folder = run_case("step_ideal.sp", tmp_path, tau_rise=2e-9, tau_fall=2e-9)
     f = step_figures(folder)
-    assert f["tsettle_rise_ns"] == pytest.approx(2 * LN_1000, rel=0.02)
-    assert f["tsettle_fall_ns"] == pytest.approx(2 * LN_1000, rel=0.02)
+    assert f["tsettle_rise_ns"] == pytest.approx(2 * LN_2000, rel=0.02)
+    assert f["tsettle_fall_ns"] == pytest.approx(2 * LN_2000, rel=0.02)
 
 
 @pytest.mark.parametrize("rise, fall", [(3e-9, 1.5e-9), (1.5e-9, 3e-9)])
 def test_the_slower_edge_is_the_figure_in_either_order(tmp_path, needs_ngspice, rise, fall):
     folder = run_case("step_ideal.sp", tmp_path, tau_rise=rise, tau_fall=fall)
     f = step_figures(folder)
-    assert f["tsettle_rise_ns"] == pytest.approx(rise * 1e9 * LN_1000, rel=0.02)
-    assert f["tsettle_fall_ns"] == pytest.approx(fall * 1e9 * LN_1000, rel=0.02)
-    assert f["tsettle_ns"] == pytest.approx(max(rise, fall) * 1e9 * LN_1000, rel=0.02)
+    assert f["tsettle_rise_ns"] == pytest.approx(rise * 1e9 * LN_2000, rel=0.02)
+    assert f["tsettle_fall_ns"] == pytest.approx(fall * 1e9 * LN_2000, rel=0.02)
+    assert f["tsettle_ns"] == pytest.approx(max(rise, fall) * 1e9 * LN_2000, rel=0.02)
 
 
 def test_worst_edge_in_both_orders():
@@ -169,6 +195,26 @@ def test_settling_just_inside_and_just_outside_the_band():
     y_out = np.where(bump, 1.0011, y)
     assert measure.settle_time(time, y_in, 10e-9, 100e-9, 1.0) == pytest.approx(0.999e-9, abs=0.01e-9)
     assert measure.settle_time(time, y_out, 10e-9, 100e-9, 1.0) == pytest.approx(11e-9, abs=0.02e-9)
+
+
+def test_a_slow_tail_still_drifting_at_the_end_takes_the_whole_window():
+    # 1 ns main edge plus 0.5 % of the step in a 25 ns tail: the mean of the
+    # last 5 ns sits 0.5 mV below the true final value, and the means of the
+    # last two 5 ns spans differ by 0.005 (e^-2.1 - e^-2.3) = 0.11 mV, more
+    # than a tenth of the 1 mV band
+    time = np.linspace(0, 70e-9, 70001)
+    rel = np.clip(time - 10e-9, 0, None)
+    y = np.where(time < 10e-9, 0.0, 1.0 - 0.995 * np.exp(-rel / 1e-9) - 0.005 * np.exp(-rel / 25e-9))
+    assert measure.settle_time(time, y, 10e-9, 70e-9, 1.0) == pytest.approx(60e-9)
+
+
+def test_a_tail_settled_before_the_end_is_measured():
+    # 0.2 % in a 5 ns tail is steady by the end; 0.998 e^-t + 0.002 e^-t/5
+    # (t in ns) falls to the 1 mV band at t = 7.497 ns, by iteration
+    time = np.linspace(0, 70e-9, 70001)
+    rel = np.clip(time - 10e-9, 0, None)
+    y = np.where(time < 10e-9, 0.0, 1.0 - 0.998 * np.exp(-rel / 1e-9) - 0.002 * np.exp(-rel / 5e-9))
+    assert measure.settle_time(time, y, 10e-9, 70e-9, 1.0) == pytest.approx(7.497e-9, rel=0.01)
 
 
 def test_an_output_that_never_moves_takes_the_whole_window():

@@ -48,10 +48,12 @@ def double_injection(v_run: dict, i_run: dict, mode: str) -> np.ndarray:
 
 def loop_crossing(freq, t) -> tuple[float, float]:
     """Crossover (Hz) and phase margin (deg) of a loop gain, the phase
-    unwrapped from the lowest frequency and started within +-180 deg. The
-    margin is 180 + phase at the first downward crossing of |T| = 1. A loop
-    that never reaches 1 gives (0, 180 + phase at the lowest frequency); one
-    still above 1 at the top gives (top, 180 + phase at the top)."""
+    unwrapped from the lowest frequency and started in (-270, +90] deg, so
+    that a loop with positive feedback at its lowest frequency starts near
+    -180 deg. The crossover is the first downward crossing of |T| = 1, the
+    margin 180 + phase at the worst of the downward crossings. A loop that
+    never reaches 1 gives (0, 0); one still above 1 at the top gives (top,
+    180 + phase at the top)."""
     freq = np.asarray(freq, dtype=float)
     t = np.asarray(t, dtype=complex)
     if freq.shape != t.shape or len(freq) < 2:
@@ -61,19 +63,20 @@ def loop_crossing(freq, t) -> tuple[float, float]:
         raise MeasureError("loop gain: frequencies do not rise")
     mag = np.abs(t)
     phase = np.degrees(np.unwrap(np.angle(t)))
-    phase -= 360.0 * round(phase[0] / 360.0)
+    phase -= 360.0 * math.floor((phase[0] + 270.0) / 360.0)
 
     if mag.max() < 1.0:
-        return 0.0, float(180.0 + phase[0])
+        return 0.0, 0.0
     down = np.flatnonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0))
     if len(down) == 0:
         return float(freq[-1]), float(180.0 + phase[-1])
-    k = int(down[0]) + 1
-    lm0, lm1 = math.log(mag[k - 1]), math.log(mag[k])
-    share = lm0 / (lm0 - lm1)
-    lf = math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1]))
-    ph = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return float(math.exp(lf)), float(180.0 + ph)
+    crossings = []
+    for k in down + 1:
+        lm0, lm1 = math.log(mag[k - 1]), math.log(mag[k])
+        share = lm0 / (lm0 - lm1)
+        lf = math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1]))
+        crossings.append((math.exp(lf), 180.0 + phase[k - 1] + share * (phase[k] - phase[k - 1])))
+    return float(crossings[0][0]), float(min(pm for _, pm in crossings))
 
 
 # -----------------------------------------------------------------------------
@@ -90,35 +93,41 @@ def window_mean(time, y, start: float, stop: float) -> float:
 
 def settle_time(time, y, t_step: float, t_end: float, step: float, band: float = 1e-3,
                 final_span: float = 5e-9) -> float:
-    """Time from t_step to the last exit of y from a band of band * |step|
+    """Time from t_step to the last exit of y from a band of band * |final|
     around its final value, the mean over the last final_span before t_end.
-    An output that moved less than half the step, or never enters the band,
-    gives the whole window."""
+    An output that moved less than half the step, is still outside the band
+    at t_end, or still drifts (the means of the last two spans differ by
+    more than a tenth of the band) gives the whole window."""
     time, y = np.asarray(time, dtype=float), np.asarray(y, dtype=float)
     if time.shape != y.shape or len(time) < 2:
         raise MeasureError(f"settling: {len(time)} times against {len(y)} values")
     _finite("settling", time, y)
     if np.any(np.diff(time) < 0):
         raise MeasureError("settling: time runs backwards")
-    if not time[0] <= t_step < t_end <= time[-1] * (1 + 1e-9):
+    if not (time[0] <= t_step < t_end - 2 * final_span and t_end <= time[-1] * (1 + 1e-9)):
         raise MeasureError(f"settling: window {t_step:g} to {t_end:g} s lies outside the run "
                            f"({time[0]:g} to {time[-1]:g} s)")
     if step == 0:
         raise MeasureError("settling: the step is zero")
 
+    whole = t_end - t_step
     final = window_mean(time, y, t_end - final_span, t_end)
     before = float(np.interp(t_step, time, y))
     if abs(final - before) < 0.5 * abs(step):
-        return t_end - t_step
+        return whole
+    width = band * abs(final)
+    earlier = window_mean(time, y, t_end - 2 * final_span, t_end - final_span)
+    if abs(final - earlier) > 0.1 * width:
+        return whole
 
     inside = (time >= t_step) & (time <= t_end)
-    tt, err = time[inside], np.abs(y[inside] - final) - band * abs(step)
+    tt, err = time[inside], np.abs(y[inside] - final) - width
     out = np.flatnonzero(err > 0)
     if len(out) == 0:
         return 0.0
     k = int(out[-1])
     if k == len(tt) - 1:
-        return t_end - t_step
+        return whole
     share = err[k] / (err[k] - err[k + 1])
     return float(tt[k] + share * (tt[k + 1] - tt[k]) - t_step)
 

@@ -32,13 +32,16 @@ supply, the bias reference and the DC network, listed below.
 | Vocm | output CM reference | vdd/2 |
 | Ecm, Vdvicm | input CM reference CMREF = V(VICM) + dvicm, VICM unloaded | dvicm = 0 unless set |
 | Gfbp, Gfbn | INP and INN to their references | 10 pS each (100 GΩ), noiseless |
-| Eerr, Gserv, Cserv, Rserv | differential servo: integrator on V(OUTP,OUTN) - vtarget | 1 S into 10 F, 100 kΩ leak |
+| Eerr, Gserv, Cserv, Rserv | differential servo: integrator on V(OUTP,OUTN) - vtarget | 1 S into 1 MF, 100 kΩ leak |
 | Bfbp, Bfbn | servo correction, ± 0.1 V per side at most (tanh) | |
 
 No inductor ties the outputs to the inputs, so the input CM sits at VICM
-and only the differential DC loop is closed by the servo. The servo's unity
-gain lies near 16 mHz and the input nodes' corner near 0.9 Hz, both far below
-the 10 Hz at which a0 is read. With 1 pS (1 TΩ) the first .op at
+and only the differential DC loop is closed by the servo. The servo's own
+loop through the OTA is about 4e-6 at 10 Hz, the lowest measurement, and the
+input nodes' corner lies near 0.9 Hz. The conductances still turn the
+differential loop gain's phase at 10 Hz by +4.5° (with a 10 F integrator the
+servo's loop was 0.34 there and added 2.4°); no figure moved with that
+change. With 1 pS (1 TΩ) the first .op at
 tt/27 °C/1.2 V fell back on a transient .op and ended with the outputs near
 VDD; with 10 pS Newton's method converged directly.
 
@@ -77,11 +80,14 @@ in the form of "Striving for Small-Signal Stability", IEEE Circuits and
 Devices Magazine, 2001). The CM loop stays closed in the
 differential runs and the differential loop in the CM runs.
 
-The phase is unwrapped from the lowest frequency and started within ±180°.
-The margin is 180° plus the phase at the first downward crossing of |T| = 1,
-interpolated on log frequency. A loop that never reaches 1 prints
-ugf_mhz = 0 and 180° plus its phase at 10 Hz. A loop still above 1 at
-10 GHz prints 10000 MHz and the margin there. A run is voided only when
+The phase is unwrapped from the lowest frequency and started between -270°
+and +90°, so that a loop with positive feedback at 10 Hz starts near -180°
+and can only read a small or negative margin. The crossover is the first
+downward crossing of |T| = 1, interpolated on log frequency, and the margin
+is 180° plus the phase at the worst of the downward crossings, so a loop
+that rises above 1 again at a resonance is judged there too. A loop that
+never reaches 1 prints ugf_mhz = 0 and a margin of 0. A loop still above 1
+at 10 GHz prints 10000 MHz and the margin there. A run is voided only when
 ngspice fails or a waveform file is missing or garbled.
 
 ### 2.2 Settling
@@ -90,10 +96,13 @@ The source moves the output to -vstep_out/2 at 1 to 6 ns, steps it to
 +vstep_out/2 at 61 ns and back at 121 ns, each edge 10 ps long. Each edge
 has a 60 ns window, four times row settle's 15 ns. The final value is the
 mean of the last 5 ns of the window, and the settling time runs from the
-step instant to the last exit from a band of 0.1 % of vstep_out around it.
-An output that moves less than half the step, or is still outside the band
-at the window's end, prints the whole window (60 ns). tsettle_ns is the
-worse edge. The edges are found from the source's own waveform.
+step instant to the last exit from a band around it. The band is 0.1 % of
+the final value, as row settle words it: 0.4 mV for the ±0.4 V ends of the
+0.8 V step, half the 0.8 mV that 0.1 % of the step would give. An output
+that moves less than half the step, is still outside the band at the
+window's end, or still drifts (the means of the last two 5 ns spans differ by
+more than a tenth of the band) prints the whole window (60 ns). tsettle_ns
+is the worse edge. The edges are found from the source's own waveform.
 
 ### 2.3 Swing
 
@@ -164,9 +173,9 @@ test.
 | a0_db | 68.61 | 68.92 | A1·A2 from gm, gds and gmbs at one .op | 1.5 dB | test_a0_agrees_with_gm_and_gds_at_the_operating_point |
 | vocm_err_mv | -4.32 | -4.30 | `liagm dc` .op, unity-follower DC loop | 0.5 mV | test_vocm_err_agrees_with_the_dc_table |
 | vpp_diff | 0.740 | 6.28 dB drop | ol a0 with the servo at ±vpp/2 | 6 ± 1 dB | test_swing_ends_agree_with_the_ac_gain_there |
-| tsettle_ns | 60 | 11.6 | M8 slew (3.2 ns) plus a two-pole closed loop from ugf and pm (8.4 ns) | 35 % | test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew (listed miss) |
+| tsettle_ns | 60 | 12.0 | M8 slew (3.2 ns) plus a two-pole closed loop from ugf and pm into the band (8.8 ns) | 35 % | test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew (listed miss) |
 | cm_ugf_mhz | 60.47 | 59.68 | CM loop broken at the sense pins (tests/cases/cm_break.sp) | 10 % | test_cm_loop_agrees_with_a_break_at_the_sense_pins |
-| cm_pm_deg | -62.38 | -69.23 (read 290.77) | the same break, compared modulo 360° | 10° | the same |
+| cm_pm_deg | -62.38 | -69.23 | the same break | 10° | the same |
 | cm_ugf_mhz | 60.47 | none | 10 to 90 % rise of the output CM after a 1 mV step ahead of the sense | 30 % | test_cm_ugf_agrees_with_the_rise_of_a_cm_step (listed miss) |
 | window edges | -71.1, +70.9 mV | -60.4, +59.2 mV | VSD1 - 0.20 V and VSD0 - 0.15 V from the `liagm dc` .op at ss/-40 °C/1.08 V | 30 % | test_window_edges_agree_with_the_headroom_in_the_dc_table |
 | VICM σ | 14.24 mV | 12.04 mV | root sum of squares of VSG(M1R), VGS(M3R) and RX·I(MRA), each device alone under the same 40 seeds | 35 % | test_replica_offset_agrees_with_its_devices_mismatch |
@@ -179,21 +188,27 @@ summing nodes and changes M0's current by its drain conductance, then X and
 M5; this was reasoned and not isolated further. The break at the sense pins
 keeps that path closed and reads -140 (42.9 dB at 180°) at 10 Hz, so the
 path is positive feedback of about -16 (24 dB) at DC, as inferred from this
-reading and the probe's. The same break with the summing nodes held
+reading and the probe's. Its phase starts near -180°, and its margin of
+-69.2° lies 6.8° from the probe's. The same break with the summing nodes held
 through 1 kΩ reads +2075 (66.4 dB at 0°), 57.7 MHz and -58.6°, the review's
 figures. The probe at the outputs breaks both paths and reads 66.3 dB at
 0°. Both paths must be counted when the CM loop is repaired (issue 17).
 
-The measurement code itself is tested on ideal circuits in tests/cases/ by
-tests/test_measure.py. The cases and their hand figures are listed below.
+The measurement code itself is tested by tests/test_measure.py, on ideal
+circuits in tests/cases/ simulated by ngspice and on waveforms written in the
+tests. The cases and their hand figures are listed below.
 
 | case | hand figure | measured |
 |---|---|---|
 | two-pole loop, 1000 over poles at 141.4 kHz and 100 MHz, 1 kΩ driver into 10 kΩ | 100 MHz, 45.08° | 99.9999 MHz, 45.081° |
 | one-pole CM loop, 10 over a pole at 1 MHz | 9.950 MHz, 95.74° | 9.950 MHz, 95.740° |
 | three-pole loop, 1000 over poles at 1, 10 and 10 MHz | negative margin from the formula | within 0.5° |
-| loop of 0.5 | ugf 0 | 0 |
-| first-order step, τ = 2 ns | τ·ln 1000 = 13.82 ns | 13.82 ns |
+| loop of 0.5 | ugf 0, margin 0 | 0, 0 |
+| -100 over a pole at 1 MHz, with ±1e-4 rad at 10 Hz | latches: negative margin either way | negative both ways |
+| 100 over a pole at 1 MHz with a resonance at 1 GHz (Q 50) | crosses down twice, the second past -180° | negative margin |
+| first-order step, τ = 2 ns, between ±0.4 V | τ·ln 2000 = 15.20 ns | 15.20 ns |
+| 1 ns edge with 0.2 % in a 5 ns tail | 7.497 ns | within 1 % |
+| 1 ns edge with 0.5 % in a 25 ns tail | still drifting: whole window | whole window |
 | rise τ 3 ns and fall 1.5 ns, and the reverse | the slower edge | the slower edge, in both orders |
 | tanh stage | 2 × 0.7063 Vs | within 0.5 % |
 
@@ -242,7 +257,7 @@ loop is stable (issue 17).
 
 | test | what fails | why |
 |---|---|---|
-| test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew | 60 ns against an estimate of 11.6 ns | the CM loop oscillates after each step |
+| test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew | 60 ns against an estimate of 12.0 ns | the CM loop oscillates after each step |
 | test_cm_ugf_agrees_with_the_rise_of_a_cm_step | the two-pole model has no negative margin to compare with | cm_pm is -62.4° at tt/27 °C/1.2 V |
 
 ## 7. Limits
