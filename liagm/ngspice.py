@@ -42,6 +42,13 @@ def run(deck: str, folder: Path, want: tuple = (), limit_lines: int = 100000) ->
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
 
+    # ngspice takes its thread count from num_threads, not from OpenMP's
+    # variable, and otherwise starts one thread per processor it sees. Two
+    # runs of two threads on two cores ran 26 times slower than one thread
+    # each, so a run folder without its own settings gets one thread.
+    init = folder / ".spiceinit"
+    if not init.is_file():
+        init.write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     proc = subprocess.run([exe, "-b", "run.sp"], cwd=folder, env=env,
                           capture_output=True, text=True)
