@@ -165,8 +165,9 @@ the project's issue list.
        run count and the points of every table, and doc/tables.md gives the
        wall time; issue 10: every [[bench]] of signoff/ra_cl.toml has
        ``minutes``, and a sign-off run holds 27 points of each of five
-       benches plus 40 samples of ol (doc/benches.md section 1); the CI wall
-       time is in the closing note of issue 10
+       benches plus 40 samples of ol (doc/benches.md section 1), and every
+       ngspice run has one thread (doc/tables.md section 6); ``.ci/run`` of
+       commit eaa906e on two cores took 915 s, the spec check 476 s of it
    * - 11
      - phase wrap and voided runs
      - A wrapped phase can read as a large margin under miller_open, and a

@@ -127,10 +127,13 @@ and psrr_db near 260 dB; rows offset and psrr are read under mismatch.
 ## 3. Figures at the 27 points
 
 The table below gives each row's worst figure on the schematic, where it
-falls and its margin to the limit. It comes from `signoff run
-signoff/ra_cl.toml` on the netlist that `make ra_cl` renders (first-pass
-sizing), 27 points per binding row (9 for idd, at 1.2 V), 40 mismatch
-samples at tt/27 °C/1.2 V for the mismatch rows.
+falls and its margin to the limit. It comes from the `signoff run
+signoff/ra_cl.toml` of `.ci/run` on a clean clone of commit eaa906e, with an
+empty HOME and two cores (`taskset -c 0,1`), on the netlist that `make
+ra_cl` renders (first-pass sizing): 27 points per binding row (9 for idd, at
+1.2 V) and 40 mismatch samples at tt/27 °C/1.2 V for the mismatch rows. Its
+last line was `SIGNOFF OPEN ra_cl (not signed off): 5 passed; open: spec;
+not applicable: lef, rebuilt, goals`.
 
 | row | figure | worst | where | limit | margin | range over the points |
 |---|---|---|---|---|---|---|
@@ -144,26 +147,25 @@ samples at tt/27 °C/1.2 V for the mismatch rows.
 | idd | ol.idd_ma | 1.494 mA | ff/125 °C/1.2 V | ≤ 1.5 | 0.006 mA | 1.255 to 1.494 |
 | a0_mc | ol.a0_db | 67.97 dB | sample 6 | ≥ 60 | 7.97 dB | 67.97 to 69.18 |
 | cm_error_mc | ol.vocm_err_mv | -14.79 mV | sample 32 | ±25 | 10.21 mV | -14.79 to +13.56 |
-| swing (stretch) | swing.vpp_diff | 0.40 Vpp | ff/125 °C/1.08 V | ≥ 1.0 | -0.60 Vpp | 0.40 to 0.88 |
+| swing (stretch) | swing.vpp_diff | 0.399 Vpp | ff/125 °C/1.08 V | ≥ 1.0 | -0.601 Vpp | 0.399 to 0.876 |
 | offset (stretch) | ol.vos_mv | σ 1.61 mV | 40 samples | ≤ 1 | -0.61 mV | |
 | psrr (stretch) | ol.psrr_db | 70.16 dB | sample 5 | ≥ 60 | 10.16 dB | 70.16 to 107.2 |
 
-Rows a0, ugf, pm and noise miss at the slow-hot or fast-cold ends, as the
-first pass predicted within its known error. Row cm_pm misses at every
-point: the CM loop crosses at 48 to 72 MHz with a negative margin, and
+Rows a0, ugf and noise miss at ff/125 °C/1.08 V and row pm at
+ss/-40 °C/1.32 V, as the first pass predicted within its known error. Row
+cm_pm misses at every point: the CM loop crosses at 48 to 72 MHz with a negative margin, and
 after each step the output CM oscillates and grows, so no edge settles
-(row settle). The swing figures were printed by `python -m liagm.bench.post
-swing` on the swing runs of the same sign-off run; that run's own swing
-figures are void, because the swing measure then read a rounding step at
-the clamped end of the sweep as a gain of 4·10¹¹ (fixed, and tested by
-tests/test_measure.py::test_swing_ignores_rounding_at_a_clamped_end).
+(row settle). The 6 dB gain drop falls inside the 0.8 V step at 23 of the 27
+points, so at the step's ends the loop gain is down by half or more.
 
 ## 4. Second simulations and hand figures
 
 Each kind of figure was compared once at tt/27 °C/1.2 V with a second
 simulation or a hand figure by the tests of tests/test_bench.py, run by
 `make test`. The table below gives both values and the tolerance of each
-test.
+test. The values were read from the run folders that `python -m pytest
+tests/test_bench.py` leaves in build/bench_check, at commit 608c4fd; the
+next commit changed only the number of ngspice threads.
 
 | figure | bench | second value | how | tolerance | test |
 |---|---|---|---|---|---|
@@ -246,8 +248,9 @@ below.
 | ff/125 °C/1.32 V | +28.2 mV | 64.94 | +12.58 | 60 |
 
 a0 and cm_error are met at all four ends. Settle is missed at all four, as
-at every other point, by the CM oscillation. The runs are `liagm vicm
-build/ra_cl --jobs 8` on the netlist of `make ra_cl`.
+at every other point, by the CM oscillation. The figures of this section
+were printed by `liagm vicm build/ra_cl --jobs 2` (`make vicm-tolerance`) in
+the `.ci/run` of section 3.
 
 ## 6. Listed misses
 

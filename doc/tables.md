@@ -160,6 +160,13 @@ models report `Eta0 = -0.00301874 is negative` for one nlowvt bin at ss and
 ff. ngspice writes that warning to bsim4v5.out in the run folder, and it
 does not fail the run.
 
+ngspice starts one thread per processor it sees unless `num_threads` is
+set, and two such runs on two cores ran about 26 times slower than two
+single-threaded ones (558 s against 22 s a table). Every run folder now
+gets a .spiceinit with `set num_threads=1`. The `.ci/run` of commit eaa906e,
+on two cores (`taskset -c 0,1`) with an empty HOME, built the 27 tables in
+194 s wall, and the whole of `.ci/run` took 915 s.
+
 ## 7. Limits
 
 - The noise sub-grid holds VSB 0 only. At other VSB the look-up scales the
