@@ -32,9 +32,17 @@ def deck_with_models(deck: str, corner: str, includes=(), kit: str = "sky130A") 
     return "\n".join([title, *head, body])
 
 
-def run(deck: str, folder: Path, want: tuple = (), limit_lines: int = 100000) -> dict:
-    """The `name = value` figures a deck prints. A run that exits non-zero,
-    reports an error or lacks a wanted figure raises with its log's tail."""
+# ngspice takes its thread count from num_threads, not from OpenMP's
+# variable, and otherwise starts one thread per processor it sees. Two runs
+# of two threads on two cores ran 26 times slower than one thread each.
+ONE_THREAD = "set num_threads=1\n"
+
+
+def run(deck: str, folder: Path, want: tuple = (), limit_lines: int = 100000,
+        init: str = ONE_THREAD) -> dict:
+    """The `name = value` figures a deck prints, run under the .spiceinit
+    lines init. A run that exits non-zero, reports an error or lacks a
+    wanted figure raises with its log's tail."""
     exe = shutil.which("ngspice")
     if not exe:
         raise NgspiceError("ngspice is not on PATH")
@@ -42,13 +50,7 @@ def run(deck: str, folder: Path, want: tuple = (), limit_lines: int = 100000) ->
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
 
-    # ngspice takes its thread count from num_threads, not from OpenMP's
-    # variable, and otherwise starts one thread per processor it sees. Two
-    # runs of two threads on two cores ran 26 times slower than one thread
-    # each, so a run folder without its own settings gets one thread.
-    init = folder / ".spiceinit"
-    if not init.is_file():
-        init.write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(init)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     proc = subprocess.run([exe, "-b", "run.sp"], cwd=folder, env=env,
                           capture_output=True, text=True)

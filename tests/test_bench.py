@@ -51,10 +51,7 @@ def op_values(names: list[str]) -> dict:
     for k, name in enumerate(names):
         lines.append(f"let q{k} = {name}")
         lines.append(f"print q{k}")
-    folder = RUNS / "op"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(run.SPICEINIT)
-    got = ngspice.run(body + "\n".join(lines + [".endc", ".end", ""]), folder)
+    got = ngspice.run(body + "\n".join(lines + [".endc", ".end", ""]), RUNS / "op", init=run.SPICEINIT)
     return {name: got[f"q{k}"] for k, name in enumerate(names)}
 
 

@@ -15,7 +15,7 @@ from liagm.bench import measure
 from liagm.bench.measure import MeasureError
 
 
-def _vectors(folder: Path, name: str, need: tuple) -> dict:
+def vectors(folder: Path, name: str, need: tuple) -> dict:
     raw = ngspice.read_raw(folder / name)
     missing = [k for k in need if k not in raw]
     if missing:
@@ -32,7 +32,7 @@ LOOP_VECTORS = ("frequency", "v(outp)", "v(outn)", "v(op)", "v(on)", "i(vzp)", "
 def loop_gain(folder: Path, mode: str) -> tuple[np.ndarray, np.ndarray]:
     runs = {}
     for kind in ("v", "i"):
-        raw = _vectors(folder, f"loop_{mode}_{kind}.raw", LOOP_VECTORS)
+        raw = vectors(folder, f"loop_{mode}_{kind}.raw", LOOP_VECTORS)
         runs[kind] = {"r": (raw["v(outp)"], raw["v(outn)"]), "f": (raw["v(op)"], raw["v(on)"]),
                       "iz": (raw["i(vzp)"], raw["i(vzn)"]), "freq": raw["frequency"].real}
     if not np.array_equal(runs["v"]["freq"], runs["i"]["freq"]):
@@ -74,7 +74,7 @@ def edges(time, source) -> list[tuple[float, float]]:
 def step(folder: Path, args) -> dict:
     if args.vstep is None:
         raise MeasureError("the step's size is not given (--vstep or SIGNOFF_VSTEP_OUT)")
-    raw = _vectors(folder, "step.raw", STEP_VECTORS)
+    raw = vectors(folder, "step.raw", STEP_VECTORS)
     time = raw["time"].real
     vod = (raw["v(outp)"] - raw["v(outn)"]).real
     ramps = edges(time, raw["v(vd)"].real)
@@ -99,7 +99,7 @@ SWING_VECTORS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)")
 
 
 def swing(folder: Path, args) -> dict:
-    raw = _vectors(folder, "swing.raw", SWING_VECTORS)
+    raw = vectors(folder, "swing.raw", SWING_VECTORS)
     vod = (raw["v(outp)"] - raw["v(outn)"]).real
     vid = (raw["v(inp)"] - raw["v(inn)"]).real
     return {"vpp_diff": measure.swing(vod, vid)}

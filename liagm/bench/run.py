@@ -21,7 +21,7 @@ LIMITS  = ROOT / "signoff" / "ra_cl.limits.toml"
 POST = {"loop", "step", "swing"}
 
 # the settings signoff runs its benches under, so that both converge alike
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n" + ngspice.ONE_THREAD
 
 INCLUDE = re.compile(r"^\s*\.include\s+(benches/\S+)\s*$", re.I | re.M)
 
@@ -52,14 +52,10 @@ def deck(bench: str | Path, netlist: Path, corner: str, temp: float, vdd: float,
     res, cap = cond["rescap"][corner]
     title, _, body = path.read_text().partition("\n")
 
-    def inline(match):
-        text = (ROOT / match.group(1)).read_text()
-        extra = "".join(f".param {k} = {v}\n" for k, v in (overrides or {}).items())
-        return text + extra
-
-    body, count = INCLUDE.subn(inline, body)
+    extra = "".join(f".param {k} = {v}\n" for k, v in (overrides or {}).items())
+    body, count = INCLUDE.subn(lambda m: (ROOT / m.group(1)).read_text() + extra, body)
     if count == 0:
-        body = "".join(f".param {k} = {v}\n" for k, v in (overrides or {}).items()) + body
+        body = extra + body
     models = kitmod.get(kit).model_lines(corner, res, cap)
     if seed is not None:
         if ".param MC_MM_SWITCH=0" not in models:
@@ -67,7 +63,7 @@ def deck(bench: str | Path, netlist: Path, corner: str, temp: float, vdd: float,
         models = [".param MC_MM_SWITCH=1" if m == ".param MC_MM_SWITCH=0" else m for m in models]
         models.append(f".option seed={int(seed)}")
     head = [title, *models,
-            ".option threads=1", f".temp {temp:g}", f".param vdd = {vdd:g}",
+            f".temp {temp:g}", f".param vdd = {vdd:g}",
             *[f".param {k} = {v:g}" for k, v in cond["params"].items()],
             f".include {Path(netlist).resolve()}"]
     return "\n".join(head) + "\n" + body
@@ -79,9 +75,7 @@ def run(bench: str | Path, netlist: Path, folder: Path, corner: str = "tt", temp
     """Figures of one run: what the deck prints, then what post prints."""
     folder = Path(folder)
     text = deck(bench, netlist, corner, temp, vdd, overrides, limits, seed=seed)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    figures = ngspice.run(text, folder)
+    figures = ngspice.run(text, folder, init=SPICEINIT)
     name = deck_path(bench).stem
     if name in POST:
         cond = limits_mod.conditions(limits, BenchError)

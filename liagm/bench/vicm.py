@@ -10,8 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from liagm import limits as limits_mod
-from liagm import ngspice
-from liagm.bench import run
+from liagm.bench import post, run
 from liagm.bench.measure import MeasureError
 
 # The window's edges: the pair keeps VSD1 >= 0.20 V on both sides and the
@@ -78,10 +77,7 @@ def tolerance(windows: dict, sigma_v: float) -> float:
 def _window_run(args) -> tuple:
     netlist, folder, point = args
     run.run("benches/vicm_window.sp", netlist, folder, *point)
-    raw = ngspice.read_raw(folder / "vicm_window.raw")
-    for name in ("v(v-sweep)", "vsd_tail", "vsd_p", "vsd_n"):
-        if name not in raw:
-            raise MeasureError(f"{folder}/vicm_window.raw lacks {name}")
+    raw = post.vectors(folder, "vicm_window.raw", ("v(v-sweep)", "vsd_tail", "vsd_p", "vsd_n"))
     return point, window(raw["v(v-sweep)"].real, raw["vsd_tail"].real, raw["vsd_p"].real, raw["vsd_n"].real)
 
 
