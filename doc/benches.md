@@ -164,8 +164,9 @@ Each kind of figure was compared once at tt/27 °C/1.2 V with a second
 simulation or a hand figure by the tests of tests/test_bench.py, run by
 `make test`. The table below gives both values and the tolerance of each
 test. The values were read from the run folders that `python -m pytest
-tests/test_bench.py` leaves in build/bench_check, at commit 608c4fd; the
-next commit changed only the number of ngspice threads.
+tests/test_bench.py` leaves in build/bench_check, at commit d086f4a (one
+ngspice thread a run, signoff's .spiceinit), and agree to the digits shown
+with the same reading at commit 608c4fd.
 
 | figure | bench | second value | how | tolerance | test |
 |---|---|---|---|---|---|
