@@ -11,12 +11,13 @@ SOURCES  := $(wildcard liagm/*.py liagm/layout/*.py) specs/cells.toml
 TABLES   := build/tables/.done
 RA_CL    := build/ra_cl/sizing.json
 VICM     := build/ra_cl/vicm_tolerance.md
+STARTUP  := build/ra_cl/startup.md
 BENCHES  := $(wildcard benches/*.sp) benches/operating_point.inc $(wildcard liagm/bench/*.py)
 SIZING   := $(wildcard liagm/sizing/*.py) liagm/tables.py liagm/kit.py liagm/ngspice.py \
             specs/ra_cl.toml templates/ra_cl.spice.j2 tests/cases/op_known_misses.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cells tables ra_cl vicm-tolerance check signoff test clean
+.PHONY: all cells tables ra_cl vicm-tolerance startup check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -68,6 +69,14 @@ $(VICM): $(RA_CL) $(BENCHES) signoff/ra_cl.limits.toml
 	$(PYTHON) -m liagm.cli vicm build/ra_cl --jobs $(JOBS)
 
 # -----------------------------------------------------------------------------
+# Start-up: power-up from 0 V and CM recovery after a kick
+# -----------------------------------------------------------------------------
+startup: $(STARTUP)
+
+$(STARTUP): $(RA_CL) $(BENCHES) signoff/ra_cl.limits.toml
+	$(PYTHON) -m liagm.cli startup build/ra_cl --jobs $(JOBS)
+
+# -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 check: cells $(RA_CL)
@@ -84,6 +93,7 @@ test: cells tables $(RA_CL)
 	$(PYTHON) -m pytest -q -rxX
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory vicm-tolerance
+	$(MAKE) --no-print-directory startup
 	$(MAKE) --no-print-directory signoff
 
 clean:

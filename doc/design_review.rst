@@ -459,13 +459,13 @@ doc/benches.md section 3.
      - high
      - CM loop gain and inner poles sized in the first pass, ≥ 45° at every
        point with its crossover below the differential one; a kick bench.
-     - open, issue 17: the loop bench gives -69.4 to -53.8° at 27 points,
-       crossing at 48 to 72 MHz (``ra_cl:spec:cm_pm/schematic``); the kick
-       bench is not written (``liagm:bench:kick``). Issue 10 isolated the
-       second CM path that the review saw: with the summing nodes floating,
-       the output CM returns through cfb, the summing nodes, the tail's drain
-       conductance and X as positive feedback of about 24 dB at DC
-       (doc/benches.md section 4); the repair must count it
+     - closed by issue 17: the sense now drives a slow sink M4 (about
+       92 % of the CM current, with a MOS capacitor behind 600 Ω on G4) and a
+       small fast sink M4C, and the first pass models the CM loop with both
+       paths and the second CM path (section 5, rows 33 and 34). The loop
+       bench gives 54.0 to 60.3° at 27 points, crossing at 17 to 36 MHz,
+       below the differential crossover everywhere; the kick bench holds at
+       five points (``make startup``)
    * - 25
      - power-up
      - With VDD and IBIAS ramped in 1 us or 10 ns the output CM ends 59 to
@@ -473,33 +473,39 @@ doc/benches.md section 3.
        1 us after a 10 ns ramp.
      - high
      - A start-up path with no ideal element; a powerup bench.
-     - open, issue 17 (``liagm:bench:powerup``)
+     - closed by issue 17: MSU pulls VBP down until VBNC rises (MSK, MSW);
+       the powerup bench holds at its ten runs (``make startup``). The bench
+       holds the summing-node CM through 1 mS until 15 us, as the parent's
+       reset does (rows 34 and 41)
    * - 26
      - step at the swing's edge
      - The 0.8 Vpp step never settles in 60 ns, and at its peaks M5 leaves
        saturation and the summing-node CM leaves the pair's window.
      - high
      - Fixed by 24; then the headroom of the plan's section 2.3 holds.
-     - open, issue 17: the step bench prints the whole 60 ns window at all
-       27 points (``ra_cl:spec:settle/schematic``) and the summing-node CM
-       swing during the steps (180 mV at tt/27 °C/1.2 V); the swing bench
-       puts the 6 dB gain drop at 0.40 to 0.88 Vpp, inside the 0.8 V step at
-       most points
+     - open, issue 11: with the CM loop stable, 15 of the 27 points settle
+       (9.6 ns at best); 12 still print the whole 60 ns window, the 1.08 V
+       points among them, because each step moves the output CM by tens of
+       mV beyond the fast sink's range and the slow path restores it over
+       about 1 us (row 40; ``ra_cl:spec:settle/schematic``)
    * - 27
      - bias headroom
      - MB3 has 9 mV and the sense devices 11 mV of VDS - Vdsat at
        ss/-40 °C/1.08 V.
      - medium
      - ≥ 50 mV on every device not diode-connected at 27 points.
-     - open, issue 17: the first pass's DC table
+     - partly closed by issue 17 (`liagm dc`, build/ra_cl/dc.md): at
+       ss/-40 °C/1.08 V MB3 has 62 mV (M8's VSD lowered to 0.20 V) and
+       MSA1 and MSB1 have 56 mV, but MSA2 and MSB2 have 41 mV and MSA3 and
+       MSB3 38 mV (row 39)
    * - 28
      - idd margin
      - 1.495 mA at ff/125 °C/1.2 V, 0.3 % under row idd.
      - medium
      - The refine minimises idd with margin; constant-gm bias and the load
        share move current.
-     - open, issue 11: the ol bench gives 1.255 to 1.494 mA at the 9 points
-       of row idd, met on the schematic with 0.4 % margin
+     - open, issue 11: after issue 17 the ol bench gives 1.209 to 1.471 mA
+       at the 9 points of row idd, met on the schematic with 1.9 % margin
    * - 29
      - no junctions
      - The netlist has no AD, AS, PD or PS, so no drain or source junction
@@ -535,3 +541,188 @@ doc/benches.md section 3.
      - Figures marked against their rows, a summary of predicted misses,
        errors that name what to change.
      - open, issue 18
+
+5. Fourth round: the CM repair
+==============================
+
+The CM loop and the start-up path were rebuilt for issue 17. Rows 33 to 42
+came from the runs made while sizing the repair (``liagm size`` on spec
+variants, the loop, ol, step, powerup and kick benches, and 40-seed
+mismatch runs of the ol bench at tt/27 °C/1.2 V). Rows 43 to 50 came from
+one fresh reviewer who was given only the specification and the changed
+plan (doc/sizing.md section 1) and simulated single devices and small
+circuits on the kit's models, not the block. No limit was eased. A figure
+named "loop bench", "ol bench" or "step bench" comes from ``signoff run
+signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 33
+     - second CM path, named
+     - With the summing nodes floating their CM follows the outputs through
+       cfb, TAIL follows it, and M0's gds and drain capacitance take current
+       from X: positive feedback beside the sense. At tt/27 °C/1.2 V the loop
+       bench reads 57.4° with the summing nodes floating and 64.9° with their
+       CM held through 1 mS; the first pass predicts 61.1° and 67.2°
+       (``python -m pytest tests/test_bench.py``, build/bench_check).
+     - high
+     - Modelled in the first pass (circuit.cm_loop) and counted in the CM
+       margin; sizing.json also gives the margin without it.
+     - test_the_second_cm_path_costs_margin (held minus floating above 3°),
+       test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt (both
+       margins within 5°), tests/cases/loop_held.sp
+   * - 34
+     - relaxation with floating summing nodes
+     - An intermediate sizing, powered up at ss/-40 °C/1.08 V with the
+       summing-node CM held through only 10 uS, ended in a CM swing of about
+       0.1 to 1 V with a period of 230 to 270 ns: the summing nodes followed
+       the outputs and M0 left saturation. Raising the pair's VSD to 0.275 V
+       brought it back on the final sizing, and with it a step at
+       tt/27 °C/1.2 V that no longer settled.
+     - high
+     - The pair's VSD stays at 0.26 V. The powerup bench holds the
+       summing-node CM through 1 mS until 15 us, as the parent's reset
+       switches do; a 10 uS hold for the whole run is kept as a test.
+     - test_ra_cl_powers_up_at_ss_cold_with_the_summing_nodes_held_weakly_throughout
+       (holds on the final sizing); the powerup bench at ten runs
+   * - 35
+     - slow path alone
+     - Without RCG a scratch netlist of the repair powered up at
+       ss/-40 °C/1.08 V into a CM relaxation with a period of about 4 us,
+       and with 300 Ω to 1 kΩ it settled. The mechanism was not isolated
+       (row 46).
+     - medium
+     - RCG = 600 Ω in series with CG4; the margin it costs is in the loop
+       bench's figures.
+     - the powerup bench at ten runs; open as row 46
+   * - 36
+     - sense split off balance
+     - Rounding gave one finger on the output side of each sense half and
+       one on each VOCM half, so the VOCM side had twice the output side's
+       width: about +40 mV of output CM offset at every point.
+     - high
+     - The first pass gives the output side an even count and each VOCM
+       half half of it.
+     - test_the_sense_halves_match_its_output_side
+   * - 37
+     - pfet loads at ff/125 °C
+     - MLR carries DR at a VSD of only about 0.12 V at ff/125 °C/1.32 V, so
+       MLM's current runs about 35 % above MLR's, and a lower density of the
+       loads (gm/ID 17.5) put the output CM offset at +37 to +41 mV there.
+     - high
+     - Loads at gm/ID 16, and MLM's fingers trimmed to 0.93 of their design
+       count (slow_trim), which centers the offset: the ol bench gives -7.5
+       to +19.2 mV at 27 points.
+     - row cm_error on the ol bench at 27 points
+   * - 38
+     - offset under mismatch
+     - With one finger of M4D and a 2/1/1 sense the output CM spread by
+       σ = 11.5 mV over the 40 seeds, worst -35.9 mV. Run with the mismatch
+       of one group at a time, the natives gave 7.1 mV, MLR and MLM 4.9 mV,
+       MB2 3.8 mV, M4D 3.6 mV, the sense tails 2.7 mV and MBP 2.1 mV.
+     - high
+     - A 6/3/3 sense (gm/ID 21) and the IBIAS mirrors at gm/ID 19: σ
+       7.8 mV, worst -18.8 mV.
+     - row cm_error_mc (40 seeds)
+   * - 39
+     - sense headroom
+     - At ss/-40 °C/1.08 V MSA2 and MSB2 keep 41 mV and MSA3 and MSB3 38 mV of
+       VDS - Vdsat, short of the 50 mV of row 27. The larger natives of
+       row 38 sit about 15 mV higher.
+     - medium
+     - None yet: a lower load VSG costs accuracy at ff/125 °C (row 37), a
+       smaller sense costs mismatch (row 38).
+     - listed miss of issue 17; the first pass's DC table
+   * - 40
+     - CM tail of a step
+     - A 0.8 V differential step moves the output CM by tens of mV (class-A
+       slewing), more than the fast sink's range, and the slow path restores
+       it over about 1 us; 12 of 27 points print the whole 60 ns window.
+     - high
+     - Open (issue 11): a larger fast share or a class-AB output.
+     - ``ra_cl:spec:settle/schematic``
+   * - 41
+     - start-up current
+     - MSU pulls VBP to VSS, so until VBNC rises every VBP-driven pfet
+       carries several times its nominal current.
+     - medium
+     - None yet; the powerup bench shows the ramp ends at the operating
+       point at five points. The surge was not measured.
+     - open (row 48)
+   * - 42
+     - opcheck under the planted fault
+     - With every nfet look-up reading the pfet table, M4CP's L of 0.25 um
+       lay below that table and opcheck stopped with an error, so the fault
+       was not caught as a failed comparison.
+     - medium
+     - A device the tables cannot place is a miss that no list covers.
+     - test_a_device_the_tables_cannot_place_is_recorded_not_raised; the
+       faults check of ``signoff run``
+   * - 43
+     - native headroom (reviewer)
+     - From device runs the reviewer expected the native VDS at
+       ss/-40 °C/1.08 V to lie between -0.01 and 0.16 V.
+     - high
+     - The block's .op gives 38 to 56 mV of margin on the natives there.
+     - row 39; the first pass's DC table
+   * - 44
+     - trim and mismatch (reviewer)
+     - The copy/diode ratio of a pfet mirror runs from 0.87 to 1.22 over
+       corners at the loads' VSD; the trim only centers that spread.
+     - high
+     - Agreed: the spread remains (row 37).
+     - row cm_error at 27 points
+   * - 45
+     - split raises the sense offset (reviewer)
+     - A split VOCM side gave σ 4.89 mV against 2.84 mV unsplit in the
+       reviewer's 40-seed pair run; a 90/10 split would cost 1.10 times.
+     - medium
+     - Not tried: the fast half's pole at DF would fall about five times.
+     - open
+   * - 46
+     - RCG's role (reviewer)
+     - RCG is 0.8 % of CG4's impedance at 0.25 MHz, so it cannot be the
+       linear cure of a 4 us relaxation; G4 slewing through M4D alone while
+       the fast sink is saturated may be.
+     - medium
+     - Open: reproduce row 35 and name its mechanism.
+     - open
+   * - 47
+     - positive CM path over PVT (reviewer)
+     - M0's VSD is about 0.19 V at ss/-40 °C/1.08 V, so its gds is larger
+       there, and the n-well of the pair will load TAIL after extraction.
+     - medium
+     - The loop bench measures the CM margin with the path closed at 27
+       points; its own loop gain is not reported. Row 34 shows the cost of
+       less M0 headroom.
+     - loop bench at 27 points; open for the extracted netlist (issue 12)
+   * - 48
+     - start-up surge (reviewer)
+     - A VBP-biased pfet with its gate at 0 V draws 7 to 18 times its
+       nominal current; MSW conducts at the operating point.
+     - medium
+     - Open: clamp VBP rather than pull it to VSS; report SU and MSW's
+       current at 27 points.
+     - open
+   * - 49
+     - doublet and settling (reviewer)
+     - The doublet leaves a CM tail of about 127 ns at 3 to 8 % of the CM
+       error.
+     - medium
+     - Agreed; seen as row 40.
+     - ``ra_cl:spec:settle/schematic``
+   * - 50
+     - noise and current of the change (reviewer)
+     - The fast sink adds noise and the start-up and sense add current.
+     - low
+     - The noise bench gives 12.94 nV/√Hz at ff/125 °C/1.08 V against
+       12.66 before the change; idd fell to 1.471 mA.
+     - rows noise and idd at 27 points

@@ -100,6 +100,16 @@ def _vicm(args) -> int:
     return 0
 
 
+def _startup(args) -> int:
+    from liagm.bench import startup
+    folder = Path(args.folder)
+    result = startup.study(folder, jobs=args.jobs)
+    text = startup.report(result, command="liagm " + " ".join(args.argv))
+    (folder / "startup.md").write_text(text)
+    print(text, end="")
+    return 0 if result["passed"] else 1
+
+
 def _capacitance(text: str) -> float:
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     value = text.strip().lower()
@@ -166,6 +176,11 @@ def main(argv=None) -> int:
     p.add_argument("--samples", type=int, default=40, help="mismatch samples for the replica's offset")
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     p.set_defaults(fn=_vicm)
+
+    p = sub.add_parser("startup", help="power-up from 0 V and CM kick at five PVT points")
+    p.add_argument("folder")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.set_defaults(fn=_startup)
 
     p = sub.add_parser("check-layout", help="guard ring and centroid of an input pair")
     p.add_argument("gds")

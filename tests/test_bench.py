@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from liagm import limits, ngspice
-from liagm.bench import measure, run, vicm
+from liagm.bench import measure, post, run, vicm
 
 ROOT    = Path(__file__).resolve().parent.parent
 BUILD   = ROOT / "build" / "ra_cl"
@@ -22,8 +22,10 @@ OP      = ("vicm_v", "vin_cm_v", "vout_cm_v")
 
 # A check here that the design misses today stays in and is marked, so that
 # it does not fail CI; each is listed in doc/benches.md, section 5.
-CM_UNSTABLE = pytest.mark.xfail(
-    reason="listed miss: the CM loop of the first-pass design is unstable (row cm_pm, issue 17)",
+CM_TWO_PATHS = pytest.mark.xfail(
+    reason="listed miss: the CM loop sums a fast path, a slow path whose G4 capacitor leaves a "
+           "doublet, and the second CM path through the summing nodes, so its step is not that of "
+           "a two-pole loop (10-90 % rise 4.6 ns against 8.0 ns at tt, issue 17)",
     strict=False)
 
 
@@ -156,7 +158,6 @@ def test_swing_ends_agree_with_the_ac_gain_there(figures, side):
     assert figures["ol"]["a0_db"] - there["a0_db"] == pytest.approx(measure.SWING_DROP_DB, abs=1.0)
 
 
-@CM_UNSTABLE
 def test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew(figures):
     # slew of one side by vstep_out/2 with M8's current into the load, then
     # the last exit of the two-pole closed loop from the band, 0.1 % of the
@@ -176,22 +177,70 @@ def test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew(figures):
     assert figures["step"]["tsettle_ns"] == pytest.approx((slew + linear) * 1e9, rel=0.35)
 
 
-def test_cm_loop_agrees_with_a_break_at_the_sense_pins(figures):
-    # The sense pins follow the outputs at DC only and carry the test
-    # source. The summing nodes float, so this break keeps a second CM path
-    # closed (outputs, cfb, summing nodes, pair) whose own loop gain is
-    # positive feedback above one at DC: the phase starts near 180 deg and
-    # is taken from -180 deg, as for any loop that starts there.
+@pytest.fixture(scope="module")
+def held():
+    """Loop gains with the summing-node CM held to VICM."""
+    folder = RUNS / "loop_held"
+    run.run(ROOT / "tests" / "cases" / "loop_held.sp", NETLIST, folder, *TT)
+    return post.loop(folder, None)
+
+
+def test_cm_loop_agrees_with_a_break_at_the_sense_pins(held):
+    # Both with the summing-node CM held: the sense pins follow the outputs
+    # at DC only and carry the test source, so this break leaves no other
+    # CM path closed and measures the same loop as the double injection.
     folder = RUNS / "cm_break"
     run.run(ROOT / "tests" / "cases" / "cm_break.sp", NETLIST, folder, *TT)
     raw = ngspice.read_raw(folder / "cm_break.raw")
     t = -(raw["v(outp)"] + raw["v(outn)"]) / 2
     ugf, pm = measure.loop_crossing(raw["frequency"].real, t)
-    assert figures["loop"]["cm_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.1)
-    assert figures["loop"]["cm_pm_deg"] == pytest.approx(pm, abs=10.0)
+    assert held["cm_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.1)
+    assert held["cm_pm_deg"] == pytest.approx(pm, abs=10.0)
 
 
-@CM_UNSTABLE
+def test_the_second_cm_path_costs_margin(figures, held):
+    # With the summing nodes floating their CM follows the outputs through
+    # cfb, TAIL follows it, and M0's gds and drain capacitance take current
+    # from X: positive feedback beside the sense path
+    assert held["cm_pm_deg"] - figures["loop"]["cm_pm_deg"] > 3.0
+    assert held["ugf_mhz"] == pytest.approx(figures["loop"]["ugf_mhz"], rel=0.02)
+
+
+def first_pass_point(corner, temp, vdd) -> dict:
+    for p in sizing()["points"]:
+        if (p["corner"], p["temp"], p["vdd"]) == (corner, temp, vdd):
+            return p
+    raise AssertionError(f"sizing.json has no point {corner}/{temp:g} C/{vdd:g} V")
+
+
+def test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt(figures, held):
+    p = first_pass_point(*TT)
+    assert p["cm_pm"] == pytest.approx(figures["loop"]["cm_pm_deg"], abs=5.0)
+    assert p["cm_ugf"] == pytest.approx(figures["loop"]["cm_ugf_mhz"], rel=0.2)
+    assert p["cm_pm_held"] == pytest.approx(held["cm_pm_deg"], abs=5.0)
+
+
+FF_HOT = ("ff", 125.0, 1.32)
+
+
+@pytest.fixture(scope="module")
+def loop_ff_hot():
+    return run.run("loop", NETLIST, RUNS / "loop_ff_125_1.32", *FF_HOT)
+
+
+def test_first_pass_cm_margin_holds_against_the_loop_bench_at_ff_125_1v32(loop_ff_hot):
+    assert first_pass_point(*FF_HOT)["cm_pm"] == pytest.approx(loop_ff_hot["cm_pm_deg"], abs=5.0)
+
+
+@pytest.mark.xfail(
+    reason="listed miss: at ff/125 C/1.32 V the first pass puts the CM crossover at 39.8 MHz against "
+           "31.7 MHz on the loop bench, 26 % high; its margin agrees within 5 deg (issue 17)",
+    strict=False)
+def test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32(loop_ff_hot):
+    assert first_pass_point(*FF_HOT)["cm_ugf"] == pytest.approx(loop_ff_hot["cm_ugf_mhz"], rel=0.2)
+
+
+@CM_TWO_PATHS
 def test_cm_ugf_agrees_with_the_rise_of_a_cm_step(figures):
     # a 1 mV step in front of both sense pins moves the output CM by about
     # -1 mV; its 10 to 90 % rise against the two-pole closed loop's

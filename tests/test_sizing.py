@@ -137,7 +137,7 @@ def _edited(tmp_path, old, new):
     ("aim    = 11.0", "aim    = 12.5", "above row noise's max"),
     ('kit      = "sky130A"', 'kit      = "nokit"', "block.kit"),
     ('topology = "pmos_gm_loaded"', 'topology = "folded"', "block.topology"),
-    ("sense_gain      = 1 ", "sense_gain      = 1.5 ", "not a whole number"),
+    ("replica_pair    = 160 ", "replica_pair    = 160.5 ", "not a whole number"),
     ("start = 425.0", "start = 600.0", "outside min"),
 ])
 def test_a_garbled_or_incomplete_spec_names_the_key(tmp_path, old, new, says):
@@ -197,6 +197,27 @@ def test_a_missing_known_miss_list_fails(tmp_path):
 
 def test_the_committed_known_miss_list_reads():
     assert isinstance(opcheck.known_misses(ROOT / "tests" / "cases" / "op_known_misses.toml"), dict)
+
+
+def test_the_sense_halves_match_its_output_side():
+    # an odd split (one finger on SNSP against two on VOCM) gave the sense an
+    # offset of its own, about +40 mV on the output CM
+    fingers = {d["name"]: d["fingers"] for d in json.loads((BUILD / "sizing.json").read_text())["devices"]}
+    for out, slow, fast in (("MSA1", "MSA2", "MSA3"), ("MSB1", "MSB2", "MSB3")):
+        assert fingers[slow] == fingers[fast] and fingers[slow] + fingers[fast] == fingers[out]
+
+
+def test_a_device_the_tables_cannot_place_is_recorded_not_raised():
+    # L 0.1 um lies below every table: with a dict for the failures the
+    # device is left out and named, without one the look-up is an error
+    record = json.loads((BUILD / "sizing.json").read_text())
+    device = next(d for d in record["devices"] if d["name"] == "M4CP")
+    device["l_um"] = 0.1
+    failed = {}
+    predicted = opcheck.predict(record, ROOT / "build" / "tables", failed)
+    assert "M4CP" in failed and "M4CP" not in predicted and "M4CN" in predicted
+    with pytest.raises(SizingError, match="M4CP"):
+        opcheck.predict(record, ROOT / "build" / "tables")
 
 
 # -----------------------------------------------------------------------------

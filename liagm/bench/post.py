@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from liagm import ngspice
-from liagm.bench import measure
+from liagm.bench import measure, startup
 from liagm.bench.measure import MeasureError
 
 
@@ -106,9 +106,40 @@ def swing(folder: Path, args) -> dict:
 
 
 # -----------------------------------------------------------------------------
+# Power-up and kick
+# -----------------------------------------------------------------------------
+def powerup(folder: Path, args) -> dict:
+    nodes = tuple(args.nodes.split(",")) if args.nodes else startup.WATCHED
+    t_end = startup.TEND if args.tend is None else args.tend
+    waves = startup.powerup_waves(folder, nodes)
+    time = waves["time"]
+    out = {"vout_cm_end_v": startup.end_value("output CM", time, waves["vout_cm"], t_end),
+           "vicm_end_v": startup.end_value("VICM", time, waves["vicm"], t_end),
+           "vdd_end_v": startup.end_value("VDD", time, waves["vdd"], t_end)}
+    for node, y in waves["nodes"].items():
+        out[f"{node.lower()}_end_v"] = startup.end_value(node, time, y, t_end)
+    if args.ref_cm is not None:
+        out["cm_err_end_mv"] = (out["vout_cm_end_v"] - args.ref_cm) * 1e3
+    if args.ref_vicm is not None:
+        out["vicm_err_end_mv"] = (out["vicm_end_v"] - args.ref_vicm) * 1e3
+    t_release = startup.TRELEASE if args.trelease is None else args.trelease
+    out["cm_late_pp_mv"] = startup.late_swing(time, waves["vout_cm"], t_end, t_release)
+    return out
+
+
+def kick(folder: Path, args) -> dict:
+    waves = startup.kick_waves(folder)
+    figures = startup.kick(waves["time"], waves["cm"], waves["t_pulse_end"],
+                           startup.TKICK if args.tend is None else args.tend)
+    return {"t_pulse_end_ns": waves["t_pulse_end"] * 1e9, "cm_peak_mv": figures["cm_peak_mv"],
+            "cm_decay_ns": figures["cm_decay_ns"], "cm_late_pp_mv": figures["cm_late_pp_mv"],
+            "holds": float(figures["holds"])}
+
+
+# -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
-KINDS = {"loop": loop, "step": step, "swing": swing}
+KINDS = {"kick": kick, "loop": loop, "powerup": powerup, "step": step, "swing": swing}
 
 
 def main(argv=None) -> int:
@@ -119,6 +150,13 @@ def main(argv=None) -> int:
     env_step = os.environ.get("SIGNOFF_VSTEP_OUT")
     ap.add_argument("--vstep", type=float, default=float(env_step) if env_step else None,
                     help="V, the differential output step (default $SIGNOFF_VSTEP_OUT)")
+    ap.add_argument("--ref-cm", type=float, help="V, powerup: the output CM at the operating point")
+    ap.add_argument("--ref-vicm", type=float, help="V, powerup: VICM at the operating point")
+    ap.add_argument("--tend", type=float, help=f"s, powerup and kick: the run's end (default {startup.TEND:g} "
+                                               f"and {startup.TKICK:g})")
+    ap.add_argument("--trelease", type=float, help=f"s, powerup: the release of the summing nodes "
+                                                   f"(default {startup.TRELEASE:g})")
+    ap.add_argument("--nodes", help="powerup: watched nodes, comma-separated (default all of them)")
     args = ap.parse_args(argv)
     if not args.folder:
         print("post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)

@@ -24,6 +24,7 @@ POST = {"loop", "step", "swing"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n" + ngspice.ONE_THREAD
 
 INCLUDE = re.compile(r"^\s*\.include\s+(benches/\S+)\s*$", re.I | re.M)
+PARAM   = re.compile(r"^(\s*\.param\s+(\w+)\s*=\s*)[^=\n]*$", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -40,8 +41,9 @@ def deck(bench: str | Path, netlist: Path, corner: str, temp: float, vdd: float,
          overrides: dict | None = None, limits: Path = LIMITS, kit: str = "sky130A",
          seed: int | None = None) -> str:
     """The bench deck with the corner's models and params in front, its
-    project includes inlined, and overrides of their .params after them
-    (or in front of the deck where it includes none).
+    project includes inlined, and overrides of their .params. An override
+    of a param that the deck or an include defines replaces that line; the
+    others follow the includes (or lead the deck where it includes none).
     A seed switches the models' mismatch on and draws with it."""
     path = deck_path(bench)
     if not path.is_file():
@@ -52,10 +54,23 @@ def deck(bench: str | Path, netlist: Path, corner: str, temp: float, vdd: float,
     res, cap = cond["rescap"][corner]
     title, _, body = path.read_text().partition("\n")
 
-    extra = "".join(f".param {k} = {v}\n" for k, v in (overrides or {}).items())
-    body, count = INCLUDE.subn(lambda m: (ROOT / m.group(1)).read_text() + extra, body)
-    if count == 0:
-        body = extra + body
+    # ngspice keeps the last .param of a name, so an override placed after
+    # the includes would lose to a default that the deck sets below them.
+    # The override takes the default's own line instead.
+    overrides = {k.lower(): v for k, v in (overrides or {}).items()}
+    found = set()
+
+    def own(m):
+        key = m.group(2).lower()
+        if key not in overrides:
+            return m.group(0)
+        found.add(key)
+        return f"{m.group(1)}{overrides[key]}"
+
+    body, count = INCLUDE.subn(lambda m: (ROOT / m.group(1)).read_text() + "\0", body)
+    body = PARAM.sub(own, body)
+    extra = "".join(f".param {k} = {v}\n" for k, v in overrides.items() if k not in found)
+    body = body.replace("\0", extra) if count else extra + body
     models = kitmod.get(kit).model_lines(corner, res, cap)
     if seed is not None:
         if ".param MC_MM_SWITCH=0" not in models:

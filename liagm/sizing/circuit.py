@@ -24,7 +24,10 @@ class SizingError(ValueError):
 # Roster
 # -----------------------------------------------------------------------------
 # Per side, P feeds OUTP: INP lowers XP, which lowers M5P's current and
-# raises OUTP. The N side mirrors it.
+# raises OUTP. The N side mirrors it. The CM sense drives two sinks into X:
+# M4 from G4, slow and accurate, and M4C from G4C, small and fast. G4 carries
+# a MOS capacitor behind a resistor, so that the slow path gives way to the
+# fast one well below the CM crossover.
 #          name    group         drain   gate    source  body    role
 ROSTER = (
     ("M0",   "source",     "TAIL", "VBP",  "VDD",  "VDD",  "tail"),
@@ -32,8 +35,10 @@ ROSTER = (
     ("M1N",  "pair",       "XN",   "INN",  "TAIL", "TAIL", "input pair"),
     ("M3P",  "load",       "XP",   "XP",   "VSS",  "VSS",  "diode load"),
     ("M3N",  "load",       "XN",   "XN",   "VSS",  "VSS",  "diode load"),
-    ("M4P",  "sink",       "XP",   "G4",   "S4P",  "VSS",  "CM current"),
-    ("M4N",  "sink",       "XN",   "G4",   "S4N",  "VSS",  "CM current"),
+    ("M4P",  "sink",       "XP",   "G4",   "S4P",  "VSS",  "CM current, slow"),
+    ("M4N",  "sink",       "XN",   "G4",   "S4N",  "VSS",  "CM current, slow"),
+    ("M4CP", "cm_fast",    "XP",   "G4C",  "S4CP", "VSS",  "CM current, fast"),
+    ("M4CN", "cm_fast",    "XN",   "G4C",  "S4CN", "VSS",  "CM current, fast"),
     ("M5P",  "load",       "N5P",  "XP",   "VSS",  "VSS",  "common source"),
     ("M5N",  "load",       "N5N",  "XN",   "VSS",  "VSS",  "common source"),
     ("M6P",  "cascode_n",  "OUTP", "VBNC", "N5P",  "VSS",  "n cascode"),
@@ -43,15 +48,21 @@ ROSTER = (
     ("M8P",  "source",     "N8P",  "VBP",  "VDD",  "VDD",  "p source"),
     ("M8N",  "source",     "N8N",  "VBP",  "VDD",  "VDD",  "p source"),
     ("MSA1", "sense",      "DS",   "SNSP", "SA",   "VSS",  "CM sense"),
-    ("MSA2", "sense",      "DR",   "VOCM", "SA",   "VSS",  "CM sense"),
+    ("MSA2", "sense",      "DR",   "VOCM", "SA",   "VSS",  "CM sense, slow half"),
+    ("MSA3", "sense",      "DF",   "VOCM", "SA",   "VSS",  "CM sense, fast half"),
     ("MSB1", "sense",      "DS",   "SNSN", "SB",   "VSS",  "CM sense"),
-    ("MSB2", "sense",      "DR",   "VOCM", "SB",   "VSS",  "CM sense"),
+    ("MSB2", "sense",      "DR",   "VOCM", "SB",   "VSS",  "CM sense, slow half"),
+    ("MSB3", "sense",      "DF",   "VOCM", "SB",   "VSS",  "CM sense, fast half"),
     ("MTA",  "bias_n",     "SA",   "IBIAS", "VSS", "VSS",  "sense tail"),
     ("MTB",  "bias_n",     "SB",   "IBIAS", "VSS", "VSS",  "sense tail"),
     ("MLS",  "sense_load", "DS",   "DS",   "VDD",  "VDD",  "sense load"),
-    ("MLR",  "sense_load", "DR",   "DR",   "VDD",  "VDD",  "sense load"),
-    ("MLM",  "sense_load", "G4",   "DR",   "VDD",  "VDD",  "sense mirror"),
-    ("M4D",  "sink",       "G4",   "G4",   "S4D",  "VSS",  "CM diode"),
+    ("MLR",  "sense_load", "DR",   "DR",   "VDD",  "VDD",  "slow sense load"),
+    ("MLM",  "sense_load", "G4",   "DR",   "VDD",  "VDD",  "slow sense mirror"),
+    ("M4D",  "cm_ref",     "G4",   "G4",   "S4D",  "VSS",  "slow CM diode"),
+    ("MLRF", "sense_fast", "DF",   "DF",   "VDD",  "VDD",  "fast sense load"),
+    ("MLF",  "sense_fast", "G4C",  "DF",   "VDD",  "VDD",  "fast sense mirror"),
+    ("M4CD", "cm_fast",    "G4C",  "G4C",  "S4CD", "VSS",  "fast CM diode"),
+    ("CG4",  "cap",        "VSS",  "G4R",  "VSS",  "VSS",  "G4 capacitor"),
     ("MB1",  "bias_n",     "IBIAS", "IBIAS", "VSS", "VSS", "bias diode"),
     ("MB2",  "bias_n",     "VBP",  "IBIAS", "VSS", "VSS",  "bias sink"),
     ("MB3",  "bias_n",     "VBPC", "IBIAS", "VSS", "VSS",  "bias sink"),
@@ -59,20 +70,36 @@ ROSTER = (
     ("MBD",  "cascode_p",  "VBPC", "VBPC", "NRP",  "VDD",  "VBPC diode"),
     ("MBQ",  "source",     "VBNC", "VBP",  "VDD",  "VDD",  "bias source"),
     ("MBN",  "cascode_n",  "VBNC", "VBNC", "NRN",  "VSS",  "VBNC diode"),
+    ("MSU",  "startup_n",  "VBP",  "SU",   "VSS",  "VSS",  "start-up pull-down"),
+    ("MSK",  "startup_n",  "SU",   "VBNC", "VSS",  "VSS",  "start-up release"),
+    ("MSW",  "startup_p",  "SU",   "VBNC", "VDD",  "VDD",  "start-up pull-up"),
     ("MRA",  "source",     "XS",   "VBP",  "VDD",  "VDD",  "replica source"),
     ("M3R",  "load",       "XR",   "XR",   "VSS",  "VSS",  "replica load"),
     ("M1R",  "pair",       "VICM", "VICM", "XS",   "XS",   "replica pair"),
     ("MRS",  "bias_n",     "VICM", "IBIAS", "VSS", "VSS",  "replica sink"),
 )
 
-#             name   plus    minus   role
+# Devices with no saturated DC point to size by current or to compare: the
+# MOS capacitor and the start-up devices, off or in triode once VBP is up.
+UNBIASED = {
+    "CG4": "MOS capacitor",
+    "MSU": "start-up pull-down, off at the operating point",
+    "MSK": "start-up release, in triode at the operating point",
+    "MSW": "start-up pull-up, below threshold at the operating point",
+}
+
+#             name    plus    minus   role
 RESISTORS = (
-    ("R4P", "S4P",  "VSS",  "M4P degeneration"),
-    ("R4N", "S4N",  "VSS",  "M4N degeneration"),
-    ("R4D", "S4D",  "VSS",  "M4D degeneration"),
-    ("RBP", "VDD",  "NRP",  "VBPC level"),
-    ("RBN", "NRN",  "VSS",  "VBNC level"),
-    ("RX",  "XS",   "XR",   "VICM level"),
+    ("R4P",  "S4P",  "VSS",  "M4P degeneration"),
+    ("R4N",  "S4N",  "VSS",  "M4N degeneration"),
+    ("R4CP", "S4CP", "VSS",  "M4CP degeneration"),
+    ("R4CN", "S4CN", "VSS",  "M4CN degeneration"),
+    ("R4D",  "S4D",  "VSS",  "M4D degeneration"),
+    ("R4CD", "S4CD", "VSS",  "M4CD degeneration"),
+    ("RCG",  "G4",   "G4R",  "G4 capacitor series"),
+    ("RBP",  "VDD",  "NRP",  "VBPC level"),
+    ("RBN",  "NRN",  "VSS",  "VBNC level"),
+    ("RX",   "XS",   "XR",   "VICM level"),
 )
 
 #             name   bottom  top
@@ -96,6 +123,7 @@ class Sizes:
     groups: dict                   # group name: spec.Group
     folder: Path = Path("build/tables")
     kit: str = "sky130A"
+    cm_cap_f: float = 0.0          # MOS capacitor on G4
 
     def group(self, device: str):
         for name, group, *_ in ROSTER:
@@ -171,7 +199,8 @@ def solve_dc(sizes: Sizes, corner: str, temp: float, vdd: float, iterations: int
     n = {"VDD": vdd, "VOCM": vdd / 2, "X": 0.55, "XR": 0.55, "XS": 0.75, "TAIL": 0.8, "VICM": 0.3,
          "G4": 0.75, "S4": 0.15, "SA": 0.4, "DR": vdd - 0.5, "DS": vdd - 0.5, "VBP": vdd - 0.6,
          "VBPC": vdd - 0.9, "VBNC": 0.8, "NRP": vdd - 0.18, "NRN": 0.18,
-         "N5": 0.18, "N8": vdd - 0.18, "OUT": vdd / 2, "S4D": 0.15, "IBIAS": 0.6}
+         "N5": 0.18, "N8": vdd - 0.18, "OUT": vdd / 2, "IBIAS": 0.6, "G4C": 0.75, "S4C": 0.05,
+         "DF": vdd - 0.5, "I_V": 1.0}
     cm = 0.0
     args = (corner, temp)
     for step in range(iterations):
@@ -217,19 +246,14 @@ def solve_dc(sizes: Sizes, corner: str, temp: float, vdd: float, iterations: int
         b["M6P"] = (i8, vgs6, n["OUT"] - n["N5"], n["N5"])
         b["M5P"] = (i8, vgs5, n["N5"], 0.0)
 
-        # stage 1
+        # stage 1: M4 and M4C together sink what M3 leaves of the pair current
         i3 = _current(sizes, "M3P", *args, n["X"], n["X"])
         i0 = _current(sizes, "M0", *args, vsg_bp, vdd - n["TAIL"])
         i1 = i0 / 2
-        i4 = i1 - i3
-        i4 = max(i4, 0.02 * i1)
-        n["S4"] = _settle(n["S4"], i4 * R["R4P"], vdd, damp)
-        vgs4 = _vgs(sizes, "M4P", *args, i4, n["X"] - n["S4"], n["S4"])
-        n["G4"] = _settle(n["G4"], n["S4"] + vgs4, vdd, damp)
+        need = max(i1 - i3, 0.02 * i1)
         vsg1 = _vgs(sizes, "M1P", *args, i1, n["TAIL"] - n["X"])
         b["M3P"] = (i3, n["X"], n["X"], 0.0)
         b["M0"] = (i0, vsg_bp, vdd - n["TAIL"], 0.0)
-        b["M4P"] = (i4, vgs4, n["X"] - n["S4"], n["S4"])
         b["M1P"] = (i1, vsg1, n["TAIL"] - n["X"], 0.0)
 
         # VICM replica: M3R's current lifts M1R's source by RX above X
@@ -246,69 +270,86 @@ def solve_dc(sizes: Sizes, corner: str, temp: float, vdd: float, iterations: int
         b["M3R"] = (i_3r, n["XR"], n["XR"], 0.0)
         b["M1R"] = (i_1r, vsg_1r, n["XS"] - n["VICM"], 0.0)
 
-        # CM sense: the M4D current that G4 needs, then the imbalance that
-        # the sense must hold for it, then the output CM offset that makes it
+        # CM sense: the VOCM side's current splits evenly into DR (slow) and
+        # DF (fast); each half is mirrored into its diode and from there into
+        # its sink. Both chains are near proportional to the VOCM side's
+        # current, so each pass scales it by what the sinks lack.
         i_t = _current(sizes, "MTA", *args, vbn, n["SA"])
         b["MTA"] = (i_t, vbn, n["SA"], 0.0)
-        i_4d = _m4d_current(sizes, args, n["G4"], R["R4D"])
-        n["S4D"] = _settle(n["S4D"], i_4d * R["R4D"], vdd, damp)
-        b["M4D"] = (i_4d, n["G4"] - n["S4D"], n["G4"] - n["S4D"], n["S4D"])
-        vsg_lr = _vgs(sizes, "MLM", *args, i_4d, vdd - n["G4"])
-        i_dr = _current(sizes, "MLR", *args, vsg_lr, vsg_lr)
-        n["DR"] = _settle(n["DR"], vdd - vsg_lr, vdd, damp)
-        b["MLM"] = (i_4d, vsg_lr, vdd - n["G4"], 0.0)
-        b["MLR"] = (i_dr, vsg_lr, vsg_lr, 0.0)
-        i_ds = max(2 * i_t - i_dr, 0.05 * i_t)
-        vsg_ls = _diode(sizes, "MLS", *args, i_ds)
+        half = n["I_V"] * i_t / 2
+        i4, i_m, vsg_r, g4, s4d = _chain(sizes, args, vdd, half, n, ("MLR", "MLM", "M4D", "M4P"),
+                                         ("DR", "G4", "S4"), R["R4D"], R["R4P"])
+        i4c, i_mf, vsg_f, g4c, s4cd = _chain(sizes, args, vdd, half, n, ("MLRF", "MLF", "M4CD", "M4CP"),
+                                             ("DF", "G4C", "S4C"), R["R4CD"], R["R4CP"])
+        n["DR"] = _settle(n["DR"], vdd - vsg_r, vdd, damp)
+        n["DF"] = _settle(n["DF"], vdd - vsg_f, vdd, damp)
+        n["G4"] = _settle(n["G4"], g4, vdd, damp)
+        n["G4C"] = _settle(n["G4C"], g4c, vdd, damp)
+        n["S4"] = _settle(n["S4"], i4 * R["R4P"], vdd, damp)
+        n["S4C"] = _settle(n["S4C"], i4c * R["R4CP"], vdd, damp)
+        scale = min(max(n["I_V"] * need / (i4 + i4c), 0.02), 1.98)
+        n["I_V"] = damp * n["I_V"] + (1.0 - damp) * scale
+        b["MLR"] = (half, vsg_r, vsg_r, 0.0)
+        b["MLM"] = (i_m, vsg_r, vdd - g4, 0.0)
+        b["M4D"] = (i_m, g4 - s4d, g4 - s4d, s4d)
+        b["M4P"] = (i4, g4 - n["S4"], n["X"] - n["S4"], n["S4"])
+        b["MLRF"] = (half, vsg_f, vsg_f, 0.0)
+        b["MLF"] = (i_mf, vsg_f, vdd - g4c, 0.0)
+        b["M4CD"] = (i_mf, g4c - s4cd, g4c - s4cd, s4cd)
+        b["M4CP"] = (i4c, g4c - n["S4C"], n["X"] - n["S4C"], n["S4C"])
+
+        i_s = max(2 * i_t - 2 * half, 0.02 * i_t)
+        vsg_ls = _diode(sizes, "MLS", *args, i_s)
         n["DS"] = _settle(n["DS"], vdd - vsg_ls, vdd, damp)
-        b["MLS"] = (i_ds, vsg_ls, vsg_ls, 0.0)
-        vgs_s = _vgs(sizes, "MSA2", *args, i_t / 2, n["DR"] - n["SA"], n["SA"])
+        b["MLS"] = (i_s, vsg_ls, vsg_ls, 0.0)
+        vgs_s = _vgs(sizes, "MSA1", *args, i_t / 2, n["DS"] - n["SA"], n["SA"])
         n["SA"] = _settle(n["SA"], n["VOCM"] - vgs_s, vdd, damp)
-        sense = _look(sizes, "MSA2", *args, n["DR"] - n["SA"], n["SA"], current=i_t / 2)
-        gm_sense = sense.gm_s * f["MSA2"]
-        cm = (i_t - i_dr) / gm_sense
-        cm = min(max(cm, -0.2), 0.2)
-        b["MSA2"] = (i_dr / 2, vgs_s, n["DR"] - n["SA"], n["SA"])
-        b["MSA1"] = (i_t - i_dr / 2, vgs_s + cm, n["DS"] - n["SA"], n["SA"])
+        sense = _look(sizes, "MSA1", *args, n["DS"] - n["SA"], n["SA"], current=i_t / 2)
+        gm_sense = sense.gm_s * f["MSA1"]
+        cm = min(max(-(2 * half - i_t) / gm_sense, -0.2), 0.2)
+        b["MSA1"] = (i_s / 2, vgs_s + cm, n["DS"] - n["SA"], n["SA"])
+        b["MSA2"] = (half / 2, vgs_s, n["DR"] - n["SA"], n["SA"])
+        b["MSA3"] = (half / 2, vgs_s, n["DF"] - n["SA"], n["SA"])
         n["CM_ERR"] = cm
 
+    # start-up: once VBNC is up, MSK holds SU near VSS and MSW leaks a little
+    n["SU"] = 0.0
+    n["I_STARTUP"] = _current(sizes, "MSW", *args, vdd - n["VBNC"], vdd)
+
     # the N side carries the P side's point
-    for name in SIDE + ("MSA1", "MSA2", "MTA"):
-        twin = {"MSA1": "MSB1", "MSA2": "MSB2", "MTA": "MTB"}.get(name, name[:-1] + "N")
-        b[twin] = b[name]
+    twins = {"MSA1": "MSB1", "MSA2": "MSB2", "MSA3": "MSB3", "MTA": "MTB", "M4CP": "M4CN"}
+    for name in SIDE + tuple(twins):
+        b[twins.get(name, name[:-1] + "N")] = b[name]
 
     flags = []
     for name, (current, vgs, vds, vsb) in b.items():
         if vds < 0.0 or vds > 1.4:
             flags.append(f"{name}: VDS {vds:.3f} V is off the tables")
-    if b["M4P"][0] <= 0.02 * b["M1P"][0] * 1.0001:
-        flags.append("M4 starved: M3 takes the whole pair current")
-    if b["MLS"][0] <= 0.05 * b["MTA"][0] * 1.0001:
-        flags.append("CM sense saturated: the sense cannot supply M4D")
+    if n["I_V"] >= 1.98 or n["I_V"] <= 0.02:
+        flags.append("CM sense saturated: the sinks cannot take what M3 leaves of the pair current")
     if abs(n["CM_ERR"]) >= 0.2:
         flags.append("CM sense out of its range: output CM offset held at 0.2 V")
     return OperatingPoint(corner, temp, vdd, n, b, flags)
 
 
-def _m4d_current(sizes, args, g4, r4d) -> float:
-    """Current of the degenerated diode M4D at gate voltage g4, by bisection."""
-    lo, hi = 1e-8, 2e-3
-    for _ in range(40):
-        mid = math.sqrt(lo * hi)
-        s = mid * r4d
-        if s >= g4:
-            hi = mid
-            continue
-        try:
-            vgs = _vgs(sizes, "M4D", *args, mid, g4 - s, s)
-        except SizingError:
-            hi = mid
-            continue
-        if s + vgs > g4:
-            hi = mid
-        else:
-            lo = mid
-    return math.sqrt(lo * hi)
+def _chain(sizes, args, vdd, current, n, names, nodes, r_diode, r_sink):
+    """One CM path at a VOCM-side current: load diode, mirror, degenerated
+    diode and the sink that copies it. The sink's current is the diode's
+    times the unit ratio at equal bias, with the VDS difference eased by
+    the degeneration."""
+    load, mirror, diode, sink = names
+    drain, gate, source = nodes
+    vsg = _diode(sizes, load, *args, current, guess=vdd - n[drain])
+    i_m = _current(sizes, mirror, *args, vsg, vdd - n[gate])
+    s_d = i_m * r_diode
+    ref = _look(sizes, diode, *args, n[gate] - s_d, s_d, current=i_m)
+    vgs = abs(ref.vgs_v)
+    unit_d = _current(sizes, diode, *args, vgs, n[gate] - s_d, s_d) / sizes.fingers[diode]
+    same = _current(sizes, sink, *args, vgs, n[gate] - s_d, s_d) / sizes.fingers[sink]
+    own = _current(sizes, sink, *args, vgs, n["X"] - n[source], s_d) / sizes.fingers[sink]
+    ratio = sizes.fingers[sink] * same / (sizes.fingers[diode] * unit_d)
+    ease = 1.0 + (own / same - 1.0) / (1.0 + ref.gm_id_per_v * s_d)
+    return i_m * ratio * ease, i_m, vsg, s_d + vgs, s_d
 
 
 # -----------------------------------------------------------------------------
@@ -337,6 +378,12 @@ class Figures:
     idd_a: float
     cm_error_v: float
     load_factor: float
+    cm_ugf_hz: float = math.nan
+    cm_pm_deg: float = math.nan
+    cm_gain_db: float = math.nan
+    cm_poles_hz: dict = field(default_factory=dict)   # DR, DF, G4, G4C
+    cm_ugf_held_hz: float = math.nan                   # summing-node CM held
+    cm_pm_held_deg: float = math.nan
 
 
 def device_values(sizes: Sizes, point: OperatingPoint, name: str) -> dict:
@@ -380,7 +427,10 @@ def figures(sizes: Sizes, point: OperatingPoint, params: dict, pm_points: int = 
     kt = BOLTZMANN * (point.temp + 273.15)
 
     deg = 1.0 + (m4["gm_s"] + m4["gmb_s"]) * r4
-    g1 = m3["gm_s"] + m3["gds_s"] + m1["gds_s"] + m4["gds_s"] / deg
+    m4c = d["M4CP"]
+    r4c = sizes.ohms["R4CP"]
+    deg_c = 1.0 + (m4c["gm_s"] + m4c["gmb_s"]) * r4c
+    g1 = m3["gm_s"] + m3["gds_s"] + m1["gds_s"] + m4["gds_s"] / deg + m4c["gds_s"] / deg_c
     a1 = m1["gm_s"] / g1
     rout_n = 1 / m6["gds_s"] + 1 / m5["gds_s"] + (m6["gm_s"] + m6["gmb_s"]) / (m6["gds_s"] * m5["gds_s"])
     rout_p = 1 / m7["gds_s"] + 1 / m8["gds_s"] + (m7["gm_s"] + m7["gmb_s"]) / (m7["gds_s"] * m8["gds_s"])
@@ -394,18 +444,23 @@ def figures(sizes: Sizes, point: OperatingPoint, params: dict, pm_points: int = 
     gain = csamp / cfb
     cout = m6["cdd_f"] + m7["cdd_f"] + d["MSA1"]["cgg_f"]
     cl = cload + cfb * (csamp + cin) / (cfb + csamp + cin) + cout
-    cx = m3["cgg_f"] + m3["cdd_f"] + m1["cdd_f"] + m4["cdd_f"] + m5["cgg_f"]
+    cx = m3["cgg_f"] + m3["cdd_f"] + m1["cdd_f"] + m4["cdd_f"] + m4c["cdd_f"] + m5["cgg_f"]
     cn5 = m5["cdd_f"] + m6["cgs_f"]
     pc = (m6["gm_s"] + m6["gmb_s"]) / max(cn5, 1e-16)
 
     freq = np.logspace(3, 11, pm_points)
     t = loop_response(freq, beta, m1["gm_s"], g1, cx, m5["gm_s"], gout, cl, sizes.cc_f, pc)
     ugf, pm = crossing(freq, t)
+    t_cm, poles = cm_loop(sizes, d, freq, g1, cx, m5["gm_s"], gout, cl, pc, beta)
+    cm_ugf, cm_pm = crossing(freq, t_cm)
+    t_held, _ = cm_loop(sizes, d, freq, g1, cx, m5["gm_s"], gout, cl, pc, beta, second_path=False)
+    cm_ugf_held, cm_pm_held = crossing(freq, t_held)
 
     # noise per side, currents at X; stage 2 reaches X through G1/gm5
     s4 = m4["sid_a2_hz"] / deg ** 2 + 4 * kt / r4 * ((deg - 1) / deg) ** 2
     ref2 = (g1 / m5["gm_s"]) ** 2
-    parts = {"M1P": m1["sid_a2_hz"], "M3P": m3["sid_a2_hz"], "M4P": s4,
+    s4c = m4c["sid_a2_hz"] / deg_c ** 2 + 4 * kt / r4c * ((deg_c - 1) / deg_c) ** 2
+    parts = {"M1P": m1["sid_a2_hz"], "M3P": m3["sid_a2_hz"], "M4P": s4, "M4CP": s4c,
              "M5P": m5["sid_a2_hz"] * ref2, "M8P": m8["sid_a2_hz"] * ref2}
     total = sum(parts.values())
     vn_ota = math.sqrt(2 * total) / m1["gm_s"]
@@ -420,8 +475,49 @@ def figures(sizes: Sizes, point: OperatingPoint, params: dict, pm_points: int = 
 
     b = point.bias
     idd = (sizes.ibias_a + b["MB2"][0] + b["MB3"][0] + b["MBQ"][0] + b["M0"][0] + 2 * b["M8P"][0]
-           + b["MRA"][0] + b["MLS"][0] + b["MLR"][0] + b["MLM"][0])
+           + b["MRA"][0] + b["MLS"][0] + b["MLR"][0] + b["MLRF"][0] + b["MLM"][0] + b["MLF"][0]
+           + point.nodes["I_STARTUP"])
 
     return Figures(point, d, a1, a2, 20 * math.log10(a0), g1, gout, cx, cl, cin, cn5, beta, gain,
                    ugf, pm, vn_in, {k: v / total for k, v in parts.items()}, settle, idd,
-                   point.nodes["CM_ERR"], total / m1["sid_a2_hz"])
+                   point.nodes["CM_ERR"], total / m1["sid_a2_hz"], cm_ugf, cm_pm,
+                   20 * math.log10(abs(t_cm[0])), poles, cm_ugf_held, cm_pm_held)
+
+
+def cm_loop(sizes: Sizes, d: dict, freq, g1, cx, gm5, gout, cl, pc, beta, second_path: bool = True):
+    """CM loop gain broken at the outputs: the sense's two halves, each a
+    load pole, a mirror and a degenerated diode driving its sink, summed
+    into X, then the same X-to-output path as the differential loop. The
+    summing nodes float, so the CM load is the differential one, and their
+    CM follows the outputs by beta: TAIL follows it, and the current that
+    M0's gds and drain capacitance then lose is taken from X. That second
+    path has the opposite sign. Without it the loop is the one seen with
+    the summing-node CM held."""
+    s = 2j * math.pi * np.asarray(freq)
+    gs = d["MSA1"]["gm_s"]
+
+    def half(load, mirror, diode, sink, r_diode, r_sink, extra_c, extra_y):
+        ld, mr, dd, sk = d[load], d[mirror], d[diode], d[sink]
+        c_load = ld["cgg_f"] + mr["cgg_f"] + ld["cdd_f"] + 2 * d["MSA2"]["cdd_f"]
+        p_load = ld["gm_s"] / c_load
+        g_diode = dd["gm_s"] / (1 + (dd["gm_s"] + dd["gmb_s"]) * r_diode) + dd["gds_s"] + mr["gds_s"]
+        c_gate = 2 * sk["cgg_f"] + dd["cgg_f"] + mr["cdd_f"] + extra_c
+        g_sink = sk["gm_s"] / (1 + (sk["gm_s"] + sk["gmb_s"]) * r_sink)
+        copy = (mr["gm_s"] / ld["gm_s"]) / (1 + s / p_load)
+        gate = 1.0 / (g_diode + s * c_gate + extra_y)
+        return (gs / 2) * copy * gate * g_sink, p_load, g_diode, c_gate
+
+    c_cap, r_cap = sizes.cm_cap_f, sizes.ohms["RCG"]
+    y_cap = s * c_cap / (1 + s * r_cap * c_cap)
+    slow, p_dr, g_g4, c_g4 = half("MLR", "MLM", "M4D", "M4P", sizes.ohms["R4D"], sizes.ohms["R4P"], 0.0, y_cap)
+    fast, p_df, g_g4c, c_g4c = half("MLRF", "MLF", "M4CD", "M4CP", sizes.ohms["R4CD"], sizes.ohms["R4CP"], 0.0, 0.0)
+    p_g4, p_g4c = g_g4 / (c_g4 + c_cap), g_g4c / c_g4c
+    cc = sizes.cc_f
+    h = 1.0 / (1.0 + s / pc)
+    det = (g1 + s * (cx + cc)) * (gout + s * (cl + cc)) - (s * cc) * (s * cc - gm5 * h)
+    m0 = d["M0"]
+    tail = beta * (m0["gds_s"] + s * m0["cdd_f"]) / 2 if second_path else 0.0
+    t = (slow + fast - tail) * (gm5 * h - s * cc) / det
+    poles = {"DR": p_dr / (2 * math.pi), "DF": p_df / (2 * math.pi),
+             "G4": p_g4 / (2 * math.pi), "G4C": p_g4c / (2 * math.pi)}
+    return t, poles

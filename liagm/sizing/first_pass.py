@@ -18,7 +18,13 @@ TT = ("tt", 27.0)
 # VDS and VSB at which each group's density is read before the first DC
 # solution exists, in magnitudes
 HINT = {"pair": 0.25, "source": 0.2, "load": 0.55, "sink": 0.4, "cascode_n": 0.3, "cascode_p": 0.3,
-        "bias_n": 0.5, "sense": 0.4, "sense_load": 0.5}
+        "bias_n": 0.5, "sense": 0.4, "sense_load": 0.5, "cm_ref": 0.7, "cm_fast": 0.4, "sense_fast": 0.4}
+
+# start-up devices: fixed finger counts, sized by hand for speed, not current
+STARTUP = {"MSU": 2, "MSK": 1, "MSW": 1}
+
+# G4 capacitor: gate voltage at which its capacitance is read
+CAP_VGS = 0.8
 
 
 # -----------------------------------------------------------------------------
@@ -36,13 +42,17 @@ def design_currents(spec: Spec, v: dict) -> dict:
     i1, i8 = v["pair_ua"] * 1e-6, v["stage2_ua"] * 1e-6
     i3 = c["load_share"] * i1
     ib, it = c["branch_ua"] * 1e-6, c["sense_tail_ua"] * 1e-6
-    i4d = c["sense_gain"] * it
+    i4 = i1 - i3
+    i4c = c["fast_share"] * i4
+    i_m, i_mf = c["slow_mirror"] * it / 2, c["fast_mirror"] * it / 2
     i1r, i3r = i1 / c["replica_pair"], i3 / c["replica_load"]
     return {
-        "M0": 2 * i1, "M1P": i1, "M1N": i1, "M3P": i3, "M3N": i3, "M4P": i1 - i3, "M4N": i1 - i3,
+        "M0": 2 * i1, "M1P": i1, "M1N": i1, "M3P": i3, "M3N": i3, "M4P": i4 - i4c, "M4N": i4 - i4c,
+        "M4CP": i4c, "M4CN": i4c,
         "M5P": i8, "M5N": i8, "M6P": i8, "M6N": i8, "M7P": i8, "M7N": i8, "M8P": i8, "M8N": i8,
-        "MSA1": it / 2, "MSA2": it / 2, "MSB1": it / 2, "MSB2": it / 2, "MTA": it, "MTB": it,
-        "MLS": it, "MLR": it, "MLM": i4d, "M4D": i4d,
+        "MSA1": it / 2, "MSA2": it / 4, "MSA3": it / 4, "MSB1": it / 2, "MSB2": it / 4, "MSB3": it / 4,
+        "MTA": it, "MTB": it, "MLS": it, "MLR": it / 2, "MLM": i_m, "M4D": i_m,
+        "MLRF": it / 2, "MLF": i_mf, "M4CD": i_mf,
         "MB1": v["ibias_ua"] * 1e-6, "MB2": ib, "MB3": ib, "MBP": ib, "MBD": ib, "MBQ": ib,
         "MBN": ib, "MRA": i1r + i3r, "M3R": i3r, "M1R": i1r, "MRS": i1r,
     }
@@ -70,10 +80,12 @@ FAMILIES = (
     ("MB1", ("MB2", "MB3", "MTA", "MTB", "MRS")),
     ("MBP", ("M0", "M8P", "M8N", "MBQ", "MRA")),
     ("M4D", ("M4P", "M4N")),
+    ("M4CD", ("M4CP", "M4CN")),
     ("MLR", ("MLS", "MLM")),
+    ("MLRF", ("MLF",)),
     ("MBN", ("M6P", "M6N")),
     ("MBD", ("M7P", "M7N")),
-    ("MSA1", ("MSA2", "MSB1", "MSB2")),
+    ("MSA1", ("MSA2", "MSA3", "MSB1", "MSB2", "MSB3")),
 )
 
 
@@ -90,7 +102,7 @@ def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
         group = group_of[ref]
         vds, vsb = bias(ref)
         unit = _finger(spec, group, vds, vsb, folder)
-        if ref == "M1P":
+        if ref in ("M1P", "MSA1"):
             f[ref] = max(2, 2 * round(currents[ref] / unit.id_a / 2))
         else:
             f[ref] = max(1, round(currents[ref] / unit.id_a))
@@ -107,11 +119,29 @@ def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
             m_vds, m_vsb = bias(name)
             unit = _finger(spec, group_of[name], m_vds, m_vsb, folder, vgs=vgs)
             f[name] = max(1, round(currents[name] / unit.id_a))
+        # MLM's count is trimmed off its design ratio: the loads' DIBL at
+        # ff/125 C pulls the output CM up, and the trim centers the offset
+        # over the PVT points
+        if ref == "MLR":
+            f["MLM"] = max(1, round(f["MLM"] * spec.choice["slow_trim"]))
+        # the sense's VOCM side splits in two halves that together match its
+        # output side, or the sense carries an offset of its own
+        if ref == "MSA1":
+            f.update({name: f[ref] // 2 for name in ("MSA2", "MSA3", "MSB2", "MSB3")}, MSB1=f[ref])
 
+    f.update(STARTUP)
+    f["CG4"] = _cap_fingers(spec, folder)
     missing = [name for name, *_ in ROSTER if name not in f]
     if missing:
         raise SizingError(f"no finger count for {', '.join(missing)}")
     return f
+
+
+def _cap_fingers(spec: Spec, folder: Path) -> int:
+    """Fingers of the G4 capacitor for the choice's capacitance, read as
+    the gate capacitance of one finger at G4's level."""
+    unit = _finger(spec, "cap", 0.025, 0.0, folder, vgs=CAP_VGS)
+    return max(1, round(spec.choice["cm_cap_pf"] * 1e-12 / unit.cgg_f))
 
 
 def _replicas(spec: Spec, currents: dict, f: dict) -> None:
@@ -130,7 +160,11 @@ def resistors(spec: Spec, currents: dict) -> dict:
     return {
         "R4P": c["deg_m4_v"] / currents["M4P"],
         "R4N": c["deg_m4_v"] / currents["M4N"],
+        "R4CP": c["deg_m4c_v"] / currents["M4CP"],
+        "R4CN": c["deg_m4c_v"] / currents["M4CN"],
         "R4D": c["deg_m4_v"] / currents["M4D"],
+        "R4CD": c["deg_m4c_v"] / currents["M4CD"],
+        "RCG": c["cm_cap_ohms"],
         "RBP": c["vsd_m8_v"] / currents["MB3"],
         "RBN": c["vds_m5_v"] / currents["MBQ"],
         "RX":  c["vsd_pair_v"] / currents["M3R"],
@@ -141,7 +175,7 @@ def build_sizes(spec: Spec, v: dict, hints: dict, folder: Path) -> Sizes:
     currents = design_currents(spec, v)
     counts = fingers(spec, currents, hints, folder)    # also sets the replicas' currents
     return Sizes(counts, resistors(spec, currents), v["cc_pf"] * 1e-12, v["ibias_ua"] * 1e-6,
-                 spec.groups, folder, spec.kit)
+                 spec.groups, folder, spec.kit, spec.choice["cm_cap_pf"] * 1e-12)
 
 
 # -----------------------------------------------------------------------------
@@ -170,6 +204,7 @@ def worst_points(results: dict, idd_vdd: float) -> dict:
         "settle":   pick({k: f.settle_s for k, f in results.items()}, "max"),
         "idd":      pick({k: f.idd_a for k, f in results.items() if abs(k[2] - idd_vdd) < 1e-9}, "max"),
         "cm_error": pick({k: f.cm_error_v for k, f in results.items()}, "abs"),
+        "cm_pm":    pick({k: f.cm_pm_deg for k, f in results.items()}, "min"),
     }
 
 

@@ -11,14 +11,15 @@ from pathlib import Path
 from liagm import kit as kitmod
 from liagm import ngspice, tables
 from liagm.sizing import first_pass
-from liagm.sizing.circuit import SizingError
+from liagm.sizing.circuit import UNBIASED, SizingError
 from liagm.sizing.netlist import read_sizing
 from liagm.sizing.spec import read_toml
 
 TOLERANCE = 0.05
 QUANTITIES = ("id", "gm", "vds", "vdsat", "vgs")
-NODES = ("XP", "XN", "TAIL", "G4", "N5P", "N8P", "VBP", "VBPC", "VBNC", "XS", "XR", "SA", "DR", "DS")
-DIODES = ("M3P", "M3N", "M3R", "M1R", "MB1", "MBP", "MBD", "MBN", "M4D", "MLS", "MLR")
+NODES = ("XP", "XN", "TAIL", "G4", "G4C", "N5P", "N8P", "VBP", "VBPC", "VBNC", "XS", "XR", "SA", "DR", "DF",
+         "DS", "SU")
+DIODES = ("M3P", "M3N", "M3R", "M1R", "MB1", "MBP", "MBD", "MBN", "M4D", "M4CD", "MLS", "MLR", "MLRF")
 
 
 # -----------------------------------------------------------------------------
@@ -110,16 +111,17 @@ def dc_points(folder: Path, jobs: int = 1) -> dict:
     cm = [((p["nodes"]["OUTP"] + p["nodes"]["OUTN"]) / 2 - p["vdd"] / 2) * 1e3 for p in points]
 
     out = [f"DC at {len(points)} points: VDS - Vdsat per device (V), from one .op of {netlist} at each point.",
-           "A diode-connected device (d) is saturated whatever its margin reads and is not counted.",
+           "A diode-connected device (d) is saturated whatever its margin reads and is not counted; nor is",
+           "a device with no saturated point to hold (u): the G4 capacitor and the start-up devices.",
            "Worst margin per device:",
            "device      worst V  at                 points below 0",
            "----------  -------  -----------------  --------------"]
     starved = []
-    counted = [n for n in names if n not in DIODES]
+    counted = [n for n in names if n not in DIODES and n not in UNBIASED]
     for n in names:
         k = min(range(len(points)), key=lambda i: margins[n][i])
         below = [_label(points[i]) for i, m in enumerate(margins[n]) if m < 0]
-        tag = " (d)" if n in DIODES else ""
+        tag = " (d)" if n in DIODES else " (u)" if n in UNBIASED else ""
         out.append(f"{n + tag:<10}  {margins[n][k]:7.3f}  {_label(points[k]):<17}  {len(below)}")
     out += ["", "Per point:",
             "point              worst device  margin V  I5/I3 / design  X V    VSD1 V  VICM V  out CM mV  idd mA",
@@ -189,12 +191,15 @@ def known_misses(path: Path | None) -> dict:
     return listed
 
 
-def predict(rec: dict, tables_folder: Path) -> dict:
+def predict(rec: dict, tables_folder: Path, failed: dict | None = None) -> dict:
     """gm and ID of every device from the tables at its recorded design
-    point (current per finger, VDS and VSB at tt)."""
+    point (current per finger, VDS and VSB at tt). With a dict for failed,
+    a device the tables cannot place is recorded there and left out."""
     corner, temp, _ = rec["typical"]
     out = {}
     for d in rec["devices"]:
+        if d["name"] in UNBIASED:
+            continue
         p = d["design"]
         if not p:
             raise SizingError(f"{d['name']}: sizing.json holds no design point")
@@ -205,7 +210,10 @@ def predict(rec: dict, tables_folder: Path) -> dict:
             point = tables.lookup(d["device"], corner, temp, d["l_um"], d["finger_w_um"], sign * vds, sign * vsb,
                                   id_a=p["id_a"] / d["fingers"], kit=rec["kit"], folder=tables_folder, noise=False)
         except tables.TableError as err:
-            raise SizingError(f"{d['name']}: {err}") from None
+            if failed is None:
+                raise SizingError(f"{d['name']}: {err}") from None
+            failed[d["name"]] = str(err)
+            continue
         out[d["name"]] = {"id": point.id_a * d["fingers"], "gm": point.gm_s * d["fingers"]}
     return out
 
@@ -236,7 +244,8 @@ def opcheck(folder: Path, tables_folder: Path | None = None, known: Path | None 
     if not netlist.is_file():
         raise SizingError(f"{netlist} is missing: run liagm render {folder} first")
     listed = known_misses(known)
-    predicted = predict(rec, tables_folder)
+    failed = {}
+    predicted = predict(rec, tables_folder, failed)
     corner, temp, vdd = rec["typical"]
     op = run_op((rec, netlist, folder / "op", corner, temp, vdd, "nom", "nom"))
     result = compare(predicted, op["devices"], listed)
@@ -249,12 +258,19 @@ def opcheck(folder: Path, tables_folder: Path | None = None, known: Path | None 
         mark = "  miss" if abs(err) > TOLERANCE else ""
         mark += " (listed)" if mark and (name, q) in listed else ""
         lines.append(f"{name:<6}  {q:<8}  {p:11.4e}  {s:11.4e}  {100 * err:+6.1f}%{mark}")
+    # a device that the tables cannot place has no prediction: a miss that
+    # no list covers
+    for name, why in failed.items():
+        lines.append(f"{name:<6}  id, gm    not predicted: {why}")
+        result["unlisted"] += [(name, "id", math.nan), (name, "gm", math.nan)]
+        result["misses"] += [(name, "id", math.nan), (name, "gm", math.nan)]
     lines.append("")
-    lines.append(f"Misses: {len(result['misses'])} of {len(result['rows'])}; not on the known-miss list: "
-                 f"{len(result['unlisted'])}")
+    lines.append(f"Misses: {len(result['misses'])} of {len(result['rows']) + 2 * len(failed)}; not on the "
+                 f"known-miss list: {len(result['unlisted'])}")
     for name, q, err in result["misses"]:
-        reason = listed.get((name, q))
-        lines.append(f"  {name} {q} {100 * err:+.1f}%" + (f"  listed: {reason}" if reason else "  NOT LISTED"))
+        reason = None if name in failed else listed.get((name, q))
+        figure = "not predicted" if name in failed else f"{100 * err:+.1f}%"
+        lines.append(f"  {name} {q} {figure}" + (f"  listed: {reason}" if reason else "  NOT LISTED"))
     verdict = "PASS" if not result["unlisted"] else "FAIL"
     lines.append(f"opcheck: {verdict}")
     text = "\n".join(lines)

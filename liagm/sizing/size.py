@@ -21,6 +21,7 @@ FIGURES = {
     "settle":   ("settle_s",     1e9),
     "idd":      ("idd_a",        1e3),
     "cm_error": ("cm_error_v",   1e3),
+    "cm_pm":    ("cm_pm_deg",    1.0),
 }
 
 
@@ -67,7 +68,10 @@ def record(spec: Spec, result: dict, command: str) -> dict:
 
     points = []
     for (corner, temp, vdd), f in result["results"].items():
-        row = {"corner": corner, "temp": temp, "vdd": vdd, "a1": round(f.a1, 3)}
+        row = {"corner": corner, "temp": temp, "vdd": vdd, "a1": round(f.a1, 3),
+               "cm_ugf": round(f.cm_ugf_hz * 1e-6, 3), "cm_gain": round(f.cm_gain_db, 2),
+               "cm_ugf_held": round(f.cm_ugf_held_hz * 1e-6, 3), "cm_pm_held": round(f.cm_pm_held_deg, 3),
+               "cm_poles_mhz": {k: round(v * 1e-6, 3) for k, v in f.cm_poles_hz.items()}}
         for target, (attr, scale) in FIGURES.items():
             row[target] = round(getattr(f, attr) * scale, 4)
         row["flags"] = f.point.flags
@@ -123,13 +127,27 @@ def figures_table(rec: dict) -> str:
 
 
 def points_table(rec: dict) -> str:
-    lines = ["point               A1     a0 dB  ugf MHz  pm deg  noise nV  settle ns  idd mA  cm mV",
-             "-----------------  -----  ------  -------  ------  --------  ---------  ------  ------"]
+    lines = ["point               A1     a0 dB  ugf MHz  pm deg  noise nV  settle ns  idd mA  cm mV   "
+             "CM dB  CM ugf MHz  CM pm deg",
+             "-----------------  -----  ------  -------  ------  --------  ---------  ------  ------  "
+             "-----  ----------  ---------"]
     for p in rec["points"]:
         label = first_pass._label((p["corner"], p["temp"], p["vdd"]))
         lines.append(f"{label:<17}  {p['a1']:5.2f}  {p['a0']:6.1f}  {p['ugf']:7.1f}  {p['pm']:6.1f}  "
-                     f"{p['noise']:8.2f}  {p['settle']:9.2f}  {p['idd']:6.3f}  {p['cm_error']:6.1f}"
+                     f"{p['noise']:8.2f}  {p['settle']:9.2f}  {p['idd']:6.3f}  {p['cm_error']:6.1f}  "
+                     f"{p['cm_gain']:5.1f}  {p['cm_ugf']:10.1f}  {p['cm_pm']:9.1f}"
                      + (f"  {'; '.join(p['flags'])}" if p["flags"] else ""))
+    return "\n".join(lines)
+
+
+def cm_poles_table(rec: dict) -> str:
+    lines = ["point              DR MHz  DF MHz  G4 MHz  G4C MHz  held: ugf MHz  pm deg",
+             "-----------------  ------  ------  ------  -------  -------------  ------"]
+    for p in rec["points"]:
+        label = first_pass._label((p["corner"], p["temp"], p["vdd"]))
+        q = p["cm_poles_mhz"]
+        lines.append(f"{label:<17}  {q['DR']:6.1f}  {q['DF']:6.1f}  {q['G4']:6.3f}  {q['G4C']:7.1f}  "
+                     f"{p['cm_ugf_held']:13.1f}  {p['cm_pm_held']:6.1f}")
     return "\n".join(lines)
 
 
@@ -149,8 +167,12 @@ def size(spec: Spec, out: Path, tables: Path, vdd: float, beta, cload, command: 
     log("Predicted figures, worst of the 27 points (idd at 1.2 V only):")
     log(figures_table(rec))
     log("")
-    log("Predicted figures per point:")
+    log("Predicted figures per point (CM: the CM loop broken at the outputs):")
     log(points_table(rec))
+    log("")
+    log("Inner poles of the CM loop per point (G4 with its capacitor), and the CM loop without the")
+    log("second path, as with the summing-node CM held:")
+    log(cm_poles_table(rec))
 
     path = netlist.write(out)
     log("")

@@ -20,8 +20,9 @@ def read_toml(path: Path, what: str, error=SpecError) -> dict:
     return _read_toml(path, what, error)
 
 
-GROUPS  = ("pair", "source", "load", "sink", "cascode_n", "cascode_p", "bias_n", "sense", "sense_load")
-TARGETS = ("a0", "ugf", "pm", "noise", "settle", "idd", "cm_error")
+GROUPS  = ("pair", "source", "load", "sink", "cascode_n", "cascode_p", "bias_n", "sense", "sense_load",
+           "cm_ref", "cm_fast", "sense_fast", "startup_n", "startup_p", "cap")
+TARGETS = ("a0", "ugf", "pm", "noise", "settle", "idd", "cm_error", "cm_pm")
 VARIABLES = ("pair_ua", "stage2_ua", "cc_pf", "ibias_ua")
 CHOICES = {
     "load_share":    float,
@@ -29,8 +30,14 @@ CHOICES = {
     "vds_m5_v":      float,
     "vsd_m8_v":      float,
     "deg_m4_v":      float,
+    "deg_m4c_v":     float,
+    "fast_share":    float,
     "sense_tail_ua": float,
-    "sense_gain":    int,
+    "slow_mirror":   float,
+    "slow_trim":     float,
+    "fast_mirror":   float,
+    "cm_cap_pf":     float,
+    "cm_cap_ohms":   float,
     "replica_pair":  int,
     "replica_load":  int,
     "branch_ua":     float,
@@ -178,8 +185,9 @@ def load(path: Path | str, root: Path | None = None) -> Spec:
     for key, value in choice.items():
         if value <= 0:
             raise SpecError(f"{where}: choice.{key} = {value!r} must be above zero")
-    if choice["load_share"] >= 1:
-        raise SpecError(f"{where}: choice.load_share = {choice['load_share']!r} must be below 1")
+    for key in ("load_share", "fast_share"):
+        if choice[key] >= 1:
+            raise SpecError(f"{where}: choice.{key} = {choice[key]!r} must be below 1")
 
     section = _section(data, "group", where)
     groups = {}

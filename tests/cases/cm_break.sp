@@ -19,6 +19,16 @@ Cln     OUTN   0      {cload}
 Xdut    VDD 0 INP INN VICM OUTP OUTN SNP SNN VOCM IBIAS ra_cl
 
 * -----------------------------------------------------------------------------
+* Summing-node CM held to VICM
+* -----------------------------------------------------------------------------
+* A CM-only conductance of 1 mS, as the parent's reset switches would give,
+* ties the mean of INP and INN to CMREF. The summing-node CM can then not
+* follow the outputs through cfb, which opens the second CM path (outputs,
+* cfb, summing nodes, TAIL, X) and leaves the sense path alone.
+Bhp     INP    0      I = 1m * ((V(INP) + V(INN)) / 2 - V(CMREF))
+Bhn     INN    0      I = 1m * ((V(INP) + V(INN)) / 2 - V(CMREF))
+
+* -----------------------------------------------------------------------------
 * Break: each sense pin follows its output at DC only, plus a test source
 * -----------------------------------------------------------------------------
 Rbp     OUTP   SP0    1G

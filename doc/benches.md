@@ -55,10 +55,17 @@ vicm_v, vin_cm_v and vout_cm_v, the operating point it relies on.
 | noise.sp | .noise of V(OUTP,OUTN) referred to Vdiff, 10 points a decade | vn_nv at 1 MHz, gain |
 | step.sp | transient to 181 ns, 20 ps largest step, reltol 1e-4 | tsettle_ns, tsettle_rise_ns, tsettle_fall_ns, window_ns, vin_cm_swing_mv |
 | swing.sp | DC sweep of vtarget from -1.4 to +1.4 V in 10 mV steps | vpp_diff |
+| powerup.sp | transient from 0 V, VDD and IBIAS ramped in tramp (1 us or 10 ns), 20 us | cm_err_end_mv, vicm_err_end_mv, cm_late_pp_mv, stuck (section 2.5) |
+| kick.sp | transient at the operating point, 50 uA into each output for 2 ns, 1 us | cm_peak_mv, cm_decay_ns, cm_late_pp_mv (section 2.5) |
 
 The loop, step and swing decks write binary waveform files into their run
 folder, and `python -m liagm.bench.post KIND` prints their figures
-(signoff/ra_cl.toml names it as each bench's `post`).
+(signoff/ra_cl.toml names it as each bench's `post`). powerup.sp and
+kick.sp are run by `liagm startup build/ra_cl` (`make startup`, part of
+`make test`) at five points, tt/27 °C/1.2 V, ss/-40 °C/1.08 V,
+ss/-40 °C/1.32 V, ff/125 °C/1.08 V and ff/125 °C/1.32 V. The command
+writes build/ra_cl/startup.md and exits non-zero when a run fails to hold
+or gives no figures, so `make test` stops there.
 
 ## 2. Measurement rules
 
@@ -123,6 +130,30 @@ vos_mv is V(INP,INN) at the .op, where the servo holds V(OUTP,OUTN) at
 zero. vocm_err_mv is the output CM less V(VOCM), and idd_ma the current
 drawn from Vdd. Without mismatch the two halves are equal, so vos_mv is 0
 and psrr_db near 260 dB; rows offset and psrr are read under mismatch.
+
+### 2.5 Power-up and kick
+
+powerup.sp starts from an all-zero state. VDD rises from 0 V in tramp,
+IBIAS rises with it and VOCM follows VDD/2. The parent keeps its reset
+switches closed while the supply comes up, so a CM-only conductance of
+1 mS holds the mean of INP and INN at VICM and leaves their difference free.
+It opens at 15 us, and the summing nodes float for the last 5 us of the
+20 us run. The figures are read after the release. The output CM and VICM
+are averaged over the last 100 ns and compared with the ol bench at the same
+point, and cm_late_pp_mv is the output CM's peak-to-peak over the last
+2 us. A run holds when both errors are within 25 mV, the late peak-to-peak
+is at most 1 mV and no watched node (VBP, VBPC, VBNC, XP, XN, TAIL, G4, G4C,
+SU, VICM, OUTP, OUTN) ends within 50 mV of a rail that its .op value is
+not that close to.
+
+kick.sp drives 50 uA into each output for 2 ns. The final CM is the mean
+of the last 5 % of the window after the pulse, cm_decay_ns runs from the
+pulse's end until the CM stays within 10 % of its peak deviation from that
+final value, and cm_late_pp_mv is the peak-to-peak over the last quarter of
+the window. A run holds when the decay is at most 100 ns and the late
+peak-to-peak at most 1 mV, so a sustained oscillation fails. The rules are
+product code (liagm/bench/startup.py) with their own tests
+(tests/test_startup.py).
 
 ## 3. Figures at the 27 points
 
