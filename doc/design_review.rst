@@ -726,3 +726,13 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
      - The noise bench gives 12.94 nV/√Hz at ff/125 °C/1.08 V against
        12.66 before the change; idd fell to 1.471 mA.
      - rows noise and idd at 27 points
+   * - 51
+     - CM offset model
+     - The first pass predicts an output CM offset of +0.6 to +12.5 mV over
+       the 27 points, while ``liagm dc`` gives -8.0 to +19.3 mV; the largest
+       difference is 19.9 mV at ss/-40 °C/1.08 V (+11.9 against -8.0 mV).
+       The first pass does not model the loads' loss of saturation at
+       ff/125 °C, and the trim of row 37 was set from the simulated spread.
+     - medium
+     - None yet; the ol bench is the figure for row cm_error.
+     - open (issue 18, the crossover and offset models)

@@ -21,11 +21,11 @@ TT      = ("tt", 27.0, 1.2)
 OP      = ("vicm_v", "vin_cm_v", "vout_cm_v")
 
 # A check here that the design misses today stays in and is marked, so that
-# it does not fail CI; each is listed in doc/benches.md, section 5.
+# it does not fail CI; each is listed in doc/benches.md, section 6.
 CM_TWO_PATHS = pytest.mark.xfail(
     reason="listed miss: the CM loop sums a fast path, a slow path whose G4 capacitor leaves a "
            "doublet, and the second CM path through the summing nodes, so its step is not that of "
-           "a two-pole loop (10-90 % rise 4.6 ns against 8.0 ns at tt, issue 17)",
+           "a two-pole loop (10-90 % rise 4.0 ns against 7.5 ns at tt, issue 17)",
     strict=False)
 
 

@@ -41,8 +41,11 @@ VICM pin and only the differential DC loop is closed by a servo. The loop,
 step and swing benches write waveforms, and `python -m liagm.bench.post`
 prints their figures. `make vicm-tolerance` (`liagm vicm build/ra_cl`)
 computes the input CM window and tolerance around VICM and runs ol and step
-at its ends. doc/benches.md gives the benches, the measurement rules and
-the figures of the present design at the 27 points.
+at its ends. Two more benches, powerup.sp (power-up from 0 V at two
+ramps) and kick.sp (CM recovery after a charge kick into the outputs), are
+run at five points by `make startup` (`liagm startup build/ra_cl`), which
+writes build/ra_cl/startup.md. doc/benches.md gives the benches, the
+measurement rules and the figures of the present design.
 
 The input pair's layout is held to its own check, `liagm check-layout`: the
 gate-area centroids of the two halves coincide within a grid step, each row
@@ -56,7 +59,8 @@ miss or on input it can't read.
     make tables   # build the 27 gm/ID tables, JOBS runs at a time (default: nproc)
     make ra_cl    # size ra_cl: sizing.json, netlist, DC at 27 points, .op check
     make vicm-tolerance  # input CM window and tolerance around VICM, ol and step at its ends
-    make test     # build the cells, the tables and ra_cl, run pytest, the checks, the VICM study and the sign-off, print signoff/pending
+    make startup  # power-up and CM kick of ra_cl at five points
+    make test     # build the cells, the tables and ra_cl, run pytest, the checks, the VICM and start-up studies and the sign-off, print signoff/pending
 
 Both create the virtual environment they need (`.venv`, Python 3.11 or
 newer). Single steps: `.venv/bin/python -m liagm.cli layout ra_pair`,
@@ -73,10 +77,10 @@ gm/ID.
 
 | folder | holds |
 |---|---|
-| liagm/ | the tool: kit, ngspice runner, tables, cells, command line; layout/ holds the gdstk primitives and the layout check, sizing/ the first pass, netlist, DC and .op check, bench/ the bench runner, the measurements and the VICM study |
+| liagm/ | the tool: kit, ngspice runner, tables, cells, command line; layout/ holds the gdstk primitives and the layout check, sizing/ the first pass, netlist, DC and .op check, bench/ the bench runner, the measurements and the VICM and start-up studies |
 | templates/ | Jinja2 netlist templates |
 | specs/ | sizes of the cells, design targets of ra_cl |
-| benches/ | the sign-off benches, their shared include and the VICM window deck; probes/ holds the review probes |
+| benches/ | the sign-off benches, their shared include, the VICM window deck and the powerup and kick benches; probes/ holds the review probes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet sections (cells, tables, sizing, benches) and the design review table |
 | tests/ | pytest; cases/ holds own inputs, faults/ the planted faults |

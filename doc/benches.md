@@ -155,78 +155,157 @@ peak-to-peak at most 1 mV, so a sustained oscillation fails. The rules are
 product code (liagm/bench/startup.py) with their own tests
 (tests/test_startup.py).
 
-## 3. Figures at the 27 points
+## 3. Figures of the present design
+
+### 3.1 Rows at the 27 points
 
 The table below gives each row's worst figure on the schematic, where it
 falls and its margin to the limit. It comes from the `signoff run
-signoff/ra_cl.toml` of `.ci/run` on a clean clone of commit eaa906e, with an
-empty HOME and two cores (`taskset -c 0,1`), on the netlist that `make
-ra_cl` renders (first-pass sizing): 27 points per binding row (9 for idd, at
-1.2 V) and 40 mismatch samples at tt/27 °C/1.2 V for the mismatch rows. Its
-last line was `SIGNOFF OPEN ra_cl (not signed off): 5 passed; open: spec;
-not applicable: lef, rebuilt, goals`.
+signoff/ra_cl.toml` that `make test` ran in the working tree of commit
+722351a, on the netlist that `make ra_cl` renders (first-pass sizing): 27
+points per binding row (9 for idd, at 1.2 V) and 40 mismatch samples at
+tt/27 °C/1.2 V for the mismatch rows. The figures are those of
+build/signoff/ra_cl/spec/values.csv, and the run's last line was `SIGNOFF
+OPEN ra_cl (not signed off): 5 passed; open: spec; not applicable: lef,
+rebuilt, goals`.
 
 | row | figure | worst | where | limit | margin | range over the points |
 |---|---|---|---|---|---|---|
-| a0 | ol.a0_db | 57.22 dB | ff/125 °C/1.08 V | ≥ 60 | -2.78 dB | 57.22 to 73.95 |
-| ugf | loop.ugf_mhz | 90.25 MHz | ff/125 °C/1.08 V | ≥ 100 | -9.75 MHz | 90.25 to 162.24 |
-| pm | loop.pm_deg | 59.95° | ss/-40 °C/1.32 V | ≥ 60 | -0.05° | 59.95 to 72.10 |
-| cm_pm | loop.cm_pm_deg | -69.42° | ff/125 °C/1.32 V | ≥ 45 | -114.42° | -69.42 to -53.82 |
-| cm_error | ol.vocm_err_mv | +12.22 mV | ff/125 °C/1.32 V | ±25 | 12.78 mV | -11.98 to +12.22 |
-| noise | noise.vn_nv | 12.66 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 | -0.66 nV/√Hz | 6.87 to 12.66 |
-| settle | step.tsettle_ns | 60 ns (window) | every point | ≤ 15 | -45 ns | 60 at all 27 |
-| idd | ol.idd_ma | 1.494 mA | ff/125 °C/1.2 V | ≤ 1.5 | 0.006 mA | 1.255 to 1.494 |
-| a0_mc | ol.a0_db | 67.97 dB | sample 6 | ≥ 60 | 7.97 dB | 67.97 to 69.18 |
-| cm_error_mc | ol.vocm_err_mv | -14.79 mV | sample 32 | ±25 | 10.21 mV | -14.79 to +13.56 |
-| swing (stretch) | swing.vpp_diff | 0.399 Vpp | ff/125 °C/1.08 V | ≥ 1.0 | -0.601 Vpp | 0.399 to 0.876 |
-| offset (stretch) | ol.vos_mv | σ 1.61 mV | 40 samples | ≤ 1 | -0.61 mV | |
-| psrr (stretch) | ol.psrr_db | 70.16 dB | sample 5 | ≥ 60 | 10.16 dB | 70.16 to 107.2 |
+| a0 | ol.a0_db | 56.96 dB | ff/125 °C/1.08 V | ≥ 60 | -3.04 dB | 56.96 to 72.83 |
+| ugf | loop.ugf_mhz | 89.45 MHz | ff/125 °C/1.08 V | ≥ 100 | -10.55 MHz | 89.45 to 161.09 |
+| pm | loop.pm_deg | 58.95° | ss/-40 °C/1.32 V | ≥ 60 | -1.05° | 58.95 to 71.15 |
+| cm_pm | loop.cm_pm_deg | 53.98° | ff/125 °C/1.32 V | ≥ 45 | 8.98° | 53.98 to 60.25 |
+| cm_error | ol.vocm_err_mv | +19.24 mV | ff/125 °C/1.32 V | ±25 | 5.76 mV | -7.52 to +19.24 |
+| noise | noise.vn_nv | 12.94 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 | -0.94 nV/√Hz | 6.95 to 12.94 |
+| settle | step.tsettle_ns | 60 ns (window) | 8 points (listed below) | ≤ 15 | -45 ns | 9.60 to 60 |
+| idd | ol.idd_ma | 1.471 mA | ff/125 °C/1.2 V | ≤ 1.5 | 0.029 mA | 1.209 to 1.471 |
+| a0_mc | ol.a0_db | 65.28 dB | sample 32 | ≥ 60 | 5.28 dB | 65.28 to 70.30 |
+| cm_error_mc | ol.vocm_err_mv | -18.78 mV | sample 9 | ±25 | 6.22 mV | -18.78 to +12.81 |
+| swing (stretch) | swing.vpp_diff | 0.378 Vpp | ff/125 °C/1.08 V | ≥ 1.0 | -0.622 Vpp | 0.378 to 0.973 |
+| offset (stretch) | ol.vos_mv | σ 1.49 mV | 40 samples | ≤ 1 | -0.49 mV | |
+| psrr (stretch) | ol.psrr_db | 68.92 dB | sample 40 | ≥ 60 | 8.92 dB | 68.92 to 124.99 |
 
-Rows a0, ugf and noise miss at ff/125 °C/1.08 V and row pm at
-ss/-40 °C/1.32 V, as the first pass predicted within its known error. Row
-cm_pm misses at every point: the CM loop crosses at 48 to 72 MHz with a negative margin, and
-after each step the output CM oscillates and grows, so no edge settles
-(row settle). The 6 dB gain drop falls inside the 0.8 V step at 23 of the 27
-points, so at the step's ends the loop gain is down by half or more.
+Rows a0, ugf, pm and noise miss on the schematic by small amounts, near
+where the first pass put them ("First-pass sizing of ra_cl", section 4).
+a0 misses at ff/125 °C/1.08 V only, ugf at ff/125 °C/1.08 V and 1.2 V
+(97.92 MHz), pm at ss/-40 °C/1.2 V (59.83°) and 1.32 V, and noise at
+ff/125 °C at all three supplies (12.24 to 12.94 nV/√Hz). These misses are
+left to the refine (issue 11), and the crossover also to the junctions
+(issue 18).
+
+Row settle misses at 12 of the 27 points, listed below. The other 15
+points settle within 9.60 to 14.09 ns, and tt/27 °C/1.2 V takes 12.75 ns.
+
+| point | tsettle_ns |
+|---|---|
+| tt/-40 °C/1.08 V | 60 (window) |
+| tt/27 °C/1.08 V | 60 (window) |
+| tt/125 °C/1.08 V | 16.31 |
+| ss/-40 °C/1.08 V | 60 (window) |
+| ss/-40 °C/1.2 V | 19.12 |
+| ss/27 °C/1.08 V | 60 (window) |
+| ss/27 °C/1.2 V | 60 (window) |
+| ss/125 °C/1.08 V | 60 (window) |
+| ff/27 °C/1.08 V | 60 (window) |
+| ff/125 °C/1.08 V | 60 (window) |
+| ff/125 °C/1.2 V | 18.49 |
+| ff/125 °C/1.32 V | 17.33 |
+
+Every 1.08 V point but ff/-40 °C/1.08 V is among them. The 0.8 V
+differential step slews the class-A output stage, which moves the output
+CM by tens of millivolts, more than the fast CM sink can take back. The
+slow path then restores the CM over about 1 us, and within the 60 ns
+window the differential output does not hold its band at these points
+("Design review of liagm", section 5, row 40). A larger fast share or a
+class-AB output stage is open under issue 11.
+
+Row cm_pm is met at every point. It is measured with the summing nodes
+floating, so the second CM path of section 4 is counted in it, and the CM
+loop crosses at 16.9 to 36.3 MHz (loop.cm_ugf_mhz of the same run),
+below the differential crossover at every point. The 6 dB gain drop of row
+swing falls inside the 0.8 V step at 23 of the 27 points, so at the step's
+ends the loop gain is down by half or more.
+
+### 3.2 Power-up and kick
+
+The start-up study `liagm startup build/ra_cl --jobs 8` (`make startup`),
+run by the same `make test`, wrote build/ra_cl/startup.md. All 15 runs
+hold by the rules of section 2.5. Both ramps (tramp of 1 us and 10 ns)
+gave the same power-up figures at every point, and they are listed below.
+
+| point | cm_err_end_mv | vicm_err_end_mv | cm_late_pp_mv | stuck |
+|---|---|---|---|---|
+| tt/27 °C/1.2 V | +0.04 | +0.00 | 0.000 | 0 |
+| ss/-40 °C/1.08 V | +0.10 | +0.00 | 0.000 | 0 |
+| ss/-40 °C/1.32 V | +0.01 | +0.00 | 0.000 | 0 |
+| ff/125 °C/1.08 V | +0.00 | +0.00 | 0.000 | 0 |
+| ff/125 °C/1.32 V | +0.00 | +0.00 | 0.000 | 0 |
+
+The kick runs are listed below.
+
+| point | cm_peak_mv | cm_decay_ns | cm_late_pp_mv |
+|---|---|---|---|
+| tt/27 °C/1.2 V | 61.2 | 7.4 | 0.001 |
+| ss/-40 °C/1.08 V | 62.2 | 12.9 | 0.000 |
+| ss/-40 °C/1.32 V | 60.7 | 6.9 | 0.001 |
+| ff/125 °C/1.08 V | 57.6 | 8.5 | 0.000 |
+| ff/125 °C/1.32 V | 59.9 | 14.9 | 0.000 |
+
+The test test_ra_cl_powers_up_at_ss_cold_with_the_summing_nodes_held_weakly_throughout
+of tests/test_startup.py runs the powerup bench at ss/-40 °C/1.08 V with a
+10 ns ramp and the summing-node CM held through only 10 uS for the whole
+run, where an earlier sizing relaxed. In the same `make test` it held, with
+the output CM 0.10 mV from the ol bench's and no stuck node (recomputed
+with the test's arithmetic from build/startup_check/held_10us).
 
 ## 4. Second simulations and hand figures
 
-Each kind of figure was compared once at tt/27 °C/1.2 V with a second
-simulation or a hand figure by the tests of tests/test_bench.py, run by
-`make test`. The table below gives both values and the tolerance of each
-test. The values were read from the run folders that `python -m pytest
-tests/test_bench.py` leaves in build/bench_check, at commit d086f4a (one
-ngspice thread a run, signoff's .spiceinit), and agree to the digits shown
-with the same reading at commit 608c4fd.
+Each kind of figure was compared with a second simulation or a hand figure
+by the tests of tests/test_bench.py, run by `make test`, at
+tt/27 °C/1.2 V and, for the first pass's CM loop, also at
+ff/125 °C/1.32 V. The table below gives both values and the tolerance of
+each test. The values were recomputed with the tests' own arithmetic from
+the run folders that the pytest run of that `make test` left in
+build/bench_check (one ngspice thread a run, signoff's .spiceinit). The
+tree was that of commit 722351a.
 
 | figure | bench | second value | how | tolerance | test |
 |---|---|---|---|---|---|
-| ugf_mhz | 130.68 | 127.37 | β·A(f) from the ol sweep, β = cfb/(cfb + csamp + cgg1) = 0.2514 | 10 % | test_ugf_and_pm_agree_with_beta_times_the_open_loop_gain |
-| pm_deg | 63.92 | 61.01 | the same β·A(f) | 5° | the same |
-| vn_nv | 8.99 | 8.95 | first-pass formula with the tables' noise densities | 20 % | test_noise_agrees_with_the_hand_formula |
-| a0_db | 68.61 | 68.92 | A1·A2 from gm, gds and gmbs at one .op | 1.5 dB | test_a0_agrees_with_gm_and_gds_at_the_operating_point |
-| vocm_err_mv | -4.32 | -4.30 | `liagm dc` .op, unity-follower DC loop | 0.5 mV | test_vocm_err_agrees_with_the_dc_table |
-| vpp_diff | 0.740 | 6.28 dB drop | ol a0 with the servo at ±vpp/2 | 6 ± 1 dB | test_swing_ends_agree_with_the_ac_gain_there |
-| tsettle_ns | 60 | 12.0 | M8 slew (3.2 ns) plus a two-pole closed loop from ugf and pm into the band (8.8 ns) | 35 % | test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew (listed miss) |
-| cm_ugf_mhz | 60.47 | 59.68 | CM loop broken at the sense pins (tests/cases/cm_break.sp) | 10 % | test_cm_loop_agrees_with_a_break_at_the_sense_pins |
-| cm_pm_deg | -62.38 | -69.23 | the same break | 10° | the same |
-| cm_ugf_mhz | 60.47 | none | 10 to 90 % rise of the output CM after a 1 mV step ahead of the sense | 30 % | test_cm_ugf_agrees_with_the_rise_of_a_cm_step (listed miss) |
-| window edges | -71.1, +70.9 mV | -60.4, +59.2 mV | VSD1 - 0.20 V and VSD0 - 0.15 V from the `liagm dc` .op at ss/-40 °C/1.08 V | 30 % | test_window_edges_agree_with_the_headroom_in_the_dc_table |
-| VICM σ | 14.24 mV | 12.04 mV | root sum of squares of VSG(M1R), VGS(M3R) and RX·I(MRA), each device alone under the same 40 seeds | 35 % | test_replica_offset_agrees_with_its_devices_mismatch |
+| ugf_mhz | 129.47 | 126.23 | β·A(f) from the ol sweep, β = cfb/(cfb + csamp + cgg1) = 0.2511 | 10 % | test_ugf_and_pm_agree_with_beta_times_the_open_loop_gain |
+| pm_deg | 63.06 | 60.18 | the same β·A(f) | 5° | the same |
+| vn_nv | 9.14 | 9.09 | first-pass formula with the tables' noise densities | 20 % | test_noise_agrees_with_the_hand_formula |
+| a0_db | 67.61 | 67.96 | A1·A2 from gm, gds and gmbs at one .op | 1.5 dB | test_a0_agrees_with_gm_and_gds_at_the_operating_point |
+| vocm_err_mv | -2.47 | -2.43 | `liagm dc` .op, unity-follower DC loop | 0.5 mV | test_vocm_err_agrees_with_the_dc_table |
+| vpp_diff | 0.766 | 6.25 dB drop at both ends | ol a0 with the servo at ±vpp/2 | 6 ± 1 dB | test_swing_ends_agree_with_the_ac_gain_there |
+| tsettle_ns | 12.75 | 12.08 | M8 slew (3.16 ns) plus a two-pole closed loop from ugf and pm into the band (8.93 ns) | 35 % | test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew |
+| cm_ugf_mhz, summing-node CM held | 28.71 | 29.18 | loop bench with the summing-node CM held (tests/cases/loop_held.sp) against the CM loop broken at the sense pins with the same hold (tests/cases/cm_break.sp) | 10 % | test_cm_loop_agrees_with_a_break_at_the_sense_pins |
+| cm_pm_deg, summing-node CM held | 64.89 | 67.43 | the same two runs | 10° | the same |
+| cm_pm_deg, floating against held | 57.37 | 64.89 | loop bench against loop_held.sp, held at least 3° higher, and ugf_mhz equal within 2 % (129.47 against 129.75) | above 3° | test_the_second_cm_path_costs_margin |
+| cm_pm_deg | 57.37 | 61.13 | first pass (circuit.cm_loop, sizing.json) | 5° | test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt |
+| cm_ugf_mhz | 27.90 | 29.27 | the same | 20 % | the same |
+| cm_pm_deg, summing-node CM held | 64.89 | 67.17 | the same, without the second path | 5° | the same |
+| cm_pm_deg at ff/125 °C/1.32 V | 53.98 | 50.01 | first pass | 5° | test_first_pass_cm_margin_holds_against_the_loop_bench_at_ff_125_1v32 |
+| cm_ugf_mhz at ff/125 °C/1.32 V | 31.68 | 39.81 | first pass | 20 % | test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32 (listed miss) |
+| cm_ugf_mhz | 27.90 | 10 to 90 % rise of 4.02 ns measured, 7.50 ns expected | rise of the output CM after a 1 mV step ahead of the sense, against that of a two-pole loop with the bench's cm_ugf_mhz and cm_pm_deg | 30 % | test_cm_ugf_agrees_with_the_rise_of_a_cm_step (listed miss) |
+| window edges | -54.7, +89.0 mV | -46.5, +74.9 mV | VSD1 - 0.20 V and VSD0 - 0.15 V from the `liagm dc` .op at ss/-40 °C/1.08 V | 30 % | test_window_edges_agree_with_the_headroom_in_the_dc_table |
+| VICM σ | 14.82 mV | 12.03 mV | root sum of squares of VSG(M1R) (11.61 mV), VGS(M3R) (1.90 mV) and RX·I(MRA) (2.50 mV), each device alone under the same 40 seeds | 35 % | test_replica_offset_agrees_with_its_devices_mismatch |
 
-The break at the sense pins shows a second CM path. With the summing nodes
-floating, as in the benches and in the MDAC during amplification, the output
-CM reaches the summing nodes through cfb and returns to the outputs through
-the pair. The likely route is the pair's common source, which follows the
-summing nodes and changes M0's current by its drain conductance, then X and
-M5; this was reasoned and not isolated further. The break at the sense pins
-keeps that path closed and reads -140 (42.9 dB at 180°) at 10 Hz, so the
-path is positive feedback of about -16 (24 dB) at DC, as inferred from this
-reading and the probe's. Its phase starts near -180°, and its margin of
--69.2° lies 6.8° from the probe's. The same break with the summing nodes held
-through 1 kΩ reads +2075 (66.4 dB at 0°), 57.7 MHz and -58.6°, the review's
-figures. The probe at the outputs breaks both paths and reads 66.3 dB at
-0°. Both paths must be counted when the CM loop is repaired (issue 17).
+The CM loop has a second path beside the sense. With the summing nodes
+floating, as in the benches and in the MDAC during amplification, the
+summing-node CM follows the outputs through cfb by about β, TAIL follows
+it, and M0's drain conductance and drain capacitance then take current
+from the pair and so from X. This path is positive feedback. It is now
+modelled in the first pass (circuit.cm_loop), which also reports the
+margin without it (cm_pm_held in sizing.json). At tt/27 °C/1.2 V it costs
+about 7.5° of CM margin: the loop bench reads 57.4° with the summing nodes
+floating and 64.9° with their CM held through 1 mS, and the first pass
+predicts 61.1° and 67.2°. At 10 Hz both bench runs read 66.4 dB at 0°, so
+the path takes phase near the crossover rather than gain at DC. The break
+at the sense pins now holds the summing-node CM as well, because with the
+nodes floating it would leave the second path closed, and so it measures
+the same loop as loop_held.sp. Over the 27 points the loop bench measures
+the CM margin with the second path closed (row cm_pm), and the path's own
+loop gain is not reported.
 
 The measurement code itself is tested by tests/test_measure.py, on ideal
 circuits in tests/cases/ simulated by ngspice and on waveforms written in the
@@ -259,47 +338,69 @@ ff/125 °C/1.32 V. The replica's offset is three times the spread of VICM
 over the 40 mismatch samples of the ol bench at tt/27 °C/1.2 V (seeds 1
 to 40). The tolerance is the nearer window edge at the worse end less that
 offset, and ol and step then run at both ends of it at both points. The
-window is listed below.
+figures of this section were printed by `liagm vicm build/ra_cl --jobs 8`
+(`make vicm-tolerance`) in the `make test` of section 3. The window is
+listed below, with VICM from the ol bench at each point.
 
 | point | VICM | window low | window high |
 |---|---|---|---|
-| ss/-40 °C/1.08 V | 0.235 V | -71.1 mV | +70.9 mV |
-| ff/125 °C/1.32 V | 0.567 V | -92.9 mV | beyond +250 mV |
+| ss/-40 °C/1.08 V | 0.222 V | -54.7 mV | +89.0 mV |
+| ff/125 °C/1.32 V | 0.558 V | -81.1 mV | beyond +250 mV (sweep end) |
 
-VICM moves by 0.33 V between the two points, and the window is about
-142 mV wide at the cold end, against the 58 mV that the plan estimated for
-a higher X. VICM spreads by σ = 14.24 mV under mismatch, so 3σ is 42.7 mV
-and the tolerance comes to ±28.2 mV. The figures at its ends are listed
-below.
+VICM moves by 0.336 V between the two points, and the window is 143.7 mV
+wide at the cold end. VICM spreads by σ = 14.82 mV under mismatch, so 3σ
+is 44.5 mV and the tolerance comes to ±10.2 mV. The figures at its ends
+are listed below.
 
 | point | dvicm | a0 (dB) | cm_error (mV) | settle (ns) |
 |---|---|---|---|---|
-| ss/-40 °C/1.08 V | -28.2 mV | 69.51 | -14.33 | 60 |
-| ss/-40 °C/1.08 V | +28.2 mV | 69.90 | -8.99 | 60 |
-| ff/125 °C/1.32 V | -28.2 mV | 63.80 | +11.88 | 60 |
-| ff/125 °C/1.32 V | +28.2 mV | 64.94 | +12.58 | 60 |
+| ss/-40 °C/1.08 V | -10.2 mV | 68.91 | -8.10 | 60 |
+| ss/-40 °C/1.08 V | +10.2 mV | 69.09 | -6.76 | 60 |
+| ff/125 °C/1.32 V | -10.2 mV | 63.28 | +19.13 | 16.45 |
+| ff/125 °C/1.32 V | +10.2 mV | 63.73 | +19.35 | 17.92 |
 
 a0 and cm_error are met at all four ends. Settle is missed at all four, as
-at every other point, by the CM oscillation. The figures of this section
-were printed by `liagm vicm build/ra_cl --jobs 2` (`make vicm-tolerance`) in
-the `.ci/run` of section 3.
+at both points themselves (section 3.1).
+
+The tolerance fell from the ±28.2 mV of the earlier design to ±10.2 mV.
+The spread of VICM hardly changed (14.24 mV before), but the window is no
+longer centered on VICM at ss/-40 °C/1.08 V: its low edge moved from
+-71.1 mV to -54.7 mV, so VICM now sits nearer the edge where the pair runs
+out of VSD1. A replica aimed 15 mV higher (vsd_pair_v = 0.275 instead of
+0.26) was sized and studied on a copy of specs/ra_cl.toml (`liagm size`
+and `liagm vicm --jobs 8` on a scratch build). It moved the cold window to
+-67.0 to +76.9 mV and widened the tolerance to ±21.6 mV. It was not kept,
+because the higher VICM takes headroom from M0: with it the step at
+tt/27 °C/1.2 V no longer settled, and the power-up with the summing nodes
+held only weakly relaxed ("Design review of liagm", section 5, row 34).
 
 ## 6. Listed misses
 
 Two tests of section 4 fail on the present design and are marked as
-expected failures, so that they do not fail CI. Both stay until the CM
-loop is stable (issue 17).
+expected failures, so that they do not fail CI. The pytest run of
+`make test` gave 295 passed and these 2 expected failures. Both stay
+until the CM loop's model and measurement agree (issue 17).
 
 | test | what fails | why |
 |---|---|---|
-| test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew | 60 ns against an estimate of 12.0 ns | the CM loop oscillates after each step |
-| test_cm_ugf_agrees_with_the_rise_of_a_cm_step | the two-pole model has no negative margin to compare with | cm_pm is -62.4° at tt/27 °C/1.2 V |
+| test_cm_ugf_agrees_with_the_rise_of_a_cm_step | The output CM rises from 10 to 90 % in 4.02 ns, against 7.50 ns for a two-pole loop crossing at 27.90 MHz with 57.4° (30 % allowed). | The CM loop sums a fast path, a slow path whose G4 capacitor leaves a pole-zero doublet, and the second CM path through the summing nodes, so its step is not that of a two-pole loop. |
+| test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32 | At ff/125 °C/1.32 V the first pass puts the CM crossover at 39.81 MHz against 31.68 MHz on the loop bench, 26 % high (20 % allowed). | The first pass overstates the CM loop gain at some corners. Its crossover runs from 1 % below to 36 % above the loop bench's over the 27 points (highest at ss/-40 °C/1.08 V), while its CM margin stays within -4.0 to +5.7° of the bench's. The cause has not been isolated. |
 
 ## 7. Limits
 
 Everything above is on the schematic netlist, which carries no drain or
-source junctions (issue 18); extraction comes with the layout (issue 12).
-The second simulations ran at tt/27 °C/1.2 V only. The powerup and kick
-benches of the plan are not written (issue 17). The input CM window uses the
-plan's headroom floors, not the devices' own saturation margins. The
-replica's offset was drawn at tt/27 °C/1.2 V and applied at both ends.
+source junctions (issue 18). Extraction comes with the layout (issue 12),
+and the pair's n-well will then load TAIL and so the second CM path. The
+second simulations ran at tt/27 °C/1.2 V, and the first pass's CM loop was
+also held against the loop bench at ff/125 °C/1.32 V.
+
+The powerup and kick benches run at five points only. The start-up surge
+was not measured: while MSU holds VBP low, every pfet that VBP drives
+carries several times its nominal current until VBNC rises ("Design review
+of liagm", section 5, rows 41 and 48). The powerup bench holds the
+summing-node CM through 1 mS until 15 us, as the parent's reset switches
+do, and a weaker hold is run at ss/-40 °C/1.08 V only (section 3.2).
+
+The input CM window uses the plan's headroom floors, not the devices' own
+saturation margins. The replica's offset was drawn at tt/27 °C/1.2 V and
+applied at both ends.
