@@ -410,14 +410,18 @@ def device_values(sizes: Sizes, point: OperatingPoint, name: str) -> dict:
     }
 
 
-def loop_response(freq, beta, gm1, g1, cx, gm5, gout, cl, cc, pc):
-    """Loop gain of the two-node model (X and the output) with the n
-    cascode's pole pc (rad/s) on M5's current."""
-    s = 2j * math.pi * np.asarray(freq)
+def x_to_output(s, g1, cx, gm5, gout, cl, cc, pc):
+    """Output voltage per unit current into X in the two-node model (X and
+    the output), with the n cascode's pole pc (rad/s) on M5's current."""
     h = 1.0 / (1.0 + s / pc)
     det = (g1 + s * (cx + cc)) * (gout + s * (cl + cc)) - (s * cc) * (s * cc - gm5 * h)
-    vo = gm1 * (gm5 * h - s * cc) / det
-    return beta * vo
+    return (gm5 * h - s * cc) / det
+
+
+def loop_response(freq, beta, gm1, g1, cx, gm5, gout, cl, cc, pc):
+    """Loop gain of the two-node model."""
+    s = 2j * math.pi * np.asarray(freq)
+    return beta * gm1 * x_to_output(s, g1, cx, gm5, gout, cl, cc, pc)
 
 
 def figures(sizes: Sizes, point: OperatingPoint, params: dict, pm_points: int = 2000) -> Figures:
@@ -512,12 +516,9 @@ def cm_loop(sizes: Sizes, d: dict, freq, g1, cx, gm5, gout, cl, pc, beta, second
     slow, p_dr, g_g4, c_g4 = half("MLR", "MLM", "M4D", "M4P", sizes.ohms["R4D"], sizes.ohms["R4P"], 0.0, y_cap)
     fast, p_df, g_g4c, c_g4c = half("MLRF", "MLF", "M4CD", "M4CP", sizes.ohms["R4CD"], sizes.ohms["R4CP"], 0.0, 0.0)
     p_g4, p_g4c = g_g4 / (c_g4 + c_cap), g_g4c / c_g4c
-    cc = sizes.cc_f
-    h = 1.0 / (1.0 + s / pc)
-    det = (g1 + s * (cx + cc)) * (gout + s * (cl + cc)) - (s * cc) * (s * cc - gm5 * h)
     m0 = d["M0"]
     tail = beta * (m0["gds_s"] + s * m0["cdd_f"]) / 2 if second_path else 0.0
-    t = (slow + fast - tail) * (gm5 * h - s * cc) / det
+    t = (slow + fast - tail) * x_to_output(s, g1, cx, gm5, gout, cl, sizes.cc_f, pc)
     poles = {"DR": p_dr / (2 * math.pi), "DF": p_df / (2 * math.pi),
              "G4": p_g4 / (2 * math.pi), "G4C": p_g4c / (2 * math.pi)}
     return t, poles
