@@ -625,9 +625,12 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
    * - 38
      - offset under mismatch
      - With one finger of M4D and a 2/1/1 sense the output CM spread by
-       σ = 11.5 mV over the 40 seeds, worst -35.9 mV. Run with the mismatch
-       of one group at a time, the natives gave 7.1 mV, MLR and MLM 4.9 mV,
-       MB2 3.8 mV, M4D 3.6 mV, the sense tails 2.7 mV and MBP 2.1 mV.
+       σ = 11.5 mV over the 40 seeds, worst -35.9 mV (``signoff run`` on
+       that netlist). Scratch ol runs at tt/27 °C/1.2 V over the same 40
+       seeds, each with ``mult`` set to 1e6 on every device outside one
+       group so that only that group's mismatch remains, gave: the natives
+       7.1 mV, MLR and MLM 4.9 mV, MB2 3.8 mV, M4D 3.6 mV, the sense tails
+       2.7 mV and MBP 2.1 mV.
      - high
      - A 6/3/3 sense (gm/ID 21) and the IBIAS mirrors at gm/ID 19: σ
        7.8 mV, worst -18.8 mV.
