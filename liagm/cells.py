@@ -17,10 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "specs" / "cells.toml"
 TEMPLATES = ROOT / "templates"
 
-# layout generator per cell
+# layout generator and drawn junctions per cell
 DRAW = {
     "ra_pair":   pair.draw,
     "ra_mirror": mirror.draw,
+}
+JUNCTIONS = {
+    "ra_pair":   pair.junctions,
+    "ra_mirror": mirror.junctions,
 }
 
 
@@ -48,6 +52,10 @@ def render(cell: str, params: dict, kit: str = "sky130A") -> str:
     k = kitmod.get(kit)
     dev = k.check_size(params["device"], params["finger_w"], params["l"])
 
+    # source and drain diffusion as the layout draws the row
+    shape = {k: v for k, v in params.items() if k not in ("device", "ring_clearance")}
+    junctions = JUNCTIONS[cell](k, **shape)
+
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return env.get_template(f"{cell}.spice.j2").render(model=dev.model, **params)
+    return env.get_template(f"{cell}.spice.j2").render(model=dev.model, junctions=junctions, **params)

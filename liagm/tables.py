@@ -19,7 +19,7 @@ from liagm import ngspice
 from liagm.kit import KitError
 
 FOLDER  = Path("build/tables")
-VERSION = 1
+VERSION = 2
 
 # ngspice sets up subcircuit instances in a time that grows faster than
 # their count (an .op of 1800 devices took 71 s, of 120 about 1 s), so the
@@ -56,6 +56,10 @@ def temp_tag(temp_c: float) -> str:
 
 def table_path(device: str, corner: str, temp_c: float, folder: Path = FOLDER) -> Path:
     return Path(folder) / f"{device}_{corner}_{temp_tag(temp_c)}.npz"
+
+
+def junction_path(device: str, corner: str, temp_c: float, folder: Path = FOLDER) -> Path:
+    return Path(folder) / f"{device}_{corner}_{temp_tag(temp_c)}_junction.npz"
 
 
 def _instance(k: int, device: kitmod.Device) -> str:
@@ -132,7 +136,7 @@ def noise_deck(dev, corner, temp_c, grid, points, kit) -> str:
                   f"Vm{k} {drains[round(vds, 6)]} d{k} dc 0",
                   f"X{k} d{k} g{k} s 0 {dev.model} l={l} w={w} nf=1",
                   f"H{k} n{k + 1} {below} Vm{k} 1"]
-        saves += [f"@{_instance(k, dev)}[{name}]" for name in ("gm", "id", "cgg", "cgs", "cgd", "cdd")]
+        saves += [f"@{_instance(k, dev)}[{name}]" for name in ("gm", "id", "cgg", "cgs", "cgd", "cdd", "capbd")]
 
     lines += [".control", "set filetype=binary"]
     lines += ["save " + " ".join(saves[i:i + 12]) for i in range(0, len(saves), 12)]
@@ -148,6 +152,78 @@ def noise_deck(dev, corner, temp_c, grid, points, kit) -> str:
               f"ac lin 1 {hz} {hz}", "write ac_source.raw",
               "echo noise_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Junction probes: a reference with no drawn diffusion, then one unit of
+# each kind, so that the gate-edge sidewall (which the models add at any
+# AD) falls out of the difference.
+JUNCTION_AREA_UM2 = 10.0
+JUNCTION_PERIM_UM = 10.0
+JUNCTION_PROBES = (("reference", 0.0, 0.0), ("area", JUNCTION_AREA_UM2, 0.0), ("perimeter", 0.0, JUNCTION_PERIM_UM))
+
+
+
+def junction_deck(dev, corner, temp_c, grid, kit) -> str:
+    """Drain-to-body junction capacitance over the reverse bias, from the
+    models' capbd; AD and PD in um2 and um, as the models' scale reads them."""
+    sign = 1 if dev.polarity == "n" else -1
+    l = grid.lengths(dev)[0]
+    w = min(kit.finger_widths_um)
+    lines = [f"junction table {dev.name} {corner} {temp_c} C",
+             *kit.model_lines(corner),
+             ".option threads=1",
+             f".temp {temp_c}",
+             "Vd d 0 0",
+             f"Vg g 0 {dev.vgs_from_v:g}"]
+    saves = ["v(d)"]
+    for k, (_, ad, pd) in enumerate(JUNCTION_PROBES):
+        lines.append(f"X{k} d g 0 0 {dev.model} l={l} w={w} nf=1 ad={ad:g} as=0 pd={pd:g} ps=0")
+        saves.append(f"@{_instance(k, dev)}[capbd]")
+    # the gate edge alone, one probe per unit finger width
+    for j, width in enumerate(kit.finger_widths_um):
+        k = len(JUNCTION_PROBES) + j
+        lines.append(f"X{k} d g 0 0 {dev.model} l={l} w={width:g} nf=1 ad=0 as=0 pd=0 ps=0")
+        saves.append(f"@{_instance(k, dev)}[capbd]")
+    step = grid.vds_v[1] - grid.vds_v[0]
+    lines += [".control", "set filetype=binary", "save " + " ".join(saves),
+              f"dc vd 0 {sign * grid.vds_v[-1]:.6f} {sign * step:.6f}",
+              "write junction.raw", "echo junction_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def build_junction(device: str, corner: str, temp_c: float, folder: Path = FOLDER,
+                   kit: str = "sky130A", grid=None, keep_raw: bool = False) -> Path:
+    """Area (F/um2) and perimeter (F/um) junction capacitance over the
+    reverse bias of drain to body."""
+    kitobj = kitmod.get(kit)
+    dev = kitobj.device(device)
+    grid = grid or kitobj.grid
+    out = junction_path(device, corner, temp_c, folder)
+    run = Path(folder) / "run" / out.stem
+    ngspice.run(junction_deck(dev, corner, temp_c, grid, kitobj), run, want=("junction_done",))
+    raw = ngspice.read_raw(run / "junction.raw")
+    sign = 1 if dev.polarity == "n" else -1
+    reverse = sign * _vector(raw, "v(d)")
+    if np.abs(reverse - np.array(grid.vds_v)).max() > 1e-6:
+        raise TableError(f"{dev.name}: sweep axis in junction.raw is not the grid's")
+    cap = {name: np.abs(_vector(raw, f"@{_instance(k, dev)}[capbd]"))
+           for k, (name, _, _) in enumerate(JUNCTION_PROBES)}
+    area = (cap["area"] - cap["reference"]) / JUNCTION_AREA_UM2
+    # PD counts the gate edge, which the models take off before the sidewall
+    perimeter = (cap["perimeter"] - cap["reference"]) / (JUNCTION_PERIM_UM - min(kitobj.finger_widths_um))
+    widths = kitobj.finger_widths_um
+    edge = np.array([np.abs(_vector(raw, f"@{_instance(len(JUNCTION_PROBES) + j, dev)}[capbd]"))
+                     for j in range(len(widths))])
+    if not (np.all(area > 0) and np.all(perimeter >= 0) and np.all(edge > 0)):
+        raise TableError(f"{dev.name} {corner} {temp_c:g} C: junction capacitance is not positive")
+    if not keep_raw:
+        (run / "junction.raw").unlink()
+    meta = dict(version=VERSION, kit=kitobj.name, device=dev.name, corner=corner, temp_c=temp_c)
+    partial = out.with_suffix(".part.npz")
+    np.savez(partial, meta=json.dumps(meta), reverse_v=reverse, area_f_um2=area, perimeter_f_um=perimeter,
+             finger_w_um=np.array(widths), gate_edge_f=edge)
+    os.replace(partial, out)
+    return out
 
 
 # -----------------------------------------------------------------------------
@@ -208,14 +284,18 @@ def _noise_run(dev, corner, temp_c, grid, points, kitobj, folder, keep_raw) -> l
     figures = []
     for k in range(len(points)):
         inst = _instance(k, dev)
-        at_op = {name: float(_vector(op, f"@{inst}[{name}]")[0]) for name in ("gm", "id", "cgg", "cgs", "cgd", "cdd")}
+        at_op = {name: float(_vector(op, f"@{inst}[{name}]")[0])
+                 for name in ("gm", "id", "cgg", "cgs", "cgd", "cdd", "capbd")}
         total = float(abs(_vector(noise, f"onoise.{inst}")[0])) ** 2
         flicker = float(abs(_vector(noise, f"onoise.{inst}.1overf")[0])) ** 2
         measured = {"cgg_f": abs(_vector(ac["gate"], f"i(vg{k})")[0].imag) / omega,
                     "cgd_f": abs(_vector(ac["drain"], f"i(vg{k})")[0].imag) / omega,
                     "cgs_f": abs(_vector(ac["source"], f"i(vg{k})")[0].imag) / omega,
                     "cdd_f": abs(_vector(ac["drain"], f"i(vm{k})")[0].imag) / omega}
-        model = {"cgg_f": at_op["cgg"], "cgd_f": -at_op["cgd"], "cgs_f": -at_op["cgs"], "cdd_f": at_op["cdd"]}
+        # the drain junction, gate edge included, is left to the junction
+        # table, which reads it at the device's own reverse bias
+        model = {"cgg_f": at_op["cgg"], "cgd_f": -at_op["cgd"], "cgs_f": -at_op["cgs"],
+                 "cdd_f": at_op["cdd"] + abs(at_op["capbd"])}
         figure = {name: measured[name] - model[name] for name in measured}
         figure.update(gm=at_op["gm"], id=abs(at_op["id"]), thermal=total - flicker, flicker=flicker)
         figures.append(figure)
@@ -285,6 +365,7 @@ def build_one(device: str, corner: str, temp_c: float, folder: Path = FOLDER,
 
     # The op capacitances of the models leave out the overlap, so the
     # median excess of the AC figures over them is added at every point.
+    # cdd holds no junction: see the junction table.
     for name in overlap:
         dc[name] += overlap[name][:, :, None, None, None]
 
@@ -299,6 +380,7 @@ def build_one(device: str, corner: str, temp_c: float, folder: Path = FOLDER,
              vsb_v=np.array(grid.vsb_v), l_um=np.array(lengths), finger_w_um=np.array(widths),
              noise_vds_v=np.array(grid.noise_vds_v), **arrays)
     os.replace(partial, out)
+    build_junction(device, corner, temp_c, folder, kit, grid, keep_raw)
 
     return dict(path=out, dc_points=int(np.prod(shape)), noise_points=len(points),
                 shape=shape, seconds=time.monotonic() - started)
@@ -577,3 +659,46 @@ def lookup(device: str, corner: str, temp: float, L: float, finger_w: float, vds
         sid_thermal_a2_hz=thermal,
         sid_flicker_a2_hz=flicker,
     )
+
+
+# -----------------------------------------------------------------------------
+# Junctions
+# -----------------------------------------------------------------------------
+@lru_cache(maxsize=64)
+def _load_junction(path: str, stamp: float) -> tuple:
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            content = {name: data[name] for name in data.files}
+    except Exception as err:  # a damaged file can fail in zipfile, numpy or json
+        raise TableError(f"junction file {path} can't be read: {type(err).__name__}: {err}") from None
+    for name in ("meta", "reverse_v", "area_f_um2", "perimeter_f_um", "finger_w_um", "gate_edge_f"):
+        if name not in content:
+            raise TableError(f"junction file {path} has no {name}")
+    try:
+        meta = json.loads(str(content["meta"]))
+    except json.JSONDecodeError:
+        raise TableError(f"junction file {path}: its meta record is not JSON") from None
+    return (meta, content["reverse_v"], content["area_f_um2"], content["perimeter_f_um"],
+            content["finger_w_um"], content["gate_edge_f"])
+
+
+def junction(device: str, corner: str, temp: float, reverse_v: float, finger_w: float,
+             kit: str = "sky130A", folder: Path = FOLDER) -> tuple:
+    """Drain or source junction capacitance at a reverse bias to the body:
+    (F per um2 of AD, F per um of PD beyond the gate edge, F of the gate
+    edge of one finger of that width)."""
+    path = junction_path(device, corner, temp, folder)
+    if not path.is_file():
+        raise TableError(f"{device}: no junction table for corner {corner} at {temp} C "
+                         f"({path} is missing; run make tables)")
+    meta, axis, area, perimeter, widths, edge = _load_junction(str(path), path.stat().st_mtime)
+    for key, want in (("version", VERSION), ("kit", kit), ("device", device), ("corner", corner)):
+        if meta.get(key) != want:
+            raise TableError(f"junction file {path} holds {key} {meta.get(key)!r}, not {want!r}")
+    if abs(float(meta.get("temp_c", math.nan)) - temp) > 1e-9:
+        raise TableError(f"junction file {path} holds temp_c {meta.get('temp_c')}, not {temp}")
+    b = _exact(widths, finger_w, device, "finger width")
+    k, t = _bracket(axis, reverse_v, device, "junction reverse bias", "V")
+    return (float(area[k] + t * (area[k + 1] - area[k])),
+            float(perimeter[k] + t * (perimeter[k + 1] - perimeter[k])),
+            float(edge[b, k] + t * (edge[b, k + 1] - edge[b, k])))

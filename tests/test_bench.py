@@ -232,12 +232,48 @@ def test_first_pass_cm_margin_holds_against_the_loop_bench_at_ff_125_1v32(loop_f
     assert first_pass_point(*FF_HOT)["cm_pm"] == pytest.approx(loop_ff_hot["cm_pm_deg"], abs=5.0)
 
 
-@pytest.mark.xfail(
-    reason="listed miss: at ff/125 C/1.32 V the first pass puts the CM crossover at 39.8 MHz against "
-           "31.7 MHz on the loop bench, 26 % high; its margin agrees within 5 deg (issue 17)",
-    strict=False)
 def test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32(loop_ff_hot):
     assert first_pass_point(*FF_HOT)["cm_ugf"] == pytest.approx(loop_ff_hot["cm_ugf_mhz"], rel=0.2)
+
+
+# -----------------------------------------------------------------------------
+# First-pass crossover against the loop bench
+# -----------------------------------------------------------------------------
+# The first pass's crossover and margin, junctions counted, held to the loop
+# bench within 5 % and 2 deg at tt and at the two corners of the crossover
+# spread.
+SPREAD = {"ss_cold": ("ss", -40.0, 1.32), "ff_hot": ("ff", 125.0, 1.08)}
+
+
+@pytest.fixture(scope="module")
+def loop_spread():
+    return {name: run.run("loop", NETLIST, RUNS / f"loop_{name}", *point) for name, point in SPREAD.items()}
+
+
+def test_first_pass_crossover_holds_against_the_loop_bench_at_tt(figures):
+    p = first_pass_point(*TT)
+    assert p["ugf"] == pytest.approx(figures["loop"]["ugf_mhz"], rel=0.05)
+    assert p["pm"] == pytest.approx(figures["loop"]["pm_deg"], abs=2.0)
+
+
+@pytest.mark.parametrize("name", sorted(SPREAD))
+def test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners(loop_spread, name):
+    assert first_pass_point(*SPREAD[name])["pm"] == pytest.approx(loop_spread[name]["pm_deg"], abs=2.0)
+
+
+def test_first_pass_crossover_holds_against_the_loop_bench_at_ss_cold(loop_spread):
+    p = first_pass_point(*SPREAD["ss_cold"])
+    assert p["ugf"] == pytest.approx(loop_spread["ss_cold"]["ugf_mhz"], rel=0.05)
+
+
+@pytest.mark.xfail(
+    reason="listed miss: at ff/125 C/1.08 V the first pass puts the crossover 8 to 11 % above the loop "
+           "bench; its DC point there has M5 10 mV nearer triode and the pair's VSD 13 mV wider than "
+           "the simulation's (issue 18)",
+    strict=False)
+def test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot(loop_spread):
+    p = first_pass_point(*SPREAD["ff_hot"])
+    assert p["ugf"] == pytest.approx(loop_spread["ff_hot"]["ugf_mhz"], rel=0.05)
 
 
 @CM_TWO_PATHS

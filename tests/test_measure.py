@@ -311,6 +311,21 @@ def test_swing_ignores_rounding_at_a_clamped_end():
     assert measure.swing(vod, vid) == pytest.approx(2 * 0.70626, rel=0.005)
 
 
+@pytest.mark.parametrize("spike", [0, 1])
+def test_swing_ignores_one_noisy_step_near_the_middle(spike):
+    # the input of a real sweep moves a few uV a step, so one step's gain
+    # can read 60 % high and its neighbour 30 % low, in either order; the
+    # old figure stopped at that step (0.036 Vpp at ff/-40 C/1.32 V)
+    vod, vid = tanh_stage(1.0, 1000.0, points=201)
+    step = np.diff(vid)
+    k = 130
+    high, low = (k, k + 1) if spike == 0 else (k + 1, k)
+    step[high] /= 1.6
+    step[low] /= 0.7
+    vid = np.concatenate([[vid[0]], vid[0] + np.cumsum(step)])
+    assert measure.swing(vod, vid) == pytest.approx(2 * 0.70626, rel=0.01)
+
+
 def test_swing_of_a_flat_output_fails():
     with pytest.raises(MeasureError, match="zero everywhere"):
         measure.swing(np.zeros(10), np.linspace(-1, 1, 10))

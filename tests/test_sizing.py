@@ -64,6 +64,20 @@ def test_two_node_loop_crosses_where_the_crossover_formula_says():
     assert 0 < pm < 90
 
 
+def test_cascode_admittance_is_the_cascode_rout_at_dc_and_its_own_gds_far_above():
+    gm, gds_c, gds_b, c = 2e-3, 50e-6, 20e-6, 6e-12
+    rout = 1 / gds_c + 1 / gds_b + gm / (gds_c * gds_b)
+    low = circuit.cascode_admittance(2j * math.pi * 1.0, gm, gds_c, gds_b, c)
+    high = circuit.cascode_admittance(2j * math.pi * 1e12, gm, gds_c, gds_b, c)
+    assert low.real == pytest.approx(1 / rout, rel=1e-6)
+    assert abs(high) == pytest.approx(gds_c, rel=1e-3)
+    # between the lower node's pole and gm/c the output sees about c over
+    # the cascode's gain
+    f = math.sqrt(gds_b * gm) / (2 * math.pi * c)
+    mid = circuit.cascode_admittance(2j * math.pi * f, gm, gds_c, gds_b, c)
+    assert mid.imag / (2 * math.pi * f) == pytest.approx(c * gds_c / (gds_c + gm), rel=0.1)
+
+
 def test_settle_estimate_is_slew_plus_a_first_order_tail():
     # 0.4 V x 2 pF / 250 uA = 3.2 ns; ln(1000) / (2 pi 100 MHz) = 11.0 ns
     assert equations.settle_estimate(0.4, 2e-12, 250e-6, 100e6) == pytest.approx(14.2e-9, rel=0.01)

@@ -148,7 +148,9 @@ def swing(vod, vid, drop_db: float = SWING_DROP_DB) -> float:
     that peak, from a sweep in the order it was run; the ends are
     interpolated. Steps where the output moves less than 1e-3 of its
     largest step, or the input less than 1e-6 of its own (a clamped servo,
-    rounding), count as zero gain."""
+    rounding), count as zero gain. The gain is taken as the median of each
+    step and its two neighbours: the input moves a few uV a step, near the
+    solver's tolerance, and one noisy step must not set the peak or an end."""
     vod, vid = np.asarray(vod, dtype=float), np.asarray(vid, dtype=float)
     if vod.shape != vid.shape or len(vod) < 3:
         raise MeasureError(f"swing: {len(vod)} outputs against {len(vid)} inputs")
@@ -159,6 +161,8 @@ def swing(vod, vid, drop_db: float = SWING_DROP_DB) -> float:
     gain = np.zeros_like(dvod)
     moving = ~still & (np.abs(dvid) >= 1e-6 * np.abs(dvid).max())
     gain[moving] = np.abs(dvod[moving] / dvid[moving])
+    padded = np.pad(gain, 1, mode="edge")
+    gain = np.median(np.vstack([padded[:-2], padded[1:-1], padded[2:]]), axis=0)
     peak = int(np.argmax(gain))
     if gain[peak] <= 0:
         raise MeasureError("swing: the gain is zero everywhere")

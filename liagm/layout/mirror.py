@@ -4,12 +4,16 @@
 from __future__ import annotations
 
 from liagm.layout.draw import Canvas
-from liagm.layout.mos import Finger, mos_row
+from liagm.layout.mos import Finger, diffusion, mos_row
 from liagm.layout.route import strap_tracks, track_plan
 from liagm.layout.tap import guard_ring, tap_width
 from liagm.layout.via import via_stack
 
 PORTS = ("IREF", "IOUT", "VSS")
+
+# netlist device of each unit and its drain and source
+DEVICES   = {"R": "MREF", "O": "MOUT"}
+TERMINALS = {"MREF": ("IREF", "VSS"), "MOUT": ("IOUT", "VSS")}
 
 
 def interdigitate(ref_units: int, out_units: int) -> str:
@@ -24,21 +28,36 @@ def interdigitate(ref_units: int, out_units: int) -> str:
     return order
 
 
-def draw(c: Canvas, device: str, finger_w: float, l: float, ref_fingers: int, ratio: int,
-         ring_clearance: float = 0.3) -> dict:
-    if c.kit.device(device).polarity != "n":
-        raise ValueError(f"ra_mirror is an nfet mirror to VSS: {device} is not an nfet")
+def finger_plan(ref_fingers: int, ratio: int) -> tuple:
+    """Interdigitation order, fingers, strip nets and the device of each finger."""
     if ref_fingers % 2:
         raise ValueError(f"ra_mirror: reference fingers must be even (two-finger units), not {ref_fingers}")
     order = interdigitate(ref_fingers // 2, ratio * ref_fingers // 2)
     drain = {"R": "IREF", "O": "IOUT"}
     fingers = [Finger("VSS", "bottom", dummy=True)]
+    owners = [None]
     sd = ["VSS", "VSS"]
     for u in order:
         fingers += [Finger("IREF", "top"), Finger("IREF", "top")]
+        owners += [DEVICES[u]] * 2
         sd += [drain[u], "VSS"]
     fingers.append(Finger("VSS", "bottom", dummy=True))
+    owners.append(None)
     sd.append("VSS")
+    return order, fingers, sd, owners
+
+
+def junctions(kit, finger_w: float, l: float, ref_fingers: int, ratio: int) -> dict:
+    """Drain and source diffusion per finger of MREF and MOUT, as drawn."""
+    _, _, sd, owners = finger_plan(ref_fingers, ratio)
+    return diffusion(kit, finger_w, l, owners, sd, TERMINALS)
+
+
+def draw(c: Canvas, device: str, finger_w: float, l: float, ref_fingers: int, ratio: int,
+         ring_clearance: float = 0.3) -> dict:
+    if c.kit.device(device).polarity != "n":
+        raise ValueError(f"ra_mirror is an nfet mirror to VSS: {device} is not an nfet")
+    order, fingers, sd, _ = finger_plan(ref_fingers, ratio)
 
     tracks = track_plan(c, ["IOUT", "VSS"], finger_w / 2)
     half = (c.r("via.1a") / 2 + c.r("via.5a"))

@@ -3,6 +3,7 @@
 # =============================================================================
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from liagm.layout.draw import Canvas
@@ -32,6 +33,102 @@ class Row:
     sd_nets: list = field(default_factory=list)
 
 
+# -----------------------------------------------------------------------------
+# Strip geometry and junctions
+# -----------------------------------------------------------------------------
+def _snap(v: float, grid: float) -> float:
+    return round(round(v / grid) * grid, 6)
+
+
+def _snap_up(v: float, grid: float) -> float:
+    return round(math.ceil(v / grid - 1e-6) * grid, 6)
+
+
+def strip_geometry(kit, l: float) -> tuple:
+    """Width of every source/drain strip of a row and its finger pitch, um.
+    The end strips are as wide as the inner ones."""
+    r, grid = kit.rule, kit.rule("grid")
+    lic = r("licon.1")
+    pad_w = max(l, lic + 2 * r("licon.8"))
+    sd_w = _snap_up(max(lic + 2 * r("licon.11"), pad_w + r("poly.2") - l, r("poly.7")), grid)
+    return sd_w, _snap(l + sd_w, grid)
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    ad_um2: float         # per finger
+    as_um2: float
+    pd_um: float          # perimeter, gate edge included
+    ps_um: float
+
+
+def diffusion(kit, finger_w: float, l: float, owners: list, sd_nets: list, terminals: dict) -> dict:
+    """Drain and source diffusion per finger of each device in one row.
+
+    owners names the device of each finger (None for a dummy), sd_nets the
+    net of each strip, terminals the (drain, source) nets of each device.
+    A strip is shared evenly by the gates beside it, and its perimeter
+    counts the edges along the gates, as the models read PD and PS (perMod
+    1: they subtract the gate edge themselves). What a dummy
+    gate takes of a strip stays on that strip's net: it goes to the devices
+    with a terminal on that net, by their finger counts, so that every net
+    carries all the diffusion drawn on it."""
+    nf = len(owners)
+    if nf == 0 or len(sd_nets) != nf + 1:
+        raise ValueError(f"{nf} fingers need {nf + 1} source/drain nets, not {len(sd_nets)}")
+    unknown = sorted({o for o in owners if o is not None} - set(terminals))
+    if unknown:
+        raise ValueError(f"fingers of {', '.join(unknown)} but no terminals given for them")
+    sd_w, _ = strip_geometry(kit, l)
+    area = {name: [0.0, 0.0] for name in terminals}
+    perim = {name: [0.0, 0.0] for name in terminals}
+    count = {name: owners.count(name) for name in terminals}
+    pooled = {}
+
+    for j, net in enumerate(sd_nets):
+        beside = [owners[k] for k in (j - 1, j) if 0 <= k < nf]
+        a = sd_w * finger_w
+        p = 2 * (sd_w + finger_w)
+        for owner in beside:
+            share = (a / len(beside), p / len(beside))
+            if owner is None:
+                pooled.setdefault(net, [0.0, 0.0])
+                pooled[net][0] += share[0]
+                pooled[net][1] += share[1]
+                continue
+            side = _side(owner, net, terminals)
+            area[owner][side] += share[0]
+            perim[owner][side] += share[1]
+
+    for net, (a, p) in pooled.items():
+        takers = [(name, side) for name in terminals for side in (0, 1)
+                  if terminals[name][side] == net and count[name]]
+        if not takers:
+            raise ValueError(f"dummy diffusion on {net}, but no device of the row has a terminal on it")
+        total = sum(count[name] for name, _ in takers)
+        for name, side in takers:
+            area[name][side] += a * count[name] / total
+            perim[name][side] += p * count[name] / total
+
+    out = {}
+    for name, n in count.items():
+        if n == 0:
+            raise ValueError(f"{name} has no finger in the row")
+        out[name] = Diffusion(*(round(v / n, 6) for v in (area[name][0], area[name][1],
+                                                          perim[name][0], perim[name][1])))
+    return out
+
+
+def _side(owner: str, net: str, terminals: dict) -> int:
+    drain, source = terminals[owner]
+    if net == drain:
+        return 0
+    if net == source:
+        return 1
+    raise ValueError(f"{owner} has a finger beside a strip on {net}, which is neither its drain "
+                     f"{drain} nor its source {source}")
+
+
 def mos_row(c: Canvas, device: str, finger_w: float, l: float, fingers: list,
             sd_nets: list, strap_span: tuple | None = None) -> Row:
     """Draw the row with its diffusion from (0, 0) to (length, finger_w).
@@ -46,8 +143,7 @@ def mos_row(c: Canvas, device: str, finger_w: float, l: float, fingers: list,
     W = finger_w
     lic, li_ext, mc = r("licon.1"), r("li.5"), r("ct.1")
     pad_w = max(l, lic + 2 * r("licon.8"))
-    sd_w = c.snap_up(max(lic + 2 * r("licon.11"), pad_w + r("poly.2") - l, r("poly.7")))
-    pitch = c.snap(l + sd_w)
+    sd_w, pitch = strip_geometry(c.kit, l)
     sd_x = [c.snap(sd_w / 2 + j * pitch) for j in range(nf + 1)]
     gate_x = [c.snap(sd_w + l / 2 + i * pitch) for i in range(nf)]
     x_end = c.snap(nf * pitch + sd_w)

@@ -4,11 +4,15 @@
 from __future__ import annotations
 
 from liagm.layout.draw import Canvas
-from liagm.layout.mos import Finger, mos_row
+from liagm.layout.mos import Finger, diffusion, mos_row
 from liagm.layout.route import strap_tracks, track_plan
 from liagm.layout.tap import guard_ring
 
 PORTS = ("INP", "INN", "DP", "DN", "TAIL", "VDD")
+
+# netlist device of each half and its drain and source
+DEVICES   = {"A": "M1P", "B": "M1N"}
+TERMINALS = {"M1P": ("DP", "TAIL"), "M1N": ("DN", "TAIL")}
 
 
 def centroid_order(units_per_side: int) -> str:
@@ -20,10 +24,8 @@ def centroid_order(units_per_side: int) -> str:
     return "ABBA" * (units_per_side // 2)
 
 
-def draw(c: Canvas, device: str, finger_w: float, l: float, fingers_per_side: int,
-         ring_clearance: float = 0.3) -> dict:
-    if c.kit.device(device).polarity != "p":
-        raise ValueError(f"ra_pair is the PMOS input pair: {device} is not a pfet")
+def finger_plan(fingers_per_side: int) -> tuple:
+    """Centroid order, fingers, strip nets and the device of each finger."""
     if fingers_per_side % 2:
         raise ValueError(f"ra_pair: fingers per side must be even (two-finger units), not {fingers_per_side}")
     order = centroid_order(fingers_per_side // 2)
@@ -31,12 +33,29 @@ def draw(c: Canvas, device: str, finger_w: float, l: float, fingers_per_side: in
     drain = {"A": "DP", "B": "DN"}
     side = {"A": "top", "B": "bottom"}
     fingers = [Finger("TAIL", "top", dummy=True)]
+    owners = [None]
     sd = ["TAIL", "TAIL"]
     for u in order:
         fingers += [Finger(gate[u], side[u]), Finger(gate[u], side[u])]
+        owners += [DEVICES[u]] * 2
         sd += [drain[u], "TAIL"]
     fingers.append(Finger("TAIL", "top", dummy=True))
+    owners.append(None)
     sd.append("TAIL")
+    return order, fingers, sd, owners
+
+
+def junctions(kit, finger_w: float, l: float, fingers_per_side: int) -> dict:
+    """Drain and source diffusion per finger of M1P and M1N, as drawn."""
+    _, _, sd, owners = finger_plan(fingers_per_side)
+    return diffusion(kit, finger_w, l, owners, sd, TERMINALS)
+
+
+def draw(c: Canvas, device: str, finger_w: float, l: float, fingers_per_side: int,
+         ring_clearance: float = 0.3) -> dict:
+    if c.kit.device(device).polarity != "p":
+        raise ValueError(f"ra_pair is the PMOS input pair: {device} is not a pfet")
+    order, fingers, sd, _ = finger_plan(fingers_per_side)
 
     tracks = track_plan(c, ["DN", "TAIL", "DP"], finger_w / 2)
     half = (c.r("via.1a") / 2 + c.r("via.5a"))

@@ -124,6 +124,7 @@ class Sizes:
     folder: Path = Path("build/tables")
     kit: str = "sky130A"
     cm_cap_f: float = 0.0          # MOS capacitor on G4
+    junctions: dict = field(default_factory=dict)   # device name: layout.mos.Diffusion per finger
 
     def group(self, device: str):
         for name, group, *_ in ROSTER:
@@ -399,6 +400,7 @@ def device_values(sizes: Sizes, point: OperatingPoint, name: str) -> dict:
     else:
         p = _look(sizes, name, point.corner, point.temp, vds, vsb, current=current, noise=True)
     k = sizes.fingers[name]
+    cdb, csb = _junction(sizes, name, point, vds + vsb, vsb)
     thermal = p.sid_thermal_a2_hz * k if math.isfinite(p.sid_thermal_a2_hz) else math.nan
     flicker = p.sid_flicker_a2_hz * k if math.isfinite(p.sid_flicker_a2_hz) else math.nan
     return {
@@ -406,8 +408,30 @@ def device_values(sizes: Sizes, point: OperatingPoint, name: str) -> dict:
         "gm_s": p.gm_s * k, "gds_s": p.gds_s * k, "gmb_s": p.gmb_s * k,
         "vdsat_v": abs(p.vdsat_v), "ft_hz": p.ft_hz,
         "cgg_f": p.cgg_f * k, "cgs_f": p.cgs_f * k, "cgd_f": p.cgd_f * k, "cdd_f": p.cdd_f * k,
+        "cdb_f": cdb * k, "csb_f": csb * k,
         "sid_a2_hz": thermal + flicker,
     }
+
+
+def _junction(sizes: Sizes, name: str, point: OperatingPoint, drain_v: float, source_v: float) -> tuple:
+    """Drain and source junction capacitance per finger at their reverse
+    bias: the gate edge, which the models add at any AD, and the area and
+    the rest of the perimeter of the drawn diffusion."""
+    g = sizes.group(name)
+    shape = sizes.junctions.get(name)
+    if shape is None:
+        drawn = ((0.0, 0.0, drain_v), (0.0, 0.0, source_v))
+    else:
+        drawn = ((shape.ad_um2, shape.pd_um, drain_v), (shape.as_um2, shape.ps_um, source_v))
+    out = []
+    for area, perimeter, reverse in drawn:
+        try:
+            ca, cp, edge = tables.junction(g.device, point.corner, point.temp, min(max(reverse, 0.0), 1.4),
+                                           g.finger_w_um, kit=sizes.kit, folder=sizes.folder)
+        except TableError as err:
+            raise SizingError(f"{name} at {point.corner}/{point.temp:g} C: {err}") from None
+        out.append(edge + area * ca + max(perimeter - g.finger_w_um, 0.0) * cp)
+    return tuple(out)
 
 
 def x_to_output(s, g1, cx, gm5, gout, cl, cc, pc):
@@ -416,6 +440,14 @@ def x_to_output(s, g1, cx, gm5, gout, cl, cc, pc):
     h = 1.0 / (1.0 + s / pc)
     det = (g1 + s * (cx + cc)) * (gout + s * (cl + cc)) - (s * cc) * (s * cc - gm5 * h)
     return (gm5 * h - s * cc) / det
+
+
+def cascode_admittance(s, gm_cascode, gds_cascode, gds_below, c_between):
+    """Admittance into a cascode's drain, the node under it holding the
+    lower device's gds and c_between. Above that node's pole the cascode's
+    boost fades and the output sees c_between divided by its gain."""
+    z_below = 1.0 / (gds_below + s * c_between)
+    return 1.0 / (1.0 / gds_cascode + z_below * (1.0 + gm_cascode / gds_cascode))
 
 
 def loop_response(freq, beta, gm1, g1, cx, gm5, gout, cl, cc, pc):
@@ -443,21 +475,33 @@ def figures(sizes: Sizes, point: OperatingPoint, params: dict, pm_points: int = 
     a0 = a1 * a2
 
     csamp, cfb, cload = params["csamp"], params["cfb"], params["cload"]
-    cin = m1["cgg_f"]
+    freq = np.logspace(3, 11, pm_points)
+    s = 2j * math.pi * freq
+    # Miller: the pair's cgd sees X swing A1 times the input, and M5's cgd
+    # sees N5 swing gm5/gm6 times X
+    cin = m1["cgg_f"] + a1 * m1["cgd_f"]
+    n5_gain = m5["gm_s"] / (m6["gm_s"] + m6["gmb_s"])
     beta = cfb / (cfb + csamp + cin)
     gain = csamp / cfb
-    cout = m6["cdd_f"] + m7["cdd_f"] + d["MSA1"]["cgg_f"]
+    cout = m6["cdd_f"] + m7["cdd_f"] + m6["cdb_f"] + m7["cdb_f"] + d["MSA1"]["cgg_f"]
     cl = cload + cfb * (csamp + cin) / (cfb + csamp + cin) + cout
-    cx = m3["cgg_f"] + m3["cdd_f"] + m1["cdd_f"] + m4["cdd_f"] + m4c["cdd_f"] + m5["cgg_f"]
-    cn5 = m5["cdd_f"] + m6["cgs_f"]
+    cx = (m3["cgg_f"] + m3["cdd_f"] + m1["cdd_f"] + m4["cdd_f"] + m4c["cdd_f"] + m5["cgg_f"]
+          + m1["cdb_f"] + m3["cdb_f"] + m4["cdb_f"] + m4c["cdb_f"] + n5_gain * m5["cgd_f"])
+    cn5 = m5["cdd_f"] + m6["cgs_f"] + m5["cdb_f"] + m6["csb_f"]
+    cn8 = m8["cdd_f"] + m7["cgs_f"] + m8["cdb_f"] + m7["csb_f"]
     pc = (m6["gm_s"] + m6["gmb_s"]) / max(cn5, 1e-16)
 
-    freq = np.logspace(3, 11, pm_points)
-    t = loop_response(freq, beta, m1["gm_s"], g1, cx, m5["gm_s"], gout, cl, sizes.cc_f, pc)
+    # output conductance over frequency, each cascode's lower node in it
+    y_out = (cascode_admittance(s, m6["gm_s"] + m6["gmb_s"], m6["gds_s"], m5["gds_s"], cn5)
+             + cascode_admittance(s, m7["gm_s"] + m7["gmb_s"], m7["gds_s"], m8["gds_s"], cn8))
+    t = loop_response(freq, beta, m1["gm_s"], g1, cx, m5["gm_s"], y_out, cl, sizes.cc_f, pc)
     ugf, pm = crossing(freq, t)
-    t_cm, poles = cm_loop(sizes, d, freq, g1, cx, m5["gm_s"], gout, cl, pc, beta)
+    # the summing nodes' CM moves the pair's gates and TAIL together, so
+    # only cgd loads the CM divider
+    beta_cm = cfb / (cfb + csamp + m1["cgd_f"])
+    t_cm, poles = cm_loop(sizes, d, freq, g1, cx, m5["gm_s"], y_out, cl, pc, beta_cm)
     cm_ugf, cm_pm = crossing(freq, t_cm)
-    t_held, _ = cm_loop(sizes, d, freq, g1, cx, m5["gm_s"], gout, cl, pc, beta, second_path=False)
+    t_held, _ = cm_loop(sizes, d, freq, g1, cx, m5["gm_s"], y_out, cl, pc, beta_cm, second_path=False)
     cm_ugf_held, cm_pm_held = crossing(freq, t_held)
 
     # noise per side, currents at X; stage 2 reaches X through G1/gm5
@@ -500,12 +544,23 @@ def cm_loop(sizes: Sizes, d: dict, freq, g1, cx, gm5, gout, cl, pc, beta, second
     s = 2j * math.pi * np.asarray(freq)
     gs = d["MSA1"]["gm_s"]
 
+    # The sense's source node SA: MSA1 drives it through gm and cgs, the
+    # VOCM side takes its current from it, and the node holds the tail's
+    # drain and every source junction. At DC the equal sides give gs/2.
+    a1, a2, a3, tail_n = (d[k] for k in ("MSA1", "MSA2", "MSA3", "MTA"))
+    g_own = a1["gm_s"] + a1["gmb_s"]
+    g_vocm = a2["gm_s"] + a2["gmb_s"] + a3["gm_s"] + a3["gmb_s"]
+    c_sa = (a2["cgs_f"] + a3["cgs_f"] + a1["csb_f"] + a2["csb_f"] + a3["csb_f"]
+            + tail_n["cdd_f"] + tail_n["cdb_f"])
+    source = g_vocm * (gs + s * a1["cgs_f"]) / (g_own + g_vocm + s * (a1["cgs_f"] + c_sa)) / (gs / 2)
+
     def half(load, mirror, diode, sink, r_diode, r_sink, extra_c, extra_y):
         ld, mr, dd, sk = d[load], d[mirror], d[diode], d[sink]
-        c_load = ld["cgg_f"] + mr["cgg_f"] + ld["cdd_f"] + 2 * d["MSA2"]["cdd_f"]
+        c_load = (ld["cgg_f"] + mr["cgg_f"] + ld["cdd_f"] + ld["cdb_f"]
+                  + 2 * (d["MSA2"]["cdd_f"] + d["MSA2"]["cdb_f"]))
         p_load = ld["gm_s"] / c_load
         g_diode = dd["gm_s"] / (1 + (dd["gm_s"] + dd["gmb_s"]) * r_diode) + dd["gds_s"] + mr["gds_s"]
-        c_gate = 2 * sk["cgg_f"] + dd["cgg_f"] + mr["cdd_f"] + extra_c
+        c_gate = 2 * sk["cgg_f"] + dd["cgg_f"] + mr["cdd_f"] + mr["cdb_f"] + dd["cdb_f"] + extra_c
         g_sink = sk["gm_s"] / (1 + (sk["gm_s"] + sk["gmb_s"]) * r_sink)
         copy = (mr["gm_s"] / ld["gm_s"]) / (1 + s / p_load)
         gate = 1.0 / (g_diode + s * c_gate + extra_y)
@@ -517,8 +572,8 @@ def cm_loop(sizes: Sizes, d: dict, freq, g1, cx, gm5, gout, cl, pc, beta, second
     fast, p_df, g_g4c, c_g4c = half("MLRF", "MLF", "M4CD", "M4CP", sizes.ohms["R4CD"], sizes.ohms["R4CP"], 0.0, 0.0)
     p_g4, p_g4c = g_g4 / (c_g4 + c_cap), g_g4c / c_g4c
     m0 = d["M0"]
-    tail = beta * (m0["gds_s"] + s * m0["cdd_f"]) / 2 if second_path else 0.0
-    t = (slow + fast - tail) * x_to_output(s, g1, cx, gm5, gout, cl, sizes.cc_f, pc)
+    tail = beta * (m0["gds_s"] + s * (m0["cdd_f"] + m0["cdb_f"])) / 2 if second_path else 0.0
+    t = (source * (slow + fast) - tail) * x_to_output(s, g1, cx, gm5, gout, cl, sizes.cc_f, pc)
     poles = {"DR": p_dr / (2 * math.pi), "DF": p_df / (2 * math.pi),
              "G4": p_g4 / (2 * math.pi), "G4C": p_g4c / (2 * math.pi)}
     return t, poles

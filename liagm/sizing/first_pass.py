@@ -8,7 +8,7 @@ from pathlib import Path
 
 from liagm import limits as limits_mod
 from liagm import tables
-from liagm.sizing import circuit, equations
+from liagm.sizing import circuit, equations, junctions
 from liagm.sizing.circuit import ROSTER, Sizes, SizingError
 from liagm.sizing.spec import Spec
 
@@ -174,8 +174,13 @@ def resistors(spec: Spec, currents: dict) -> dict:
 def build_sizes(spec: Spec, v: dict, hints: dict, folder: Path) -> Sizes:
     currents = design_currents(spec, v)
     counts = fingers(spec, currents, hints, folder)    # also sets the replicas' currents
+    shapes = {name: (spec.groups[group].finger_w_um, spec.groups[group].l_um) for name, group, *_ in ROSTER}
+    try:
+        diffusion = junctions.drawn(counts, shapes, spec.kit)
+    except ValueError as err:
+        raise SizingError(f"drawn diffusion: {err}") from None
     return Sizes(counts, resistors(spec, currents), v["cc_pf"] * 1e-12, v["ibias_ua"] * 1e-6,
-                 spec.groups, folder, spec.kit, spec.choice["cm_cap_pf"] * 1e-12)
+                 spec.groups, folder, spec.kit, spec.choice["cm_cap_pf"] * 1e-12, diffusion)
 
 
 # -----------------------------------------------------------------------------

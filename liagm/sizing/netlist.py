@@ -9,6 +9,7 @@ from pathlib import Path
 import jinja2
 
 from liagm import kit as kitmod
+from liagm.sizing import junctions
 from liagm.sizing.circuit import PINS, SizingError
 
 TEMPLATES = Path(__file__).resolve().parent.parent.parent / "templates"
@@ -54,6 +55,12 @@ def render(folder: Path) -> str:
             raise SizingError(f"{d['name']}: fingers = {d['fingers']!r} is not a whole count")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    try:
+        diffusion = junctions.drawn({n: d["fingers"] for n, d in devices.items()},
+                                    {n: (d["finger_w_um"], d["l_um"]) for n, d in devices.items()}, record["kit"])
+    except (ValueError, KeyError) as err:
+        raise SizingError(f"{folder}/sizing.json: drawn diffusion: {err}") from None
+    devices = {n: dict(d, junction=junctions.as_dict(diffusion[n])) for n, d in devices.items()}
     sections = [(title, [devices[n] for n in names]) for title, names in SECTIONS]
     return env.get_template(f"{record['block']}.spice.j2").render(
         folder=str(folder), pins=PINS, sections=sections,
