@@ -513,17 +513,25 @@ doc/benches.md section 3.
      - high
      - AD, AS, PD and PS as drawn in every netlist; junctions in the first
        pass.
-     - open, issue 18; the benches' figures in doc/benches.md are without
-       junctions
+     - closed by issue 18: every MOS instance of ra_cl, ra_pair and
+       ra_mirror carries AD, AS, PD and PS from the rows the primitives
+       draw, and the first pass counts them from junction tables. The
+       drawn junctions took 6.0 % off the loop bench's crossover at
+       tt/27 °C/1.2 V, ff/125 °C/1.08 V and ss/-40 °C/1.32 V (doc/sizing.md
+       section 4.1); tests/test_junctions.py holds the drawn diffusion of
+       ra_pair and ra_mirror, read from their GDS by net, to the netlists,
+       and one finger's capbd to the card
    * - 30
      - crossover model
      - The first pass's ugf is 5 to 13.5 % high and its pm up to 3.2° high
        against the loop probe.
      - high
      - Crossover and pm model held to the loop bench within 5 % and 2°.
-     - open, issue 18: the loop bench gives 90.2 MHz at ff/125 °C/1.08 V
-       against the first pass's 104.4 MHz, and 59.9° at ss/-40 °C/1.32 V
-       against its 63.1°
+     - issue 18, met at two of three points: at tt/27 °C/1.2 V and
+       ss/-40 °C/1.32 V the first pass is within 3.2 % and 1.8° of the loop
+       bench, at ff/125 °C/1.08 V within 0.5° but 10.5 % high (94.9 against
+       85.9 MHz), a listed miss (section 6, row 57); tests of
+       tests/test_bench.py hold the model to the bench at all three
    * - 31
      - crossover spread
      - Under constant bias currents the loop crosses at 90 MHz at
@@ -540,7 +548,11 @@ doc/benches.md section 3.
      - medium
      - Figures marked against their rows, a summary of predicted misses,
        errors that name what to change.
-     - open, issue 18
+     - closed by issue 18: ``liagm size`` marks each row met or missed by
+       how much, names the variables at a bound and ends with the rows
+       predicted to miss; a --vdd off the supplies and a density that puts
+       a device off the tables are errors that name the key to change;
+       tests/test_size_messages.py
 
 5. Fourth round: the CM repair
 ==============================
@@ -738,4 +750,104 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
        ff/125 °C, and the trim of row 37 was set from the simulated spread.
      - medium
      - None yet; the ol bench is the figure for row cm_error.
-     - open (issue 18, the crossover and offset models)
+     - open: issue 18 did not touch the offset model. On the design of
+       commit 7820a0b the first pass gives +0.7 to +12.6 mV and the ol
+       bench -7.4 to +19.4 mV, 18.6 mV apart at ss/-40 °C/1.32 V
+
+6. Fifth round: junctions and the crossover model
+=================================================
+
+Issue 18 put the drawn junctions into every netlist and held the first
+pass's crossover to the loop bench. Rows 52 to 58 came from the runs made
+on the way: the loop, step and ol benches on the netlists of each step,
+the first pass evaluated on fixed sizes against them, a swing run at
+ff/-40 °C/1.32 V, and the layout test of tests/test_junctions.py. A
+figure named "loop bench", "ol bench" or "step bench" comes from
+``signoff run signoff/ra_cl.toml`` on the schematic of commit 7820a0b
+(doc/benches.md section 3.1). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 52
+     - junctions, crossover model and silent sizing (the finding of rows
+       29, 30 and 32)
+     - The netlists had no AD, AS, PD or PS; the first pass's crossover
+       ran 5 to 16 % above the loop bench and its margin up to 3.3° above;
+       ``liagm size`` marked nothing and named nothing to change.
+     - high
+     - Junctions from one function of the primitive's geometry in every
+       netlist and in the first pass; the model gained each cascode's
+       output admittance over frequency, the Miller effect of cgd1 on the
+       input and of cgd5 on X, and the tables' cdd lost the junction that
+       the junction tables now give at each device's own bias. The CM
+       model gained its own divider, cfb/(cfb + csamp + cgd1), and the
+       sense's source node.
+     - tests/test_junctions.py; the crossover tests of tests/test_bench.py;
+       tests/test_size_messages.py; doc/sizing.md section 4.1
+   * - 53
+     - settling hangs on one finger of MLM
+     - Re-sized with the junctions, MLM came out at 24 fingers (slow_trim
+       0.93): the output CM sat 6.7 mV low at tt/27 °C/1.2 V and the step
+       there printed the whole 60 ns window; at 25 fingers it sits 2.4 mV
+       low and settles in 14.4 ns, at 26 in 13.8 ns.
+     - high
+     - slow_trim 0.96, so MLM is 25 again. The cause, the step's CM tail
+       beyond the fast sink's range, stays open with row 40.
+     - the step bench at 27 points; ``ra_cl:spec:settle/schematic``
+   * - 54
+     - swing read from one noisy step
+     - At ff/-40 °C/1.32 V row swing read 0.036 Vpp on an intermediate
+       sizing: the input moves a few uV a step, near the solver's
+       tolerance, and one step's gain read 60 % high beside one 30 % low.
+     - medium
+     - The swing measurement takes the median of each step's gain and its
+       two neighbours. On the design of commit 7820a0b the point reads
+       0.980 Vpp, against 0.927 Vpp with the solver's tolerances tightened
+       to reltol 1e-7 (doc/benches.md section 3.1).
+     - test_swing_ignores_one_noisy_step_near_the_middle (both orders)
+   * - 55
+     - output branch against row idd
+     - With the junctions counted the first pass's passes end at 207 uA
+       per output branch, where it predicts 1.522 mA at ff/125 °C/1.2 V.
+     - medium
+     - stage2_ua is bounded at 186 uA, which ``liagm size`` names as a
+       bound; the crossover it would buy is left to the refine (issue 11).
+     - row idd at 27 points (1.472 mA, ol bench)
+   * - 56
+     - dummy gate edges
+     - The strip edges along the row-end dummies stay in the PS of the
+       devices beside them and are charged at the field sidewall's rate:
+       TAIL of ra_pair is about 1.2 fF (8 %) short of its junction at zero
+       bias.
+     - low
+     - None: it is 0.1 % of TAIL's capacitance in ra_cl, and VSS, the
+       other dummy net, is also the body.
+     - tests/test_junctions.py (drawn against netlist by net)
+   * - 57
+     - crossover model at ff/125 °C/1.08 V
+     - The first pass puts the crossover at 94.9 MHz against 85.9 MHz on
+       the loop bench. Its DC point has M5 10 mV nearer triode and the
+       pair's VSD 13 mV wider than the simulation's; with the simulated
+       gm and gds the model is still about 5 % high.
+     - medium
+     - Open: the rest of the gap was not isolated.
+     - test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot
+       (listed miss)
+   * - 58
+     - second CM path after the junctions
+     - M0's drain junction (about 1.5 pF on TAIL) deepened the second CM
+       path: the least CM margin on the loop bench fell from 53.98° to
+       48.49° (tt/125 °C/1.32 V), and at tt/27 °C/1.2 V the path costs
+       11.3° against 7.5° before.
+     - medium
+     - None yet; row cm_pm holds. The pair's n-well will add to TAIL after
+       extraction (row 47).
+     - row cm_pm at 27 points; test_the_second_cm_path_costs_margin

@@ -430,13 +430,17 @@ class Table:
     path: Path
 
 
-@lru_cache(maxsize=32)
-def _load(path: str, stamp: float) -> Table:
+def _read_npz(path: str, what: str) -> dict:
     try:
         with np.load(path, allow_pickle=False) as data:
-            content = {name: data[name] for name in data.files}
+            return {name: data[name] for name in data.files}
     except Exception as err:  # a damaged file can fail in zipfile, numpy or json
-        raise TableError(f"table file {path} can't be read: {type(err).__name__}: {err}") from None
+        raise TableError(f"{what} {path} can't be read: {type(err).__name__}: {err}") from None
+
+
+@lru_cache(maxsize=32)
+def _load(path: str, stamp: float) -> Table:
+    content = _read_npz(path, "table file")
 
     def need(name):
         if name not in content:
@@ -666,11 +670,7 @@ def lookup(device: str, corner: str, temp: float, L: float, finger_w: float, vds
 # -----------------------------------------------------------------------------
 @lru_cache(maxsize=64)
 def _load_junction(path: str, stamp: float) -> tuple:
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            content = {name: data[name] for name in data.files}
-    except Exception as err:  # a damaged file can fail in zipfile, numpy or json
-        raise TableError(f"junction file {path} can't be read: {type(err).__name__}: {err}") from None
+    content = _read_npz(path, "junction file")
     for name in ("meta", "reverse_v", "area_f_um2", "perimeter_f_um", "finger_w_um", "gate_edge_f"):
         if name not in content:
             raise TableError(f"junction file {path} has no {name}")

@@ -271,3 +271,62 @@ def test_lookup_current_past_the_table_fails(folder):
 def test_lookup_gate_voltage_off_the_grid_fails(folder):
     with pytest.raises(TableError, match="vgs = 1.5"):
         point(folder, gm_id=None, vgs=1.5)
+
+
+# -----------------------------------------------------------------------------
+# Junction tables
+# -----------------------------------------------------------------------------
+def junction(folder, reverse=0.5, width=2.0, device="nfet_01v8_lvt"):
+    return tables.junction(device, "tt", 27, reverse, width, folder=folder)
+
+
+def test_junction_falls_with_reverse_bias_from_the_card_value(folder):
+    # cjs of the card is 1.21e-3 F/m2, 1.21 fF/um2 at zero bias
+    area0, _, edge0 = junction(folder, 0.0)
+    area1, _, edge1 = junction(folder, 1.0)
+    assert area0 == pytest.approx(1.21e-15, rel=0.05)
+    assert area1 < area0 and edge1 < edge0
+
+
+def test_junction_gate_edge_scales_with_the_finger_width(folder):
+    narrow, wide = junction(folder, width=1.0)[2], junction(folder, width=4.0)[2]
+    assert wide / narrow == pytest.approx(4.0, rel=0.1)
+
+
+@pytest.mark.parametrize("reverse", [-0.001, 1.401])
+def test_a_junction_bias_just_off_the_grid_fails(folder, reverse):
+    with pytest.raises(TableError, match="junction reverse bias"):
+        junction(folder, reverse)
+
+
+def test_a_junction_finger_width_off_the_list_fails(folder):
+    with pytest.raises(TableError, match="finger width = 3"):
+        junction(folder, width=3.0)
+
+
+def test_a_missing_junction_table_fails(folder, tmp_path):
+    with pytest.raises(TableError, match="no junction table"):
+        junction(tmp_path)
+
+
+def test_a_garbled_junction_file_fails(folder, tmp_path):
+    tables.junction_path("nfet_01v8_lvt", "tt", 27, tmp_path).write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(TableError, match="can't be read"):
+        junction(tmp_path)
+
+
+def test_a_junction_file_without_the_gate_edge_fails(folder, tmp_path):
+    source = tables.junction_path("nfet_01v8_lvt", "tt", 27, folder)
+    with np.load(source) as data:
+        content = {name: data[name] for name in data.files if name != "gate_edge_f"}
+    np.savez(tables.junction_path("nfet_01v8_lvt", "tt", 27, tmp_path), **content)
+    with pytest.raises(TableError, match="has no gate_edge_f"):
+        junction(tmp_path)
+
+
+def test_a_junction_file_of_another_device_fails(folder, tmp_path):
+    source = tables.junction_path("pfet_01v8_lvt", "tt", 27, folder)
+    target = tables.junction_path("nfet_01v8_lvt", "tt", 27, tmp_path)
+    target.write_bytes(source.read_bytes())
+    with pytest.raises(TableError, match="holds device 'pfet_01v8_lvt'"):
+        junction(tmp_path)

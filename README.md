@@ -29,9 +29,15 @@ build/ra_cl/ra_cl.spice (`liagm render build/ra_cl`), simulates its DC point
 at the 27 PVT points of the specification (`liagm dc build/ra_cl`) and holds
 the tables' gm and ID against one ngspice .op at tt (`liagm opcheck
 build/ra_cl`, which fails on a miss above 5 % that is not on
-tests/cases/op_known_misses.toml). The datasheet section "First-pass
-sizing of ra_cl" gives the circuit, the method and the figures of the
-present sizing.
+tests/cases/op_known_misses.toml). Every rendered netlist carries the
+drain and source junctions (AD, AS, PD, PS) of the rows the layout
+primitives draw, and the first pass counts them from junction tables that
+`make tables` builds beside the gm/ID tables. `liagm size` marks each
+predicted figure met or missed against its row, names the free variables
+that ended at a bound and ends with the rows predicted to miss; its exit
+status stays 0, because the verdict is signoff's. The datasheet section
+"First-pass sizing of ra_cl" gives the circuit, the method and the figures
+of the present sizing, and holds the first pass against the benches.
 
 Every binding row of ra_cl is measured by five ngspice benches in
 benches/ (ol, loop, noise, step, swing), each the closed-loop gain-2

@@ -161,81 +161,99 @@ product code (liagm/bench/startup.py) with their own tests
 
 The table below gives each row's worst figure on the schematic, where it
 falls and its margin to the limit. It comes from the `signoff run
-signoff/ra_cl.toml` that `make test` ran in the working tree of commit
-722351a, on the netlist that `make ra_cl` renders (first-pass sizing): 27
-points per binding row (9 for idd, at 1.2 V) and 40 mismatch samples at
-tt/27 °C/1.2 V for the mismatch rows. The figures are those of
-build/signoff/ra_cl/spec/values.csv, and the run's last line was `SIGNOFF
-OPEN ra_cl (not signed off): 5 passed; open: spec; not applicable: lef,
-rebuilt, goals`.
+signoff/ra_cl.toml` of `make signoff`, run in the working tree that became
+commit 7820a0b, on the netlist that `make ra_cl` renders (first-pass
+sizing, junctions drawn): 27 points per binding row (9 for idd, at 1.2 V)
+and 40 mismatch samples at tt/27 °C/1.2 V for the mismatch rows. The
+figures are those of build/signoff/ra_cl/spec/values.csv, and the run's
+last line was `SIGNOFF OPEN ra_cl (not signed off): 5 passed; open: spec;
+not applicable: lef, rebuilt, goals`. The `.ci/run` of a clean clone of
+commit 7820a0b (empty HOME, two cores) wrote the same values.csv line for
+line and ended on the same line.
 
 | row | figure | worst | where | limit | margin | range over the points |
 |---|---|---|---|---|---|---|
-| a0 | ol.a0_db | 56.96 dB | ff/125 °C/1.08 V | ≥ 60 | -3.04 dB | 56.96 to 72.83 |
-| ugf | loop.ugf_mhz | 89.45 MHz | ff/125 °C/1.08 V | ≥ 100 | -10.55 MHz | 89.45 to 161.09 |
-| pm | loop.pm_deg | 58.95° | ss/-40 °C/1.32 V | ≥ 60 | -1.05° | 58.95 to 71.15 |
-| cm_pm | loop.cm_pm_deg | 53.98° | ff/125 °C/1.32 V | ≥ 45 | 8.98° | 53.98 to 60.25 |
-| cm_error | ol.vocm_err_mv | +19.24 mV | ff/125 °C/1.32 V | ±25 | 5.76 mV | -7.52 to +19.24 |
-| noise | noise.vn_nv | 12.94 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 | -0.94 nV/√Hz | 6.95 to 12.94 |
-| settle | step.tsettle_ns | 60 ns (window) | 8 points (listed below) | ≤ 15 | -45 ns | 9.60 to 60 |
-| idd | ol.idd_ma | 1.471 mA | ff/125 °C/1.2 V | ≤ 1.5 | 0.029 mA | 1.209 to 1.471 |
-| a0_mc | ol.a0_db | 65.28 dB | sample 32 | ≥ 60 | 5.28 dB | 65.28 to 70.30 |
-| cm_error_mc | ol.vocm_err_mv | -18.78 mV | sample 9 | ±25 | 6.22 mV | -18.78 to +12.81 |
-| swing (stretch) | swing.vpp_diff | 0.378 Vpp | ff/125 °C/1.08 V | ≥ 1.0 | -0.622 Vpp | 0.378 to 0.973 |
+| a0 | ol.a0_db | 56.90 dB | ff/125 °C/1.08 V | ≥ 60 | -3.10 dB | 56.90 to 72.79 |
+| ugf | loop.ugf_mhz | 85.87 MHz | ff/125 °C/1.08 V | ≥ 100 | -14.13 MHz | 85.87 to 155.63 |
+| pm | loop.pm_deg | 57.98° | ss/-40 °C/1.32 V | ≥ 60 | -2.02° | 57.98 to 70.87 |
+| cm_pm | loop.cm_pm_deg | 48.49° | tt/125 °C/1.32 V | ≥ 45 | 3.49° | 48.49 to 55.28 |
+| cm_error | ol.vocm_err_mv | +19.35 mV | ff/125 °C/1.32 V | ±25 | 5.65 mV | -7.39 to +19.35 |
+| noise | noise.vn_nv | 12.95 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 | -0.95 nV/√Hz | 6.95 to 12.95 |
+| settle | step.tsettle_ns | 60 ns (window) | 9 points (listed below) | ≤ 15 | -45 ns | 10.09 to 60 |
+| idd | ol.idd_ma | 1.472 mA | ff/125 °C/1.2 V | ≤ 1.5 | 0.028 mA | 1.210 to 1.472 |
+| a0_mc | ol.a0_db | 65.25 dB | sample 32 | ≥ 60 | 5.25 dB | 65.25 to 70.24 |
+| cm_error_mc | ol.vocm_err_mv | -18.65 mV | sample 9 | ±25 | 6.35 mV | -18.65 to +12.92 |
+| swing (stretch) | swing.vpp_diff | 0.377 Vpp | ff/125 °C/1.08 V | ≥ 1.0 | -0.623 Vpp | 0.377 to 0.980 |
 | offset (stretch) | ol.vos_mv | σ 1.49 mV | 40 samples | ≤ 1 | -0.49 mV | |
-| psrr (stretch) | ol.psrr_db | 68.92 dB | sample 40 | ≥ 60 | 8.92 dB | 68.92 to 124.99 |
+| psrr (stretch) | ol.psrr_db | 68.90 dB | sample 40 | ≥ 60 | 8.90 dB | 68.90 to 129.29 |
 
-Rows a0, ugf, pm and noise miss on the schematic by small amounts, near
-where the first pass put them ("First-pass sizing of ra_cl", section 4).
-a0 misses at ff/125 °C/1.08 V only, ugf at ff/125 °C/1.08 V and 1.2 V
-(97.92 MHz), pm at ss/-40 °C/1.2 V (59.83°) and 1.32 V, and noise at
-ff/125 °C at all three supplies (12.24 to 12.94 nV/√Hz). These misses are
-left to the refine (issue 11), and the crossover also to the junctions
-(issue 18).
+Rows a0, ugf, pm and noise miss on the schematic, near where the first
+pass put them ("First-pass sizing of ra_cl", section 4). a0 misses at
+ff/125 °C/1.08 V only. ugf misses at tt/125 °C/1.08 V (96.3 MHz) and at
+ff/125 °C/1.08 V and 1.2 V (94.1 MHz), pm at tt/-40 °C/1.32 V and at
+ss/-40 °C/1.2 V, ss/-40 °C/1.32 V, ss/27 °C/1.32 V and ss/125 °C/1.32 V
+(57.98 to 59.81°), and noise at ff/125 °C at all three supplies (12.25 to
+12.95 nV/√Hz). The drawn junctions took about 6 % off the crossover and
+the re-sizing gave part of it back ("First-pass sizing of ra_cl",
+section 4.1). These misses are left to the refine (issue 11).
 
-Row settle misses at 12 of the 27 points, listed below. The other 15
-points settle within 9.60 to 14.09 ns, and tt/27 °C/1.2 V takes 12.75 ns.
+Row settle misses at 13 of the 27 points, listed below. The other 14
+points settle within 10.09 to 14.68 ns, and tt/27 °C/1.2 V takes 14.41 ns.
 
 | point | tsettle_ns |
 |---|---|
 | tt/-40 °C/1.08 V | 60 (window) |
 | tt/27 °C/1.08 V | 60 (window) |
-| tt/125 °C/1.08 V | 16.31 |
+| tt/125 °C/1.08 V | 16.06 |
 | ss/-40 °C/1.08 V | 60 (window) |
-| ss/-40 °C/1.2 V | 19.12 |
+| ss/-40 °C/1.2 V | 60 (window) |
 | ss/27 °C/1.08 V | 60 (window) |
 | ss/27 °C/1.2 V | 60 (window) |
 | ss/125 °C/1.08 V | 60 (window) |
+| ss/125 °C/1.2 V | 15.10 |
 | ff/27 °C/1.08 V | 60 (window) |
 | ff/125 °C/1.08 V | 60 (window) |
-| ff/125 °C/1.2 V | 18.49 |
-| ff/125 °C/1.32 V | 17.33 |
+| ff/125 °C/1.2 V | 20.76 |
+| ff/125 °C/1.32 V | 20.26 |
 
 Every 1.08 V point but ff/-40 °C/1.08 V is among them. The 0.8 V
 differential step slews the class-A output stage, which moves the output
 CM by tens of millivolts, more than the fast CM sink can take back. The
 slow path then restores the CM over about 1 us, and within the 60 ns
 window the differential output does not hold its band at these points
-("Design review of liagm", section 5, row 40). A larger fast share or a
-class-AB output stage is open under issue 11.
+("Design review of liagm", section 5, row 40). Whether a point settles
+depends on where its output CM sits: with MLM at 24 fingers instead of 25
+the CM at tt/27 °C/1.2 V sits 4.3 mV lower and that step no longer settles
+(section 6 of the review). A larger fast share or a class-AB output stage
+is open under issue 11.
 
 Row cm_pm is met at every point. It is measured with the summing nodes
 floating, so the second CM path of section 4 is counted in it, and the CM
-loop crosses at 16.9 to 36.3 MHz (loop.cm_ugf_mhz of the same run),
-below the differential crossover at every point. The 6 dB gain drop of row
-swing falls inside the 0.8 V step at 23 of the 27 points, so at the step's
-ends the loop gain is down by half or more.
+loop crosses at 16.9 to 36.1 MHz (loop.cm_ugf_mhz of the same run),
+below the differential crossover at every point. The drain junction of M0
+on TAIL made the second path dearer, and the least CM margin fell from
+53.98° to 48.49°. The 6 dB gain drop of row swing falls inside the 0.8 V
+step at 23 of the 27 points, so at the step's ends the loop gain is down
+by half or more. The swing measurement now takes the median of each step's
+gain and its two neighbours: the input moves a few uV a step, near the
+solver's tolerance, and at ff/-40 °C/1.32 V one noisy step had set the peak
+and cut the figure to 0.036 Vpp on the sizing of an intermediate step of
+this change. On the present design the point reads 0.980 Vpp with the
+median, against 0.927 Vpp from the same swing deck with the solver's
+tolerances tightened to reltol 1e-7, vntol 1e-10 and abstol 1e-15, which
+smooths the steps but takes minutes a run (a run at that point outside the
+benches, measured by liagm.bench.measure.swing).
 
 ### 3.2 Power-up and kick
 
-The start-up study `liagm startup build/ra_cl --jobs 8` (`make startup`),
-run by the same `make test`, wrote build/ra_cl/startup.md. All 15 runs
+The start-up study `liagm startup build/ra_cl --jobs 7` (`make startup`),
+run in the same working tree, wrote build/ra_cl/startup.md. All 15 runs
 hold by the rules of section 2.5. Both ramps (tramp of 1 us and 10 ns)
 gave the same power-up figures at every point, and they are listed below.
 
 | point | cm_err_end_mv | vicm_err_end_mv | cm_late_pp_mv | stuck |
 |---|---|---|---|---|
-| tt/27 °C/1.2 V | +0.04 | +0.00 | 0.000 | 0 |
+| tt/27 °C/1.2 V | +0.05 | +0.00 | 0.000 | 0 |
 | ss/-40 °C/1.08 V | +0.10 | +0.00 | 0.000 | 0 |
 | ss/-40 °C/1.32 V | +0.01 | +0.00 | 0.000 | 0 |
 | ff/125 °C/1.08 V | +0.00 | +0.00 | 0.000 | 0 |
@@ -245,18 +263,19 @@ The kick runs are listed below.
 
 | point | cm_peak_mv | cm_decay_ns | cm_late_pp_mv |
 |---|---|---|---|
-| tt/27 °C/1.2 V | 61.2 | 7.4 | 0.001 |
-| ss/-40 °C/1.08 V | 62.2 | 12.9 | 0.000 |
-| ss/-40 °C/1.32 V | 60.7 | 6.9 | 0.001 |
-| ff/125 °C/1.08 V | 57.6 | 8.5 | 0.000 |
-| ff/125 °C/1.32 V | 59.9 | 14.9 | 0.000 |
+| tt/27 °C/1.2 V | 61.0 | 16.2 | 0.001 |
+| ss/-40 °C/1.08 V | 63.8 | 12.5 | 0.000 |
+| ss/-40 °C/1.32 V | 61.1 | 14.7 | 0.001 |
+| ff/125 °C/1.08 V | 56.4 | 19.1 | 0.000 |
+| ff/125 °C/1.32 V | 58.9 | 16.4 | 0.000 |
 
 The test test_ra_cl_powers_up_at_ss_cold_with_the_summing_nodes_held_weakly_throughout
 of tests/test_startup.py runs the powerup bench at ss/-40 °C/1.08 V with a
 10 ns ramp and the summing-node CM held through only 10 uS for the whole
-run, where an earlier sizing relaxed. In the same `make test` it held, with
-the output CM 0.10 mV from the ol bench's and no stuck node (recomputed
-with the test's arithmetic from build/startup_check/held_10us).
+run, where an earlier sizing relaxed. In the pytest run of the same working
+tree it held, with the output CM 0.10 mV from the ol bench's and no stuck
+node (recomputed with the test's arithmetic from
+build/startup_check/held_10us).
 
 ## 4. Second simulations and hand figures
 
@@ -267,7 +286,10 @@ ff/125 °C/1.32 V. The table below gives both values and the tolerance of
 each test. The values were recomputed with the tests' own arithmetic from
 the run folders that the pytest run of that `make test` left in
 build/bench_check (one ngspice thread a run, signoff's .spiceinit). The
-tree was that of commit 722351a.
+tree was that of commit 722351a, before the junctions were drawn. On the
+design of commit 7820a0b the same tests passed, and their values were not
+recomputed, except those of the first pass's crossover, which follow the
+table.
 
 | figure | bench | second value | how | tolerance | test |
 |---|---|---|---|---|---|
@@ -289,6 +311,22 @@ tree was that of commit 722351a.
 | cm_ugf_mhz | 27.90 | 10 to 90 % rise of 4.02 ns measured, 7.50 ns expected | rise of the output CM after a 1 mV step ahead of the sense, against that of a two-pole loop with the bench's cm_ugf_mhz and cm_pm_deg | 30 % | test_cm_ugf_agrees_with_the_rise_of_a_cm_step (listed miss) |
 | window edges | -54.7, +89.0 mV | -46.5, +74.9 mV | VSD1 - 0.20 V and VSD0 - 0.15 V from the `liagm dc` .op at ss/-40 °C/1.08 V | 30 % | test_window_edges_agree_with_the_headroom_in_the_dc_table |
 | VICM σ | 14.82 mV | 12.03 mV | root sum of squares of VSG(M1R) (11.61 mV), VGS(M3R) (1.90 mV) and RX·I(MRA) (2.50 mV), each device alone under the same 40 seeds | 35 % | test_replica_offset_agrees_with_its_devices_mismatch |
+
+The first pass's crossover and margin, junctions counted, are held to the
+loop bench by the tests below, on the design of commit 7820a0b. The bench
+values are those of section 3.1's run, whose loop deck and netlist the
+tests' own runs in build/bench_check repeat; the first pass's values are
+those of build/ra_cl/sizing.json.
+
+| figure | bench | first pass | tolerance | test |
+|---|---|---|---|---|
+| ugf_mhz at tt/27 °C/1.2 V | 124.73 | 128.69 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_tt |
+| pm_deg at tt/27 °C/1.2 V | 62.38 | 63.73 | 2° | the same |
+| ugf_mhz at ss/-40 °C/1.32 V | 155.63 | 158.23 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_ss_cold |
+| pm_deg at ss/-40 °C/1.32 V and ff/125 °C/1.08 V | 57.98, 70.87 | 59.82, 70.39 | 2° | test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners |
+| ugf_mhz at ff/125 °C/1.08 V | 85.87 | 94.93 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot (listed miss) |
+| cm_ugf_mhz at ff/125 °C/1.32 V | 31.34 | 35.61 | 20 % | test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32 |
+| cm_pm_deg at tt/27 °C/1.2 V | 51.88 | 53.51 | 5° | test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt |
 
 The CM loop has a second path beside the sense. With the summing nodes
 floating, as in the benches and in the MDAC during amplification, the
@@ -338,31 +376,32 @@ ff/125 °C/1.32 V. The replica's offset is three times the spread of VICM
 over the 40 mismatch samples of the ol bench at tt/27 °C/1.2 V (seeds 1
 to 40). The tolerance is the nearer window edge at the worse end less that
 offset, and ol and step then run at both ends of it at both points. The
-figures of this section were printed by `liagm vicm build/ra_cl --jobs 8`
-(`make vicm-tolerance`) in the `make test` of section 3. The window is
+figures of this section were printed by `liagm vicm build/ra_cl --jobs 7`
+(`make vicm-tolerance`) in the working tree of section 3.1. The window is
 listed below, with VICM from the ol bench at each point.
 
 | point | VICM | window low | window high |
 |---|---|---|---|
-| ss/-40 °C/1.08 V | 0.222 V | -54.7 mV | +89.0 mV |
-| ff/125 °C/1.32 V | 0.558 V | -81.1 mV | beyond +250 mV (sweep end) |
+| ss/-40 °C/1.08 V | 0.222 V | -54.5 mV | +89.0 mV |
+| ff/125 °C/1.32 V | 0.558 V | -80.9 mV | beyond +250 mV (sweep end) |
 
-VICM moves by 0.336 V between the two points, and the window is 143.7 mV
+VICM moves by 0.336 V between the two points, and the window is 143.5 mV
 wide at the cold end. VICM spreads by σ = 14.82 mV under mismatch, so 3σ
-is 44.5 mV and the tolerance comes to ±10.2 mV. The figures at its ends
+is 44.5 mV and the tolerance comes to ±10.1 mV. The figures at its ends
 are listed below.
 
 | point | dvicm | a0 (dB) | cm_error (mV) | settle (ns) |
 |---|---|---|---|---|
-| ss/-40 °C/1.08 V | -10.2 mV | 68.91 | -8.10 | 60 |
-| ss/-40 °C/1.08 V | +10.2 mV | 69.09 | -6.76 | 60 |
-| ff/125 °C/1.32 V | -10.2 mV | 63.28 | +19.13 | 16.45 |
-| ff/125 °C/1.32 V | +10.2 mV | 63.73 | +19.35 | 17.92 |
+| ss/-40 °C/1.08 V | -10.1 mV | 68.87 | -7.97 | 60 |
+| ss/-40 °C/1.08 V | +10.1 mV | 69.05 | -6.65 | 60 |
+| ff/125 °C/1.32 V | -10.1 mV | 63.24 | +19.25 | 19.69 |
+| ff/125 °C/1.32 V | +10.1 mV | 63.67 | +19.46 | 20.78 |
 
 a0 and cm_error are met at all four ends. Settle is missed at all four, as
 at both points themselves (section 3.1).
 
-The tolerance fell from the ±28.2 mV of the earlier design to ±10.2 mV.
+The tolerance fell from the ±28.2 mV of the design before issue 17 to
+±10.1 mV.
 The spread of VICM hardly changed (14.24 mV before), but the window is no
 longer centered on VICM at ss/-40 °C/1.08 V: its low edge moved from
 -71.1 mV to -54.7 mV, so VICM now sits nearer the edge where the pair runs
@@ -377,20 +416,23 @@ held only weakly relaxed ("Design review of liagm", section 5, row 34).
 ## 6. Listed misses
 
 Two tests of section 4 fail on the present design and are marked as
-expected failures, so that they do not fail CI. The pytest run of
-`make test` gave 295 passed and these 2 expected failures. Both stay
-until the CM loop's model and measurement agree (issue 17).
+expected failures, so that they do not fail CI. The pytest run of the
+`.ci/run` of commit 7820a0b gave these 2 expected failures and no other
+failure. The CM crossover at ff/125 °C/1.32 V, a listed miss of issue 17,
+now holds (35.61 against 31.34 MHz) since the first pass's CM divider
+counts only the pair's cgd, and its test is no longer marked.
 
 | test | what fails | why |
 |---|---|---|
-| test_cm_ugf_agrees_with_the_rise_of_a_cm_step | The output CM rises from 10 to 90 % in 4.02 ns, against 7.50 ns for a two-pole loop crossing at 27.90 MHz with 57.4° (30 % allowed). | The CM loop sums a fast path, a slow path whose G4 capacitor leaves a pole-zero doublet, and the second CM path through the summing nodes, so its step is not that of a two-pole loop. |
-| test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32 | At ff/125 °C/1.32 V the first pass puts the CM crossover at 39.81 MHz against 31.68 MHz on the loop bench, 26 % high (20 % allowed). | The first pass overstates the CM loop gain at some corners. Its crossover runs from 1 % below to 36 % above the loop bench's over the 27 points (highest at ss/-40 °C/1.08 V), while its CM margin stays within -4.0 to +5.7° of the bench's. The cause has not been isolated. |
+| test_cm_ugf_agrees_with_the_rise_of_a_cm_step | The output CM rose from 10 to 90 % in 4.02 ns, against 7.50 ns for a two-pole loop crossing at 27.90 MHz with 57.4° (30 % allowed), on the design of commit 722351a. | The CM loop sums a fast path, a slow path whose G4 capacitor leaves a pole-zero doublet, and the second CM path through the summing nodes, so its step is not that of a two-pole loop. |
+| test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot | At ff/125 °C/1.08 V the first pass puts the crossover at 94.93 MHz against 85.87 MHz on the loop bench, 10.5 % high (5 % allowed). | The first pass's DC point there has M5 10 mV nearer triode and the pair's VSD 13 mV wider than the simulation's; with the simulated gm and gds the model is still about 5 % high ("First-pass sizing of ra_cl", section 4.1). |
 
 ## 7. Limits
 
-Everything above is on the schematic netlist, which carries no drain or
-source junctions (issue 18). Extraction comes with the layout (issue 12),
-and the pair's n-well will then load TAIL and so the second CM path. The
+Everything above is on the schematic netlist. It carries the drain and
+source junctions of the rows the primitives draw, planned for ra_cl until
+it is laid out. Extraction comes with the layout (issue 12), and the
+pair's n-well will then load TAIL and so the second CM path. The
 second simulations ran at tt/27 °C/1.2 V, and the first pass's CM loop was
 also held against the loop bench at ff/125 °C/1.32 V.
 

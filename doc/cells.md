@@ -99,3 +99,41 @@ with `m` taken out.
 
 With equal VDS the copies are exact, so the ratio is 4 to the printed digits.
 The second line shows that `mult` alone multiplies nothing.
+
+## 6. Drawn junctions
+
+Both schematics carry AD, AS, PD and PS on each instance, per finger, from
+the same row that the layout generator draws (`liagm.layout.mos.diffusion`
+on the finger plan of `pair.finger_plan` or `mirror.finger_plan`). A strip
+between two gates is shared evenly by them, PD and PS count the gate edges,
+and the strips beside the row-end dummies, which are not in the schematics,
+are counted on the devices that share their net, by finger count. The table
+below gives each instance's values as `liagm render` writes them.
+
+| cell | device | m | AD (um²) | AS (um²) | PD (um) | PS (um) |
+|---|---|---|---|---|---|---|
+| ra_pair | M1P, M1N | 8 | 0.28 | 0.385 | 2.28 | 3.135 |
+| ra_mirror | MREF, MOUT | 2, 8 | 0.28 | 0.448 | 2.28 | 3.648 |
+
+tests/test_junctions.py reads each cell's GDS with KLayout, finds the net
+of every strip (diffusion less poly) through licon, li, mcon, met1, via and
+met2 and the port labels, and holds the drawn area and perimeter of each
+net to the sum of m times AD or AS and PD or PS over the schematic's
+devices, within 5 %. Read with the test's own functions from the GDS and
+netlist that the working tree of commit 7820a0b draws and renders, every
+net agreed to the printed digits, as listed below.
+
+| cell | net | drawn area (um²) | schematic (um²) | drawn perimeter (um) | schematic (um) |
+|---|---|---|---|---|---|
+| ra_pair | DP | 2.24 | 2.24 | 18.24 | 18.24 |
+| ra_pair | DN | 2.24 | 2.24 | 18.24 | 18.24 |
+| ra_pair | TAIL | 6.16 | 6.16 | 50.16 | 50.16 |
+| ra_mirror | IREF | 0.56 | 0.56 | 4.56 | 4.56 |
+| ra_mirror | IOUT | 2.24 | 2.24 | 18.24 | 18.24 |
+| ra_mirror | VSS | 4.48 | 4.48 | 36.48 | 36.48 |
+
+The dummies' gate edges stay in the PS of the devices beside them, where
+the models charge them at the field sidewall's rate rather than the gate
+edge's. On TAIL that leaves about 1.2 fF out of some 14 fF of junction at
+zero bias; on VSS, which is also the body, it costs nothing. LVS (Magic and
+Netgen, section 2) passes with the junctions in the schematics.

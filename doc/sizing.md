@@ -83,29 +83,35 @@ about 4 us, and with RCG it settled. The mechanism was not isolated
 ("Design review of liagm", section 5, rows 35 and 46).
 
 The fast path is small: M4CD and M4C are nfet_01v8_lvt at L 0.25 um, lightly
-degenerated (deg_m4c_v, 0.05 V), and G4C's pole lies at 261 to 320 MHz
+degenerated (deg_m4c_v, 0.05 V), and G4C's pole lies at 238 to 298 MHz
 over the 27 points. Its gain sets the CM crossover, which the loop bench
-puts at 17 to 36 MHz over the 27 points, below the differential crossover
-everywhere.
+puts at 16.9 to 36.1 MHz over the 27 points, below the differential
+crossover everywhere.
 
 With the summing nodes floating, a second CM path is closed: the
 summing-node CM follows the outputs through cfb by about β, TAIL follows
 the input CM, and M0's gds and drain capacitance take current from the pair
 and so from X. That path is positive feedback. It is modelled in the first
-pass, and at tt/27 °C/1.2 V it costs about 7.5° of CM margin against the
+pass, and at tt/27 °C/1.2 V it costs about 11° of CM margin against the
 loop with the summing-node CM held (tests/cases/loop_held.sp). The loop
-bench reads 57.4° floating against 64.9° held, and the first pass gives
-61.1° and 67.2°.
+bench reads 51.9° floating against 63.2° held, and the first pass gives
+53.5° and 66.6°. The drain junction of M0 (about 1.5 pF on TAIL) made the
+path dearer: before the junctions were drawn the bench read 57.4° against
+64.9°.
 
 The sense balances when DR and DF each carry half of one tail's current.
 The output CM offset that the loop needs is about -(I_VOCM - I_tail)/gm of
 one output-side sense device, and the first pass predicts it at every
-point. MLM's finger count is trimmed to 0.93 of its design count
+point. MLM's finger count is trimmed to 0.96 of its design count
 (slow_trim), which centers the offset over the 27 points: the pfet loads at
 ff/125 °C carry DR with a source-drain voltage of only about 0.12 V, and
 their DIBL then raises MLM's current against MLR's by about 35 % (MLM over
-MLR is 0.402 at tt/27 °C/1.2 V and 0.543 at ff/125 °C/1.32 V in `liagm dc
-build/ra_cl`).
+MLR was 0.402 at tt/27 °C/1.2 V and 0.543 at ff/125 °C/1.32 V in the
+`liagm dc build/ra_cl` run of commit 722351a). The trim is a whole finger
+of 25, and the step settles only when it lands right: with 24 fingers the
+output CM sits 6.7 mV low at tt/27 °C/1.2 V and the 0.8 V step does not
+settle within 60 ns there, with 25 it sits 2.4 mV low and settles in
+14.4 ns ("Design review of liagm", section 6).
 
 The first-pass figures of this section are those of the sizing of
 section 3, and the loop bench's come from the sign-off run of "Benches of
@@ -185,7 +191,7 @@ The choices that set the CM loop and its bias are listed below.
 | deg_m4c_v | 0.05 V | drop across R4C and R4CD |
 | sense_tail_ua | 8 uA | current of each sense tail (MTA, MTB) |
 | slow_mirror | 0.43 | MLM over MLR, so M4D's current over DR's |
-| slow_trim | 0.93 | MLM's fingers over their design count |
+| slow_trim | 0.96 | MLM's fingers over their design count |
 | fast_mirror | 1.5 | MLF over MLRF, so M4CD's current over DF's |
 | cm_cap_pf | 8.5 pF | CG4 |
 | cm_cap_ohms | 600 Ω | RCG |
@@ -204,6 +210,35 @@ splits evenly into DR and DF, and each half is mirrored into its diode and
 from there into its sink. Each pass scales that current by what the sinks
 lack. The small-signal figures follow from the tables at that point.
 
+Every MOS instance of the rendered netlists (ra_cl, ra_pair and ra_mirror)
+carries AD, AS, PD and PS per finger, in um² and um because the models
+scale by 1e-6. One function of the mos primitive's geometry gives them
+(liagm.layout.mos.diffusion): every strip is as wide as the primitive
+draws it (0.28 um at L 0.5 um and above), a strip is shared evenly by the
+gates beside it, and PD and PS count the gate edges, which the models
+(perMod 1) take off themselves. The diffusion beside a row-end dummy stays
+on its net and goes to the devices with a terminal there. ra_pair and
+ra_mirror take their rows from their layout generators. ra_cl is not laid
+out yet, so each device is planned as the primitives draw a row: two-finger
+units sharing the drain inside and the source with the next unit, an odd
+finger at the end, a dummy at each source end, and the pair halves in one
+row of alternating units. The first pass counts the same junctions. The
+junction table of each device, corner and temperature (built by `liagm
+tables` beside the gm/ID table) holds the area and perimeter capacitance
+and the gate edge of each unit finger width over the reverse bias, read
+from the models' capbd, and each drain and source junction is read at its
+own reverse bias. The tables' cdd now leaves the junction out. The
+junctions added at tt/27 °C/1.2 V are given below, from circuit.figures on
+the sizing of section 3.
+
+| node | drawn junction | node capacitance in the model |
+|---|---|---|
+| X (each side) | 184 fF | 1273 fF |
+| output (each side) | 308 fF | 1742 fF with cload and the feedback network |
+| N5 | 82 fF | 270 fF |
+| N8 | 712 fF | 712 fF and M7's 6 pF of cgs |
+| TAIL | 1490 fF | 1623 fF with M0's cdd |
+
 The CM loop is modelled broken at the outputs (circuit.cm_loop). Each path
 is the sense's gm/2 into its load pole (DR or DF), the mirror ratio, the
 degenerated diode with the capacitance of its gate node (G4 also carries
@@ -211,9 +246,14 @@ CG4 behind RCG) and the degenerated sink. The two paths sum into X and
 reach the outputs through the same two-node model as the differential
 loop. The summing nodes float, so the CM load is the differential one, and
 the second CM path enters as β·(gds0 + s·Cdd0)/2 taken from X with the
-opposite sign. The same loop without that term is the loop with the
-summing-node CM held. `liagm size` prints the CM gain at 1 kHz, crossover
-and margin per point beside the differential figures, and a second table
+opposite sign, Cdd0 holding M0's drain junction. The summing nodes' CM
+moves the pair's gates and TAIL together, so only the pair's cgd loads
+that divider, and β there is cfb/(cfb + csamp + cgd1), about 0.33 against
+the differential 0.25. The sense's source node SA sits between MSA1 and
+the VOCM side with its own capacitance and the tail's drain. The same
+loop without the second path is the loop with the summing-node CM held.
+`liagm size` prints the CM gain at 1 kHz, crossover and margin per point
+beside the differential figures, and a second table
 of the inner poles (DR, DF, G4, G4C) with the held loop's crossover and
 margin. sizing.json holds them per point as cm_gain, cm_ugf, cm_pm,
 cm_ugf_held, cm_pm_held and cm_poles_mhz. The figures and how each is
@@ -223,12 +263,12 @@ found are listed below.
 |---|---|
 | A1 | gm1/(gm3 + gds3 + gds1 + gds4/(1 + (gm4 + gmb4)·R4) + gds4C/(1 + (gm4C + gmb4C)·R4C)) |
 | a0 | A1·gm5·(Rout of the n cascode ∥ Rout of the p cascode) |
-| ugf, pm | loop gain β·A(f) of the two-node model (X and the output) with the n cascode's pole, phase unwrapped from 1 kHz |
+| ugf, pm | loop gain β·A(f) of the two-node model (X and the output) with the n cascode's pole on M5's current and each cascode's output admittance over frequency (N5 and N8 under them), phase unwrapped from 1 kHz; the pair's cgd counts A1 times on the input and M5's cgd gm5/gm6 times on X |
 | noise | 2·(S1 + S3 + S4,deg + S4C,deg + (S5 + S8)·(G1/gm5)²)/gm1², divided by (β·G)², with every S the table's drain noise at 1 MHz |
 | settle | 0.4 V·(CL + Cc)/I8 + ln(1000)/(2π·ugf), 0.4 V being the move of each side |
 | idd | the sum of the VDD branches and IBIAS, MSW's leakage included |
 | cm_error | (I_tail - I_DR - I_DF)/gm of MSA1, with I_tail the current of one sense tail |
-| cm_pm | margin of the CM loop model above at its crossover, phase unwrapped from 1 kHz |
+| cm_pm | margin of the CM loop model above at its crossover, phase unwrapped from 1 kHz, with the CM divider cfb/(cfb + csamp + cgd1) and the sense's source node SA |
 
 Three hand equations move the free variables, each at the worst of the 27
 points for its row, over ten passes with damped steps inside the bounds.
@@ -240,28 +280,44 @@ and is held at least where the crossover can be met with Cc at its lower
 bound and where the settling estimate's slew fits its aim. The CM loop
 moves no free variable, and its figures are predicted against the aims
 of rows cm_error and cm_pm. tests/test_sizing.py holds each equation to a
-figure worked by hand within 10 %.
+figure worked by hand within 10 %. Two bounds of specs/ra_cl.toml stop the
+passes. stage2_ua stops at 186 uA: with the junctions counted the passes
+otherwise end at 207 uA, where the first pass predicts 1.522 mA at
+ff/125 °C/1.2 V, over row idd. cc_pf ends at its lower bound of 0.05 pF.
+
+The table of predicted figures marks each row `met` or `miss by` the
+distance to its limit (a two-sided row such as cm_error against its nearer
+limit). Below it one line names the free variables that ended at a bound,
+and a last line names the rows predicted to miss. sizing.json records them
+as verdict, at_bound and predicted_to_miss. These are predictions, so the
+exit status stays 0 and the verdict stays with signoff. A --vdd that is
+not one of the specification's supplies (1.08, 1.2 and 1.32 V) is an error
+before any sizing. A --cload other than the specification's 1 pF is
+printed above the figures and recorded as cload_pf. A group density that
+puts a device outside the tables at some point is an error that names the
+device, its group, the choice or variable that sets its current, and the
+gm_id to change.
 
 ## 3. Device table
 
 The sizes below are those of `liagm size specs/ra_cl.toml --vdd 1.2 --beta
-0.33 --cload 1p --jobs 8` (`make ra_cl`), run by `make test` in the
-working tree of commit 722351a, as recorded in build/ra_cl/sizing.json.
-The operating point is tt, 27 °C, 1.2 V. The noise column gives the share
-of the input-referred noise power, both sides of a pair on its P row. The
+0.33 --cload 1p --jobs 7` (`make ra_cl`), run in the working tree that
+became commit 7820a0b, as recorded in build/ra_cl/sizing.json. The
+operating point is tt, 27 °C, 1.2 V. The noise column gives the share of
+the input-referred noise power, both sides of a pair on its P row. The
 signal path is listed below.
 
 | device | type | W (um) | L (um) | fingers | gm/ID (1/V) | gm (mS) | noise |
 |---|---|---|---|---|---|---|---|
 | M0 | pfet_01v8_lvt | 5136 | 2.0 | 1284 | 12.0 | 10.66 | |
-| M1P, M1N | pfet_01v8_lvt | 348 | 0.35 | 174 | 10.0 | 4.465 | 39.1 % |
-| M3P, M3N | nfet_01v8_lvt | 96 | 0.5 | 48 | 20.0 | 1.787 | 21.0 % |
-| M4P, M4N | nfet_01v8_lvt | 190 | 0.5 | 95 | 17.9 | 5.929 | 11.6 % |
+| M1P, M1N | pfet_01v8_lvt | 348 | 0.35 | 174 | 10.0 | 4.464 | 39.1 % |
+| M3P, M3N | nfet_01v8_lvt | 96 | 0.5 | 48 | 20.0 | 1.792 | 21.1 % |
+| M4P, M4N | nfet_01v8_lvt | 190 | 0.5 | 95 | 17.9 | 5.925 | 11.6 % |
 | M4CP, M4CN | nfet_01v8_lvt | 8 | 0.25 | 4 | 18.6 | 0.430 | 2.3 % |
-| M5P, M5N | nfet_01v8_lvt | 222 | 0.5 | 111 | 20.3 | 3.726 | 19.9 % |
-| M6P, M6N | nfet_01v8_lvt | 38 | 0.5 | 19 | 13.0 | 2.384 | |
-| M7P, M7N | pfet_01v8_lvt | 1096 | 2.0 | 548 | 12.5 | 2.300 | |
-| M8P, M8N | pfet_01v8_lvt | 1124 | 2.0 | 281 | 11.8 | 2.159 | 6.0 % |
+| M5P, M5N | nfet_01v8_lvt | 222 | 0.5 | 111 | 20.3 | 3.736 | 19.9 % |
+| M6P, M6N | nfet_01v8_lvt | 38 | 0.5 | 19 | 13.0 | 2.389 | |
+| M7P, M7N | pfet_01v8_lvt | 1098 | 2.0 | 549 | 12.5 | 2.307 | |
+| M8P, M8N | pfet_01v8_lvt | 1128 | 2.0 | 282 | 11.8 | 2.166 | 6.0 % |
 
 The CM sense and the devices of its two paths are listed below. CG4 is a
 MOS capacitor, gate on RCG and drain, source and body on VSS, and has no
@@ -269,17 +325,17 @@ operating point of its own.
 
 | device | type | W (um) | L (um) | fingers | gm/ID (1/V) | gm (uS) |
 |---|---|---|---|---|---|---|
-| MSA1, MSB1 | nfet_03v3_nvt | 12 | 0.9 | 6 | 20.7 | 88.3 |
-| MSA2, MSB2 | nfet_03v3_nvt | 6 | 0.9 | 3 | 21.1 | 41.1 |
-| MSA3, MSB3 | nfet_03v3_nvt | 6 | 0.9 | 3 | 21.1 | 41.1 |
+| MSA1, MSB1 | nfet_03v3_nvt | 12 | 0.9 | 6 | 20.7 | 88.4 |
+| MSA2, MSB2 | nfet_03v3_nvt | 6 | 0.9 | 3 | 21.1 | 41.0 |
+| MSA3, MSB3 | nfet_03v3_nvt | 6 | 0.9 | 3 | 21.1 | 41.0 |
 | MTA, MTB | nfet_01v8_lvt | 18 | 1.2 | 18 | 19.3 | 157.6 |
-| MLS | pfet_01v8_lvt | 124 | 1.2 | 124 | 16.0 | 136.3 |
-| MLR | pfet_01v8_lvt | 62 | 1.2 | 62 | 16.3 | 63.4 |
+| MLS | pfet_01v8_lvt | 124 | 1.2 | 124 | 16.0 | 136.4 |
+| MLR | pfet_01v8_lvt | 62 | 1.2 | 62 | 16.3 | 63.3 |
 | MLM | pfet_01v8_lvt | 25 | 1.2 | 25 | 16.3 | 25.7 |
 | M4D | nfet_01v8_lvt | 1 | 0.5 | 1 | 17.9 | 28.3 |
 | MLRF | pfet_01v8_lvt | 10 | 0.5 | 10 | 13.2 | 51.5 |
 | MLF | pfet_01v8_lvt | 14 | 0.5 | 14 | 13.0 | 77.0 |
-| M4CD | nfet_01v8_lvt | 2 | 0.25 | 1 | 18.6 | 110.2 |
+| M4CD | nfet_01v8_lvt | 2 | 0.25 | 1 | 18.6 | 110.1 |
 | CG4 | nfet_01v8_lvt | 576 | 2.0 | 144 | | |
 
 The bias, the start-up path and the VICM replica are listed below. MSU,
@@ -316,64 +372,98 @@ size is width by length.
 | RBP | 20.0 kΩ | res_high_po, 0.35 by 19.1 um |
 | RBN | 18.0 kΩ | res_high_po, 0.35 by 17.1 um |
 | RX | 17.3 kΩ | res_high_po, 0.35 by 16.4 um |
-| CCP, CCN | 72.6 fF | cap_mim_m3_1, 5.87 by 5.87 um |
+| CCP, CCN | 50.0 fF | cap_mim_m3_1, 4.85 by 4.85 um |
 | CG4 | about 8.5 pF (cm_cap_pf) | nfet_01v8_lvt, 144 fingers of 4 by 2 um |
 
-The free variables ended at a pair current of 450 uA per side (its upper
-bound), 185.7 uA per output branch and Cc = 72.6 fF.
+The free variables ended at a pair current of 450 uA per side, 186 uA per
+output branch and Cc = 50 fF, each at a bound (`at a bound: pair_ua = 450
+(max), stage2_ua = 186 (max), cc_pf = 0.05 (min)`). Against the sizing of
+commit 722351a, M7 and M8 gained one finger each, MLM stayed at 25 with the
+new trim, and Cc fell from 72.6 fF.
 
 ## 4. Predicted figures
 
 The table gives the first pass's prediction for each binding row, worst
-over the 27 points (idd at 1.2 V only), from the same run. These are the
-tables' predictions, not bench measurements.
+over the 27 points (idd at 1.2 V only), from the same run, marked as
+`liagm size` marks it. These are the tables' predictions, not bench
+measurements.
 
-| row | predicted | worst at | limit |
+| row | predicted | worst at | limit | mark |
+|---|---|---|---|---|
+| a0 | 58.40 dB | ff/125 °C/1.08 V | ≥ 60 dB | miss by 1.6 dB |
+| ugf | 94.93 MHz | ff/125 °C/1.08 V | ≥ 100 MHz | miss by 5.07 MHz |
+| pm | 59.82° | ss/-40 °C/1.32 V | ≥ 60° | miss by 0.176° |
+| noise | 12.76 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 nV/√Hz | miss by 0.759 nV/√Hz |
+| settle | 15.27 ns | ff/125 °C/1.08 V | ≤ 15 ns | miss by 0.27 ns |
+| idd | 1.477 mA | ff/125 °C/1.2 V | ≤ 1.5 mA | met |
+| cm_error | +12.57 mV | ss/-40 °C/1.32 V | ±25 mV | met |
+| cm_pm | 45.36° | ff/125 °C/1.32 V | ≥ 45° | met |
+
+The last line of the run was `predicted to miss: a0, ugf, pm, noise,
+settle`. Noise and idd pull against each other, so the pair current sits at
+its bound, and with the junctions counted the output branch would need
+more current than row idd leaves. A1 runs from 1.55 to 1.94 over the 27
+points (1.82 at ss/-40 °C/1.08 V, 1.67 at ff/125 °C/1.32 V). The CM loop
+is predicted to cross at 17.2 to 36.1 MHz with 45.4 to 55.6° of margin,
+and at 57.0 to 69.5° with the summing-node CM held.
+
+### 4.1 Predicted against simulated at three points
+
+The first pass is held to the benches at tt/27 °C/1.2 V and at the two
+ends of the crossover spread, ff/125 °C/1.08 V and ss/-40 °C/1.32 V. The
+predictions are those of section 3's run, and the simulated figures come
+from the `signoff run signoff/ra_cl.toml` of `make signoff` in the same
+working tree (build/signoff/ra_cl/spec/values.csv, schematic netlist with
+the junctions drawn). Row idd is measured at 1.2 V only.
+
+| row | tt/27 °C/1.2 V | ff/125 °C/1.08 V | ss/-40 °C/1.32 V |
 |---|---|---|---|
-| a0 | 58.45 dB | ff/125 °C/1.08 V | ≥ 60 dB |
-| ugf | 104.04 MHz | ff/125 °C/1.08 V | ≥ 100 MHz |
-| pm | 62.30° | ss/-40 °C/1.32 V | ≥ 60° |
-| noise | 12.65 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 nV/√Hz |
-| settle | 14.03 ns | ff/125 °C/1.08 V | ≤ 15 ns |
-| idd | 1.476 mA | ff/125 °C/1.2 V | ≤ 1.5 mA |
-| cm_error | +12.49 mV | ss/-40 °C/1.32 V | ±25 mV |
-| cm_pm | 50.01° | ff/125 °C/1.32 V | ≥ 45° |
+| a0 (dB) | 67.76 / 67.57 | 58.40 / 56.90 | 72.24 / 72.79 |
+| ugf (MHz) | 128.69 / 124.73 (+3.2 %) | 94.93 / 85.87 (+10.5 %) | 158.23 / 155.63 (+1.7 %) |
+| pm (°) | 63.73 / 62.38 (+1.4) | 70.39 / 70.87 (-0.5) | 59.82 / 57.98 (+1.8) |
+| noise (nV/√Hz) | 9.16 / 9.15 | 12.76 / 12.95 | 6.93 / 6.95 |
+| settle (ns) | 12.44 / 14.41 | 15.27 / 60 (window) | 11.07 / 12.01 |
+| idd (mA) | 1.338 / 1.339 | | |
+| cm_error (mV) | +4.51 / -2.36 | +7.88 / +17.47 | +12.57 / -5.99 |
+| cm_pm (°) | 53.51 / 51.88 | 51.18 / 54.69 | 52.79 / 52.81 |
 
-Rows a0 and noise are predicted to miss. Noise and idd pull against each
-other, so the pair current sits at its bound. The tail current rises by
-about 11 % from tt/27 °C/1.2 V to ff/125 °C/1.2 V because M0 works at a
-larger VSD than its diode MBP, and the ten passes of the equations had not
-settled (in the last pass the output-stage current still fell by 0.8 % and
-Cc by 9 %). The refine and the benches take these up. A1 runs from 1.55
-to 1.95 over the 27 points (1.82 at ss/-40 °C/1.08 V, 1.67 at
-ff/125 °C/1.32 V). The CM loop is predicted to cross at 19.3 to 39.8 MHz
-with 50.0 to 63.3° of margin, and at 55.4 to 70.0° with the summing-node
-CM held.
+Each cell gives the prediction, then the bench. The crossover holds within
+5 % and the margin within 2° at tt/27 °C/1.2 V and ss/-40 °C/1.32 V, and
+the tests test_first_pass_crossover_holds_against_the_loop_bench_at_tt,
+test_first_pass_crossover_holds_against_the_loop_bench_at_ss_cold and
+test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners
+of tests/test_bench.py hold them there on every `make test`. At
+ff/125 °C/1.08 V the margin holds (-0.5°) but the crossover is 10.5 % high,
+a listed miss (test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot).
+Its cause is shared by the DC point and the model. The first pass puts
+M5's VDS there at 0.178 V against the simulated 0.168 V and the pair's VSD
+at 0.250 V against 0.237 V (VICM 15 mV high), so gm5 comes out 2.5 % high
+and G1 2.3 % low. With the simulated gm and gds in the same model the
+crossover is still about 5 % high, which M5 and M8 near the edge of
+saturation (0.073 and 0.038 V of margin, section 5) leave unexplained.
+a0 agrees within 1.5 dB, noise within 1.5 % and idd within 0.1 %. The
+settling estimate has no CM tail, and cm_error is the listed miss of
+section 7.
 
-The benches measured the same netlist at the 27 points ("Benches of
-ra_cl", section 3.1), and the comparison is listed below at each row's
-worst predicted point.
+The crossover at the same three points before and after the junctions
+went in is given below. "Before" is the loop bench of the `signoff run`
+of commit 722351a on its netlist without junctions (doc/benches.md of that
+commit), "drawn" is the loop bench (benches/loop.sp through
+liagm.bench.run, as signoff runs it) on the netlist that `liagm render`
+writes from the sizing.json of the `make test` of commit 722351a with this
+change's template, and "re-sized" is the run of this section.
 
-| row | predicted | bench at the same point | bench's worst |
+| point | before | drawn, same sizes | re-sized |
 |---|---|---|---|
-| a0 | 58.45 dB | 56.96 dB | the same |
-| ugf | 104.04 MHz | 89.45 MHz | the same |
-| pm | 62.30° | 58.95° | the same |
-| noise | 12.65 nV/√Hz | 12.94 nV/√Hz | the same |
-| settle | 14.03 ns | 60 ns (window) | 60 ns at 8 points |
-| idd | 1.476 mA | 1.471 mA | the same |
-| cm_error | +12.49 mV | -6.10 mV | +19.24 mV at ff/125 °C/1.32 V |
-| cm_pm | 50.01° | 53.98° | the same |
+| tt/27 °C/1.2 V | 129.47 MHz, 63.06° | 121.67 MHz, 62.76° | 124.73 MHz, 62.38° |
+| ff/125 °C/1.08 V | 89.45 MHz, 71.15° | 84.09 MHz, 71.03° | 85.87 MHz, 70.87° |
+| ss/-40 °C/1.32 V | 161.09 MHz, 58.95° | 151.44 MHz, 58.48° | 155.63 MHz, 57.98° |
 
-a0, noise and idd came within 1.5 dB, 2.4 % and 0.3 % of the prediction.
-The crossover came 14 % lower and the margin 3.3° lower. Settling missed at
-12 points, where the step's CM tail, which the estimate lacks, keeps the
-output out of its band ("Benches of ra_cl", section 3.1). Over the 27
-points the bench's CM margin lay between 5.7° below and 4.0° above the
-prediction, and the first pass's CM crossover lay between 1 % below and
-36 % above the bench's. The bench's output CM offset
-lies 19.4 mV below the prediction at ss/-40 °C/1.08 V and 9.6 mV above it
-at ff/125 °C/1.08 V (section 7).
+The drawn junctions take 6.0 % off the crossover at each point, about half
+of the 12 to 14 % that the review found with one unshared strip per side of
+each finger. The first pass of that sizing.json had predicted 138.8, 104.0
+and 169.7 MHz at these points (7.2, 16.3 and 5.3 % high) and 65.5, 70.2 and
+62.3° (2.4° and 3.3° high at tt and ss/-40 °C/1.32 V).
 
 ## 5. DC at the 27 points
 
@@ -387,24 +477,23 @@ devices. The smallest VDS - Vdsat margins are given below.
 
 | device | worst margin | at |
 |---|---|---|
-| M1P, M1N | 30.5 mV | ff/125 °C/1.08 V |
+| M1P, M1N | 30.3 mV | ff/125 °C/1.08 V |
 | MSA3, MSB3 | 38.3 mV | ss/-40 °C/1.08 V |
-| M8P, M8N | 38.6 mV | ff/125 °C/1.08 V |
-| MSA2, MSB2 | 41.5 mV | ss/-40 °C/1.08 V |
-| MSA1, MSB1 | 53.3 mV | ss/-40 °C/1.08 V |
+| M8P, M8N | 38.5 mV | ff/125 °C/1.08 V |
+| MSA2, MSB2 | 41.6 mV | ss/-40 °C/1.08 V |
+| MSA1, MSB1 | 53.2 mV | ss/-40 °C/1.08 V |
 | MB3 | 61.8 mV | ss/-40 °C/1.08 V |
-| M5P, M5N | 73.5 mV | ff/125 °C/1.08 V |
+| M5P, M5N | 73.2 mV | ff/125 °C/1.08 V |
 | MBQ | 74.5 mV | ss/125 °C/1.08 V |
 
 The CM sense is short of headroom at ss/-40 °C/1.08 V. MSA2 and MSB2 keep
-41.5 mV and MSA3 and MSB3 38.3 mV there, below the 50 mV floor of the
+41.6 mV and MSA3 and MSB3 38.3 mV there, below the 50 mV floor of the
 design review ("Design review of liagm", section 5, row 39), while MB3 now
 keeps 61.8 mV. I5/I3 stays within 0.956 to 1.038 of its design ratio 2.053
 at all 27 points. The pair's VSD, set by the VICM replica, runs from 0.220
-to 0.320 V. The simulated output CM offset lies between -8.0 mV
-(ss/-40 °C/1.08 V) and +21.4 mV (ff/125 °C/1.32 V), against -7.5 to
-+19.2 mV on the ol bench, and the slow path's gate G4 reaches 0.845 V at
-ss/-40 °C/1.08 V with 177 mV left across MLM.
+to 0.320 V. The simulated output CM offset lies between -7.9 mV
+(ss/-40 °C/1.08 V) and +21.5 mV (ff/125 °C/1.32 V), against -7.4 to
++19.4 mV on the ol bench of section 4.1's sign-off run.
 
 ## 6. .op agreement
 
@@ -418,18 +507,18 @@ covers. In the run of section 3, 86 comparisons of 43 devices were made
 (CG4 and the start-up devices have no design point) and opcheck passed.
 
 There were 17 misses, all in the CM sense and its mirrors (MSA1 to MSB3,
-MLS, MLR, MLM, M4D, MLRF, MLF and M4CD), from -7.0 % (gm of MSA1 and MSB1)
+MLS, MLR, MLM, M4D, MLRF, MLF and M4CD), from -6.9 % (gm of MSA1 and MSB1)
 to +7.4 % (ID of MSA2, MSB2 and MLR). All are listed with one reason. The
 split of the sense's current between its two sides follows the output CM
-offset, which the first pass puts at +4.4 mV at tt/27 °C/1.2 V and ngspice
-at -2.4 mV, and each millivolt moves the sense currents and their mirrors
+offset, which the first pass puts at +4.5 mV at tt/27 °C/1.2 V and ngspice
+at -2.3 mV, and each millivolt moves the sense currents and their mirrors
 by about 1 %. The listed devices' other quantities differed by 3.2 to
 4.7 %. Every device outside that list agreed within 1.4 %, except the fast
 sinks M4CP and M4CN (ID +4.4 %, gm +2.6 %).
 
 The planted fault tests/faults/pfet_table.patch makes every nfet look-up
-read the pfet table. The faults check of the same `signoff run
-signoff/ra_cl.toml` applied it, and opcheck printed `opcheck: FAIL` with 43
+read the pfet table. The faults check of the `signoff run
+signoff/ra_cl.toml` of section 4.1 applied it, and opcheck printed `opcheck: FAIL` with 43
 misses of 86, 27 of them not listed. The unlisted misses were gm of 21
 nfet devices, off by +59.6 to +112.3 %, and both quantities of M4CP, M4CN
 and M4CD, which were not predicted because their L of 0.25 um lies below
@@ -444,12 +533,18 @@ every run.
   nearest edge stands in, with the density scaled by gm.
 - The predicted settling is a slew-plus-first-order estimate with no
   ringing term and no CM tail.
-- The first pass drops the junction capacitance of the drains, which the
-  tables do not hold.
-- The first pass's output CM offset is +0.6 to +12.5 mV over the 27
-  points, against -7.5 to +19.2 mV on the ol bench, so row cm_error is
+- The junctions of ra_cl follow planned rows until ra_cl is laid out
+  (issue 12). A dummy's gate edge stays in the PS of the devices beside it
+  and is charged at the field sidewall's rate, which leaves TAIL about
+  1.2 fF low in ra_pair. The pair's n-well, which will load TAIL after
+  extraction, is in no netlist.
+- The crossover model is 10.5 % high at ff/125 °C/1.08 V (section 4.1).
+- The first pass's output CM offset is +0.7 to +12.6 mV over the 27
+  points, against -7.4 to +19.4 mV on the ol bench, so row cm_error is
   read from the bench and not from the first pass.
-- The CM crossover model runs up to 36 % above the loop bench
-  (ss/-40 °C/1.08 V). Its margin holds within 6°.
+- Over the 27 points the CM crossover model lies between 7.3 % below
+  (ss/125 °C/1.32 V) and 13.6 % above (ff/125 °C/1.32 V) the loop bench,
+  and its margin between 3.6° below and 4.6° above (the sign-off run of
+  section 4.1).
 - CG4's capacitance is read at one gate voltage (0.8 V), and the start-up
   devices are not evaluated beyond MSW's leakage at the operating point.

@@ -70,8 +70,33 @@ capacitances, which are about 1 fF of the 5.9 fF gate capacitance of a
 1 MHz at every point of the noise sub-grid (gates, drains and sources
 driven in turn) and adds, per L and finger width, the median excess of the
 AC capacitance over the model's figure to every point. The drain
-capacitance holds no junction, because the junction areas come from the
-layout.
+capacitance holds no junction: the model's capbd at each sub-grid point is
+taken off the AC figure before the median, because the junction depends on
+the drawn diffusion and on its own reverse bias (table format version 2).
+
+Each run also writes a junction table beside the gm/ID table
+(`{device}_{corner}_{temp}_junction.npz`). One DC sweep of the drain's
+reverse bias to the body, 0 to 1.4 V in 25 mV steps, reads the models'
+capbd of five one-finger devices at the shortest L: one with no diffusion
+(its capbd is the gate-edge sidewall alone), one with AD = 10 um² and one
+with PD = 10 um, and one with no diffusion at each unit finger width. The
+table holds the area capacitance per um² of AD, the sidewall per um of PD
+beyond the gate edge (the models read PD with the gate edge in it, perMod
+1, and take the gate edge off), and the gate edge of one finger of each
+width. `liagm.tables.junction(device, corner, temp, reverse_v, finger_w)`
+interpolates them. A missing or garbled file, a wrong version, kit, device,
+corner or temperature, a finger width off the list and a reverse bias off
+0 to 1.4 V are errors. At tt/27 °C and 0.4 V the nfet_01v8_lvt reads
+1.008 fF/um² and 0.032 fF/um, the pfet_01v8_lvt 0.656 fF/um² and
+0.082 fF/um, and the nfet_03v3_nvt 0.726 fF/um² and 0.087 fF/um.
+
+tests/test_junctions.py holds the models' capbd of one nfet_01v8_lvt
+finger (W 2 um, L 0.5 um, tt, 27 °C, 0.5 V reverse) to a hand figure from
+the card's cjs, cjsws and cjswgs with their grading and built-in
+potentials, within 10 %. With AD 0.56 um² and PD 2.56 um ngspice gave
+0.802 fF against 0.806 fF by hand (-0.6 %), and with no diffusion, the
+gate edge alone, 0.237 fF against 0.243 fF (-2.6 %, the card's gate edge
+being W less twice dwj).
 
 Drain noise is stored on the sub-grid of §2 as two densities at 1 MHz in
 A²/Hz: `sid_flicker_a2_hz` from the flicker generator and
@@ -165,7 +190,10 @@ set, and two such runs on two cores ran about 26 times slower than two
 single-threaded ones (558 s against 22 s a table). Every run folder now
 gets a .spiceinit with `set num_threads=1`. The `.ci/run` of commit eaa906e,
 on two cores (`taskset -c 0,1`) with an empty HOME, built the 27 tables in
-194 s wall, and the whole of `.ci/run` took 915 s.
+194 s wall, and the whole of `.ci/run` took 915 s. With the junction run
+added (version 2), `liagm tables --jobs 7 --out build/tables_v2`, run on
+cores 1 to 7 of this machine while nothing else ran there, built the 27
+tables in 67 s wall; each junction run took under a second.
 
 ## 7. Limits
 
