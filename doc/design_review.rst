@@ -797,7 +797,9 @@ figure named "loop bench", "ol bench" or "step bench" comes from
      - Re-sized with the junctions, MLM came out at 24 fingers (slow_trim
        0.93): the output CM sat 6.7 mV low at tt/27 °C/1.2 V and the step
        there printed the whole 60 ns window; at 25 fingers it sits 2.4 mV
-       low and settles in 14.4 ns, at 26 in 13.8 ns.
+       low and settles in 14.4 ns, at 26 in 13.8 ns (ol and step benches
+       on netlists rendered from copies of the sizing.json with MLM set to
+       each count).
      - high
      - slow_trim 0.96, so MLM is 25 again. The cause, the step's CM tail
        beyond the fast sink's range, stays open with row 40.
@@ -835,8 +837,9 @@ figure named "loop bench", "ol bench" or "step bench" comes from
      - crossover model at ff/125 °C/1.08 V
      - The first pass puts the crossover at 94.9 MHz against 85.9 MHz on
        the loop bench. Its DC point has M5 10 mV nearer triode and the
-       pair's VSD 13 mV wider than the simulation's; with the simulated
-       gm and gds the model is still about 5 % high.
+       pair's VSD 13 mV wider than the simulation's; with the gm and gds
+       of one .op of the loop bench put into the model it is still about
+       5 % high.
      - medium
      - Open: the rest of the gap was not isolated.
      - test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot

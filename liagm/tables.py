@@ -159,8 +159,11 @@ def noise_deck(dev, corner, temp_c, grid, points, kit) -> str:
 # AD) falls out of the difference.
 JUNCTION_AREA_UM2 = 10.0
 JUNCTION_PERIM_UM = 10.0
-JUNCTION_PROBES = (("reference", 0.0, 0.0), ("area", JUNCTION_AREA_UM2, 0.0), ("perimeter", 0.0, JUNCTION_PERIM_UM))
-
+JUNCTION_PROBES = (
+    ("reference", 0.0,               0.0),
+    ("area",      JUNCTION_AREA_UM2, 0.0),
+    ("perimeter", 0.0,               JUNCTION_PERIM_UM),
+)
 
 
 def junction_deck(dev, corner, temp_c, grid, kit) -> str:
@@ -193,8 +196,8 @@ def junction_deck(dev, corner, temp_c, grid, kit) -> str:
 
 def build_junction(device: str, corner: str, temp_c: float, folder: Path = FOLDER,
                    kit: str = "sky130A", grid=None, keep_raw: bool = False) -> Path:
-    """Area (F/um2) and perimeter (F/um) junction capacitance over the
-    reverse bias of drain to body."""
+    """Area (F/um2), perimeter (F/um) and gate-edge (F per finger of each
+    unit width) junction capacitance over the reverse bias of drain to body."""
     kitobj = kitmod.get(kit)
     dev = kitobj.device(device)
     grid = grid or kitobj.grid

@@ -10,6 +10,16 @@ import gdstk
 from liagm import kit as kitmod
 
 
+def snap(v: float, grid: float) -> float:
+    return round(round(v / grid) * grid, 6)
+
+
+def snap_up(v: float, grid: float) -> float:
+    # Take 1e-6 of a step off first, so a value already on the grid is
+    # not pushed one step up by float noise.
+    return round(math.ceil(v / grid - 1e-6) * grid, 6)
+
+
 class Canvas:
     """A gdstk cell drawn in um on the kit's layer names."""
 
@@ -22,12 +32,10 @@ class Canvas:
         return self.kit.rule(name)
 
     def snap(self, v: float) -> float:
-        return round(round(v / self.grid) * self.grid, 6)
+        return snap(v, self.grid)
 
     def snap_up(self, v: float) -> float:
-        # Take 1e-6 of a step off first, so a value already on the grid is
-        # not pushed one step up by float noise.
-        return round(math.ceil(v / self.grid - 1e-6) * self.grid, 6)
+        return snap_up(v, self.grid)
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> tuple:
         x0, x1 = sorted((self.snap(x0), self.snap(x1)))

@@ -3,10 +3,9 @@
 # =============================================================================
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
-from liagm.layout.draw import Canvas
+from liagm.layout.draw import Canvas, snap, snap_up
 from liagm.layout.via import cut_array
 
 
@@ -36,22 +35,14 @@ class Row:
 # -----------------------------------------------------------------------------
 # Strip geometry and junctions
 # -----------------------------------------------------------------------------
-def _snap(v: float, grid: float) -> float:
-    return round(round(v / grid) * grid, 6)
-
-
-def _snap_up(v: float, grid: float) -> float:
-    return round(math.ceil(v / grid - 1e-6) * grid, 6)
-
-
 def strip_geometry(kit, l: float) -> tuple:
     """Width of every source/drain strip of a row and its finger pitch, um.
     The end strips are as wide as the inner ones."""
     r, grid = kit.rule, kit.rule("grid")
     lic = r("licon.1")
     pad_w = max(l, lic + 2 * r("licon.8"))
-    sd_w = _snap_up(max(lic + 2 * r("licon.11"), pad_w + r("poly.2") - l, r("poly.7")), grid)
-    return sd_w, _snap(l + sd_w, grid)
+    sd_w = snap_up(max(lic + 2 * r("licon.11"), pad_w + r("poly.2") - l, r("poly.7")), grid)
+    return sd_w, snap(l + sd_w, grid)
 
 
 @dataclass(frozen=True)
@@ -69,10 +60,10 @@ def diffusion(kit, finger_w: float, l: float, owners: list, sd_nets: list, termi
     net of each strip, terminals the (drain, source) nets of each device.
     A strip is shared evenly by the gates beside it, and its perimeter
     counts the edges along the gates, as the models read PD and PS (perMod
-    1: they subtract the gate edge themselves). What a dummy
-    gate takes of a strip stays on that strip's net: it goes to the devices
-    with a terminal on that net, by their finger counts, so that every net
-    carries all the diffusion drawn on it."""
+    1: they subtract the gate edge themselves). What a dummy gate takes of
+    a strip stays on that strip's net: it goes to the devices with a
+    terminal on that net, by their finger counts, so that every net carries
+    all the diffusion drawn on it."""
     nf = len(owners)
     if nf == 0 or len(sd_nets) != nf + 1:
         raise ValueError(f"{nf} fingers need {nf + 1} source/drain nets, not {len(sd_nets)}")

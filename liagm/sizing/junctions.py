@@ -4,7 +4,7 @@
 from __future__ import annotations
 
 from liagm import kit as kitmod
-from liagm.layout.mos import Diffusion, diffusion
+from liagm.layout.mos import diffusion
 from liagm.sizing.circuit import ROSTER, SizingError
 
 # devices drawn in one row, their two-finger units alternating
@@ -58,8 +58,8 @@ def drawn(fingers: dict, shapes: dict, kit: str = "sky130A") -> dict:
     out = {}
     for names in SHARED_ROWS:
         _, _, source = roster[names[0]]
-        counts = {fingers[n] for n in names}
-        if len(counts) != 1 or len({shapes[n] for n in names}) != 1 or any(roster[n][2] != source for n in names):
+        alike = {(fingers[n], shapes[n], roster[n][2]) for n in names}
+        if len(alike) != 1:
             raise SizingError(f"{', '.join(names)} share a row but not their finger count, shape or source")
         owners, nets = shared_row(names, fingers[names[0]], source, tuple(roster[n][1] for n in names))
         out.update(diffusion(k, *shapes[names[0]], owners, nets,
@@ -70,7 +70,3 @@ def drawn(fingers: dict, shapes: dict, kit: str = "sky130A") -> dict:
         owners, nets = device_row(name, fingers[name], source, drain)
         out.update(diffusion(k, *shapes[name], owners, nets, {name: (drain, source)}))
     return out
-
-
-def as_dict(d: Diffusion) -> dict:
-    return {"ad_um2": d.ad_um2, "as_um2": d.as_um2, "pd_um": d.pd_um, "ps_um": d.ps_um}

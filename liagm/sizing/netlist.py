@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import json
+from dataclasses import asdict
 from pathlib import Path
 
 import jinja2
@@ -60,7 +61,7 @@ def render(folder: Path) -> str:
                                     {n: (d["finger_w_um"], d["l_um"]) for n, d in devices.items()}, record["kit"])
     except (ValueError, KeyError) as err:
         raise SizingError(f"{folder}/sizing.json: drawn diffusion: {err}") from None
-    devices = {n: dict(d, junction=junctions.as_dict(diffusion[n])) for n, d in devices.items()}
+    devices = {n: dict(d, junction=asdict(diffusion[n])) for n, d in devices.items()}
     sections = [(title, [devices[n] for n in names]) for title, names in SECTIONS]
     return env.get_template(f"{record['block']}.spice.j2").render(
         folder=str(folder), pins=PINS, sections=sections,

@@ -111,7 +111,9 @@ MLR was 0.402 at tt/27 °C/1.2 V and 0.543 at ff/125 °C/1.32 V in the
 of 25, and the step settles only when it lands right: with 24 fingers the
 output CM sits 6.7 mV low at tt/27 °C/1.2 V and the 0.8 V step does not
 settle within 60 ns there, with 25 it sits 2.4 mV low and settles in
-14.4 ns ("Design review of liagm", section 6).
+14.4 ns (the ol and step benches through liagm.bench.run on netlists that
+`liagm render` wrote from copies of section 3's sizing.json with MLM set
+to each count; "Design review of liagm", section 6).
 
 The first-pass figures of this section are those of the sizing of
 section 3, and the loop bench's come from the sign-off run of "Benches of
@@ -438,8 +440,9 @@ a listed miss (test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot)
 Its cause is shared by the DC point and the model. The first pass puts
 M5's VDS there at 0.178 V against the simulated 0.168 V and the pair's VSD
 at 0.250 V against 0.237 V (VICM 15 mV high), so gm5 comes out 2.5 % high
-and G1 2.3 % low. With the simulated gm and gds in the same model the
-crossover is still about 5 % high, which M5 and M8 near the edge of
+and G1 2.3 % low. With the gm and gds of one ngspice .op of the loop
+bench (the deck of benches/loop.sp with its .control replaced by an .op)
+put into the same model, the crossover is still about 5 % high, which M5 and M8 near the edge of
 saturation (0.073 and 0.038 V of margin, section 5) leave unexplained.
 a0 agrees within 1.5 dB, noise within 1.5 % and idd within 0.1 %. The
 settling estimate has no CM tail, and cm_error is the listed miss of
