@@ -1,4 +1,4 @@
-* ra_cl open-loop gain, supply current, output CM error, offset and PSRR
+* ra_cl open-loop gain, supply current, output CM error, offset, PSRR and VICM impedance
 * =============================================================================
 * ol.sp  open-loop figures at the closed-loop operating point
 * =============================================================================
@@ -16,6 +16,7 @@ Cfp     OUTP   INN    {cfb}
 Cfn     OUTN   INP    {cfb}
 Clp     OUTP   0      {cload}
 Cln     OUTN   0      {cload}
+Ivicm   0      VICM   dc 0 ac 0
 Xdut    VDD 0 INP INN VICM OUTP OUTN OUTP OUTN VOCM IBIAS ra_cl
 
 .control
@@ -46,5 +47,13 @@ let avdd    = v(outp, outn) - ac1.ad * v(inp, inn)
 let psrr_db = db(ac1.ad[100]) - db(avdd[100])
 let f_psrr  = real(frequency[100])
 print psrr_db f_psrr
+
+* output impedance of VICM, an AC current into the pin at 100 kHz
+alter @vdd[acmag]   = 0
+alter @ivicm[acmag] = 1
+ac dec 50 10 10g
+let zvicm_kohm = abs(v(vicm)[200]) / 1e3
+let f_zvicm    = real(frequency[200])
+print zvicm_kohm f_zvicm
 .endc
 .end

@@ -65,7 +65,7 @@ Xdut    VDD 0 INP INN VICM OUTP OUTN OUTP OUTN VOCM IBIAS ra_cl
 * code that reads powerup.raw reports it.
 .save time v(outp) v(outn) v(inp) v(inn) v(vicm) v(vdd)
 .save v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.xp) v(xdut.xn) v(xdut.tail)
-.save v(xdut.g4) v(xdut.g4c) v(xdut.su)
+.save v(xdut.g2) v(xdut.g4) v(xdut.su)
 .tran 1n {tend} uic
 
 .control

@@ -24,7 +24,7 @@ Xdut    VDD 0 INP INN VICM OUTP OUTN OUTP OUTN VOCM IBIAS ra_cl
 * The same nodes as powerup.sp saves.
 .save v(outp) v(outn) v(inp) v(inn) v(vicm) v(vdd)
 .save v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.xp) v(xdut.xn) v(xdut.tail)
-.save v(xdut.g4) v(xdut.g4c) v(xdut.su)
+.save v(xdut.g2) v(xdut.g4) v(xdut.su)
 
 .control
 set noaskquit

@@ -32,6 +32,6 @@ let vout_cm_v = (v(outp) + v(outn)) / 2
 print vicm_v vin_cm_v vout_cm_v
 
 tran 10p 181n 0 20p
-write step.raw v(vd) v(outp) v(outn) v(inp) v(inn)
+write step.raw v(vd) v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.n5p) v(xdut.n5n) v(xdut.n8p) v(xdut.n8n)
 .endc
 .end

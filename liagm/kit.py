@@ -163,6 +163,8 @@ class Resistor:
     narrow_k: float      # by this much per um below it
     widths_um: tuple     # drawn widths the kit offers
     l_min_um: float
+    plate_f_um2: float   # plate to substrate, per um2 of body
+    plate_dl_um: float   # plate length over the drawn
 
     def w_eff_um(self, w_um: float) -> float:
         return w_um + self.body_dw_um - self.narrow_k * max(self.narrow_um - w_um, 0.0)
@@ -173,9 +175,27 @@ class Resistor:
         body = ohms - self.head_ohm / (weff + self.head_dw_um)
         return body * weff / self.sheet_ohm - self.body_dl_um
 
-    def ohms(self, w_um: float, l_um: float) -> float:
-        weff = self.w_eff_um(w_um)
-        return self.head_ohm / (weff + self.head_dw_um) + self.sheet_ohm * (l_um + self.body_dl_um) / weff
+    def ohms(self, w_um: float, l_um: float, sheet: float | None = None, head: float = 1.0,
+             dw_um: float = 0.0) -> float:
+        """Resistance as drawn, at the nominal sheet and heads unless a
+        corner's sheet, head factor and width shift are given."""
+        weff = self.w_eff_um(w_um) + dw_um
+        body = self.sheet_ohm if sheet is None else sheet
+        return head * self.head_ohm / (weff + self.head_dw_um) + body * (l_um + self.body_dl_um) / weff
+
+    def geometry(self, ohms: float) -> tuple:
+        """Narrowest width of the kit's list whose length is at least twice
+        the width and above the minimum, and that length."""
+        for w in self.widths_um:
+            l = self.length_um(ohms, w)
+            if l >= max(self.l_min_um, 2 * w):
+                return w, round(l, 3)
+        w = self.widths_um[-1]
+        return w, round(max(self.length_um(ohms, w), self.l_min_um), 3)
+
+    def plate_f(self, w_um: float, l_um: float) -> float:
+        """Capacitance of the whole body to the substrate, both ends."""
+        return self.plate_f_um2 * self.w_eff_um(w_um) * (l_um + self.plate_dl_um)
 
 
 @dataclass(frozen=True)
@@ -189,19 +209,37 @@ class Capacitor:
         """Side of a square plate for a capacitance at nominal values."""
         return (farads / self.f_per_um2) ** 0.5 - self.dw_um
 
-    def farads(self, w_um: float, l_um: float) -> float:
-        return self.f_per_um2 * (w_um + self.dw_um) * (l_um + self.dw_um)
+    def farads(self, w_um: float, l_um: float, f_per_um2: float | None = None, dw_um: float | None = None) -> float:
+        area = self.f_per_um2 if f_per_um2 is None else f_per_um2
+        grow = self.dw_um if dw_um is None else dw_um
+        return area * (w_um + grow) * (l_um + grow)
 
 
 # Values of the models' nominal parameter files (res_high_po body 325 ohm/sq,
-# heads 345.8 ohm um; MIM 2 fF/um2 grown by 0.15 um).
+# heads 345.8 ohm um, plate 0.106 fF/um2 over the length plus 2.08 um; MIM
+# 2 fF/um2 grown by 0.15 um).
 SKY130A_RESISTOR = Resistor("res_high_po", "sky130_fd_pr__res_high_po", 325.0, 345.8312, 0.1558, 0.247,
-                            -0.001, 0.69, 0.0672, (0.35, 0.69, 1.41, 2.85, 5.73), 0.5)
+                            -0.001, 0.69, 0.0672, (0.35, 0.69, 1.41, 2.85, 5.73), 0.5, 1.06e-16, 2.08)
 SKY130A_MIM = Capacitor("cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", 2e-15, 0.15)
 
 # Resistor and capacitor corner files of the models, by their name in a
 # specification (res = "high", cap = "low").
 SKY130A_RESCAP = {"nom": "nom", "typical": "nom", "high": "high", "low": "low"}
+
+# What the corner files of the models do to the passives: res_high_po's body
+# sheet (ohm/sq) and head factor by resistor corner, its body width by
+# process corner (sw_polycd, which widens the poly of ss and narrows that of
+# ff), and the MIM's area capacitance (F/um2) and edge growth (um) by
+# capacitor corner.
+#                      sheet  head
+SKY130A_RES_CORNERS = {"nom":  (325.0, 1.0),
+                       "high": (370.0, 1.125),
+                       "low":  (277.0, 0.875)}
+SKY130A_POLY_DW_UM  = {"tt": 0.0, "ss": 0.011, "ff": -0.011, "sf": 0.0, "fs": 0.0}
+#                      area      edge
+SKY130A_CAP_CORNERS = {"nom":  (2.0e-15,  0.15),
+                       "high": (2.23e-15, 0.245),
+                       "low":  (1.77e-15, 0.055)}
 
 
 # -----------------------------------------------------------------------------
@@ -259,6 +297,9 @@ class Kit:
     resistor: Resistor
     mim: Capacitor
     rescap: dict
+    res_corners: dict    # res corner: body sheet and head factor of the resistor
+    poly_dw_um: dict     # process corner: shift of the resistor's body width
+    cap_corners: dict    # cap corner: area capacitance and edge growth of the MIM
 
     def layer(self, name: str) -> tuple:
         try:
@@ -346,6 +387,9 @@ KITS = {
         resistor=SKY130A_RESISTOR,
         mim=SKY130A_MIM,
         rescap=SKY130A_RESCAP,
+        res_corners=SKY130A_RES_CORNERS,
+        poly_dw_um=SKY130A_POLY_DW_UM,
+        cap_corners=SKY130A_CAP_CORNERS,
     ),
 }
 

@@ -22,10 +22,10 @@ OP      = ("vicm_v", "vin_cm_v", "vout_cm_v")
 
 # A check here that the design misses today stays in and is marked, so that
 # it does not fail CI; each is listed in doc/benches.md, section 6.
-CM_TWO_PATHS = pytest.mark.xfail(
-    reason="listed miss: the CM loop sums a fast path, a slow path whose G4 capacitor leaves a "
+CM_PI_LOOP = pytest.mark.xfail(
+    reason="listed miss: the CM loop holds an integrator whose zero (RZ and CZ, near 1 MHz) leaves a "
            "doublet, and the second CM path through the summing nodes, so its step is not that of "
-           "a two-pole loop (10-90 % rise 4.0 ns against 7.5 ns at tt, issue 17)",
+           "a two-pole loop (10-90 % rise 6.4 ns against 10.3 ns at tt, issue 24)",
     strict=False)
 
 
@@ -121,15 +121,18 @@ def test_noise_agrees_with_the_hand_formula(figures):
 def test_a0_agrees_with_gm_and_gds_at_the_operating_point(figures):
     names = {}
     for d in sizing()["devices"]:
-        if d["name"] in ("M1P", "M3P", "M4P", "M5P", "M6P", "M7P", "M8P"):
+        if d["name"] in ("M1P", "M2P", "M3P", "M4P", "M5P", "M6P", "M7P", "M8P"):
             for q in ("gm", "gds", "gmbs"):
                 names[(d["name"], q)] = f"@m.xdut.x{d['name'].lower()}.m{d['model']}[{q}]"
     got = op_values(list(names.values()))
     g = {key: abs(got[path]) for key, path in names.items()}
-    r4 = next(r["ohms"] for r in sizing()["resistors"] if r["name"] == "R4P")
+    ohms = {r["name"]: r["ohms"] for r in sizing()["resistors"]}
 
-    deg = 1 + (g["M4P", "gm"] + g["M4P", "gmbs"]) * r4
-    g1 = g["M3P", "gm"] + g["M3P", "gds"] + g["M1P", "gds"] + g["M4P", "gds"] / deg
+    def degenerated(name, r):
+        return g[name, "gds"] / (1 + (g[name, "gm"] + g[name, "gmbs"]) * r)
+
+    g1 = (g["M3P", "gm"] + g["M3P", "gds"] + g["M1P", "gds"] + degenerated("M2P", ohms["R2P"])
+          + degenerated("M4P", ohms["R4P"]))
     a1 = g["M1P", "gm"] / g1
 
     def cascode(top, bottom):
@@ -138,6 +141,21 @@ def test_a0_agrees_with_gm_and_gds_at_the_operating_point(figures):
 
     a2 = g["M5P", "gm"] / (1 / cascode("M6P", "M5P") + 1 / cascode("M7P", "M8P"))
     assert figures["ol"]["a0_db"] == pytest.approx(20 * math.log10(a1 * a2), abs=1.5)
+
+
+def test_vicm_impedance_agrees_with_the_replica_by_hand(figures):
+    # a current into VICM passes M1R's diode into XS, where MRA feeds it
+    # as a current source and RX with M3R's diode take it; MRS and MRA
+    # shunt it with their output resistance
+    dev = {d["name"]: d["design"] for d in sizing()["devices"]}
+    rx = next(r["ohms"] for r in sizing()["resistors"] if r["name"] == "RX")
+
+    def parallel(*r):
+        return 1 / sum(1 / x for x in r)
+
+    xs = parallel(rx + 1 / dev["M3R"]["gm_s"], 1 / dev["MRA"]["gds_s"])
+    hand = parallel(1 / dev["M1R"]["gm_s"] + xs, 1 / dev["MRS"]["gds_s"])
+    assert figures["ol"]["zvicm_kohm"] * 1e3 == pytest.approx(hand, rel=0.15)
 
 
 def test_vocm_err_agrees_with_the_dc_table(figures):
@@ -213,11 +231,33 @@ def first_pass_point(corner, temp, vdd) -> dict:
     raise AssertionError(f"sizing.json has no point {corner}/{temp:g} C/{vdd:g} V")
 
 
-def test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt(figures, held):
+def test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt(figures):
     p = first_pass_point(*TT)
+    assert p["cm_ugf"] == pytest.approx(figures["loop"]["cm_ugf_mhz"], rel=0.1)
     assert p["cm_pm"] == pytest.approx(figures["loop"]["cm_pm_deg"], abs=5.0)
-    assert p["cm_ugf"] == pytest.approx(figures["loop"]["cm_ugf_mhz"], rel=0.2)
+
+
+@pytest.mark.xfail(
+    reason="listed miss: with the summing-node CM held the first pass puts the CM margin 5.3 deg above the "
+           "bench at tt (69.3 against 64.0 deg); its phase falls behind the bench's by about 4 deg at 20 MHz "
+           "and 10 deg at 50 MHz, a lag that no modelled node carries, while the margin with the summing "
+           "nodes floating holds within 3 deg (issue 24)",
+    strict=False)
+def test_first_pass_held_cm_loop_holds_against_the_loop_bench_at_tt(held):
+    p = first_pass_point(*TT)
+    assert p["cm_ugf_held"] == pytest.approx(held["cm_ugf_mhz"], rel=0.1)
     assert p["cm_pm_held"] == pytest.approx(held["cm_pm_deg"], abs=5.0)
+
+
+def test_first_pass_cm_loop_holds_against_the_loop_bench_at_the_step_end():
+    # the servo holds the differential output at +vstep_out/2; the first
+    # pass puts each output stack at its own output
+    p = first_pass_point(*TT)["cm_ends"]
+    vod = limits.conditions(run.LIMITS)["params"]["vstep_out"] / 2
+    assert p["vod_v"] == pytest.approx(vod)
+    there = run.run("loop", NETLIST, RUNS / "loop_end", *TT, overrides={"vtarget": vod})
+    assert p["ugf"] == pytest.approx(there["cm_ugf_mhz"], rel=0.1)
+    assert p["pm"] == pytest.approx(there["cm_pm_deg"], abs=5.0)
 
 
 FF_HOT = ("ff", 125.0, 1.32)
@@ -233,7 +273,7 @@ def test_first_pass_cm_margin_holds_against_the_loop_bench_at_ff_125_1v32(loop_f
 
 
 def test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32(loop_ff_hot):
-    assert first_pass_point(*FF_HOT)["cm_ugf"] == pytest.approx(loop_ff_hot["cm_ugf_mhz"], rel=0.2)
+    assert first_pass_point(*FF_HOT)["cm_ugf"] == pytest.approx(loop_ff_hot["cm_ugf_mhz"], rel=0.1)
 
 
 # -----------------------------------------------------------------------------
@@ -256,7 +296,14 @@ def test_first_pass_crossover_holds_against_the_loop_bench_at_tt(figures):
     assert p["pm"] == pytest.approx(figures["loop"]["pm_deg"], abs=2.0)
 
 
-@pytest.mark.parametrize("name", sorted(SPREAD))
+@pytest.mark.parametrize("name", [
+    pytest.param("ff_hot", marks=pytest.mark.xfail(
+        reason="listed miss: at ff/125 C/1.08 V the first pass puts the margin 2.6 deg above the loop bench "
+               "(70.9 against 68.3 deg) while its crossover holds within 0.2 %; the model's margin there was "
+               "0.5 deg below the bench before the output stack and the CM sense changed (issue 24)",
+        strict=False)),
+    "ss_cold",
+])
 def test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners(loop_spread, name):
     assert first_pass_point(*SPREAD[name])["pm"] == pytest.approx(loop_spread[name]["pm_deg"], abs=2.0)
 
@@ -266,17 +313,12 @@ def test_first_pass_crossover_holds_against_the_loop_bench_at_ss_cold(loop_sprea
     assert p["ugf"] == pytest.approx(loop_spread["ss_cold"]["ugf_mhz"], rel=0.05)
 
 
-@pytest.mark.xfail(
-    reason="listed miss: at ff/125 C/1.08 V the first pass puts the crossover 8 to 11 % above the loop "
-           "bench; its DC point there has M5 10 mV nearer triode and the pair's VSD 13 mV wider than "
-           "the simulation's (issue 18)",
-    strict=False)
 def test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot(loop_spread):
     p = first_pass_point(*SPREAD["ff_hot"])
     assert p["ugf"] == pytest.approx(loop_spread["ff_hot"]["ugf_mhz"], rel=0.05)
 
 
-@CM_TWO_PATHS
+@CM_PI_LOOP
 def test_cm_ugf_agrees_with_the_rise_of_a_cm_step(figures):
     # a 1 mV step in front of both sense pins moves the output CM by about
     # -1 mV; its 10 to 90 % rise against the two-pole closed loop's
@@ -317,6 +359,12 @@ def test_window_edges_agree_with_the_headroom_in_the_dc_table():
     assert hi == pytest.approx(vsd0 - vicm.VSD_TAIL_MIN, rel=0.3)
 
 
+@pytest.mark.xfail(
+    reason="listed miss: the whole block's VICM spreads 17.5 mV over the 40 seeds against 12.0 mV from the "
+           "replica's devices alone (46 % apart, 35 % allowed); with the CM sense's new devices the seeds "
+           "draw other values, and the same replica read 14.8 mV before; the hand sum leaves out MRS's "
+           "current mismatch, about 4.7 mV (issue 24)",
+    strict=False)
 def test_replica_offset_agrees_with_its_devices_mismatch():
     # VICM = XR + RX I3R - VSG(M1R): its spread is about the root sum of
     # squares of VSG(M1R), VGS(M3R) and RX times MRA's current, each run

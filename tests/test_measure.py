@@ -2,6 +2,7 @@
 # test_measure.py  loop, settling and swing measures on ideal circuits
 # =============================================================================
 import argparse
+import json
 import math
 from pathlib import Path
 
@@ -29,8 +30,8 @@ def loop_figures(folder: Path) -> dict:
     return post.loop(folder, argparse.Namespace())
 
 
-def step_figures(folder: Path, vstep: float = 0.8) -> dict:
-    return post.step(folder, argparse.Namespace(vstep=vstep))
+def step_figures(folder: Path, vstep: float = 0.8, dc: Path = CASES / "step_ideal_dc.json") -> dict:
+    return post.step(folder, argparse.Namespace(vstep=vstep, corner="tt", temp=27.0, vdd=1.2, dc=dc))
 
 
 def three_pole(freq, t0, poles):
@@ -176,6 +177,80 @@ def test_the_slower_edge_is_the_figure_in_either_order(tmp_path, needs_ngspice, 
     assert f["tsettle_rise_ns"] == pytest.approx(rise * 1e9 * LN_2000, rel=0.02)
     assert f["tsettle_fall_ns"] == pytest.approx(fall * 1e9 * LN_2000, rel=0.02)
     assert f["tsettle_ns"] == pytest.approx(max(rise, fall) * 1e9 * LN_2000, rel=0.02)
+
+
+def test_stack_margin_of_the_ideal_step_is_the_hand_figure(tmp_path, needs_ngspice):
+    # rising end: OUTP at 0.8 V leaves M7P 1.0 - 0.8 = 0.2 V against a Vdsat
+    # of 0.16 V, the least of the stack; falling end: M7N keeps 0.2 - 0.13
+    folder = run_case("step_ideal.sp", tmp_path, tau_rise=2e-9, tau_fall=2e-9)
+    assert step_figures(folder)["stack_margin_mv"] == pytest.approx(40.0, abs=0.2)
+
+
+def test_stack_margin_takes_the_worse_end_in_either_order(tmp_path, needs_ngspice):
+    folder = run_case("step_ideal.sp", tmp_path / "run", tau_rise=2e-9, tau_fall=2e-9)
+    data = json.loads((CASES / "step_ideal_dc.json").read_text())
+    data["points"][0]["ends"]["-0.4"]["M7N"]["vdsat"] = 0.17
+    dc = tmp_path / "dc.json"
+    dc.write_text(json.dumps(data))
+    assert step_figures(folder, dc=dc)["stack_margin_mv"] == pytest.approx(30.0, abs=0.2)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda d: d.update(points=[]), "has no point"),
+    (lambda d: d["points"][0]["ends"].pop("+0.4"), "no output held at"),
+    (lambda d: d["points"][0]["ends"]["+0.4"].pop("M6N"), "no Vdsat of M6N"),
+])
+def test_a_dc_record_without_the_stack_fails(tmp_path, needs_ngspice, edit, says):
+    folder = run_case("step_ideal.sp", tmp_path / "run", tau_rise=2e-9, tau_fall=2e-9)
+    data = json.loads((CASES / "step_ideal_dc.json").read_text())
+    edit(data)
+    dc = tmp_path / "dc.json"
+    dc.write_text(json.dumps(data))
+    with pytest.raises(MeasureError, match=says):
+        step_figures(folder, dc=dc)
+
+
+def test_a_missing_or_garbled_dc_record_fails(tmp_path, needs_ngspice):
+    folder = run_case("step_ideal.sp", tmp_path / "run", tau_rise=2e-9, tau_fall=2e-9)
+    with pytest.raises(MeasureError, match="can't be read"):
+        step_figures(folder, dc=tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{ points")
+    with pytest.raises(MeasureError, match="can't be read"):
+        step_figures(folder, dc=tmp_path / "bad.json")
+
+
+def test_a_step_without_its_point_fails(tmp_path, needs_ngspice):
+    folder = run_case("step_ideal.sp", tmp_path, tau_rise=2e-9, tau_fall=2e-9)
+    args = argparse.Namespace(vstep=0.8, corner=None, temp=27.0, vdd=1.2, dc=CASES / "step_ideal_dc.json")
+    with pytest.raises(MeasureError, match="PVT point"):
+        post.step(folder, args)
+
+
+def test_stack_margin_picks_the_least_device_in_either_window():
+    # two windows, the first with the P side high, the second with it low;
+    # the least margin is M8N's in the first or M5P's in the second
+    time = np.linspace(0.0, 2.0, 201)
+    first = time <= 1.0
+    nodes = {"OUTP": np.where(first, 0.8, 0.4), "OUTN": np.where(first, 0.4, 0.8), "VDD": np.full_like(time, 1.2),
+             "N5P": np.full_like(time, 0.17), "N5N": np.full_like(time, 0.17),
+             "N8P": np.full_like(time, 1.0), "N8N": np.full_like(time, 1.0)}
+    loose = {f"M{k}{side}": 0.05 for k in (5, 6, 7, 8) for side in "PN"}
+    for worse_first in (True, False):
+        a, b = dict(loose), dict(loose)
+        (a if worse_first else b)["M8N" if worse_first else "M5P"] = 0.18
+        (b if worse_first else a)["M7N"] = 0.13
+        margin, device, _ = measure.stack_margin(time, nodes, [(0.0, 1.0, a), (1.0, 2.0, b)])
+        assert device == ("M8N" if worse_first else "M5P")
+        assert margin == pytest.approx(0.02 if worse_first else -0.01, abs=1e-9)
+
+
+def test_stack_margin_without_a_node_fails():
+    time = np.linspace(0.0, 1.0, 11)
+    nodes = {"OUTP": np.full_like(time, 0.8), "OUTN": np.full_like(time, 0.4), "VDD": np.full_like(time, 1.2)}
+    with pytest.raises(MeasureError, match="no waveform of N5P"):
+        measure.stack_margin(time, nodes, [(0.0, 1.0, {})])
+    with pytest.raises(MeasureError, match="no window"):
+        measure.stack_margin(time, nodes, [])
 
 
 def test_worst_edge_in_both_orders():

@@ -190,11 +190,16 @@ def test_a_group_density_off_the_table_names_the_key(tmp_path):
 @pytest.mark.parametrize("message, says", [
     ("M4P at tt/27 C: nfet_01v8_lvt: ID = 2e-4 A per finger is outside the table's range "
      "(1.09e-12 to 0.000108 A) at vds = 0.15 V, vsb = 0 V",
-     "M4P (group sink, slow CM sink by choice.load_share = 0.2 and choice.fast_share = 0.065) needs 200 uA per "
+     "M4P (group cm_sink, CM sink by choice.load_share = 0.2 and choice.bleed_share = 0.85) needs 200 uA per "
      "finger at tt/27 C, above the table's range (1.09e-06 to 108 uA at vds = 0.15 V, vsb = 0 V): raise "
-     "group.cm_ref.gm_id (now 16) for less current per finger, which sets M4P's gate voltage through M4D; its "
-     "current per finger follows the density, not choice.load_share and choice.fast_share, unless it has one "
-     "finger"),
+     "group.cm_sink.gm_id (now 18) for less current per finger; its current per finger follows the density, "
+     "not choice.load_share and choice.bleed_share, unless it has one finger"),
+    ("M2P at tt/27 C: nfet_01v8_lvt: ID = 1e-15 A per finger is outside the table's range "
+     "(1.09e-12 to 0.000108 A) at vds = 0.15 V, vsb = 0.2 V",
+     "M2P (group sink, bleed by choice.load_share = 0.2 and choice.bleed_share = 0.85) needs 1e-09 uA per "
+     "finger at tt/27 C, below the table's range (1.09e-06 to 108 uA at vds = 0.15 V, vsb = 0.2 V): lower "
+     "group.sink.gm_id (now 16) for more current per finger; its current per finger follows the density, "
+     "not choice.load_share and choice.bleed_share, unless it has one finger"),
     ("MBP at ff/125 C: pfet_01v8_lvt: gm/ID = 17.3476 /V is outside the noise sub-grid (1.88 to 17.2 /V) "
      "at vds = 1 V",
      "MBP (group source, bias branch by choice.branch_ua = 10) works at gm/ID 17.35 /V at ff/125 C, above the "

@@ -213,24 +213,23 @@ def test_the_committed_known_miss_list_reads():
     assert isinstance(opcheck.known_misses(ROOT / "tests" / "cases" / "op_known_misses.toml"), dict)
 
 
-def test_the_sense_halves_match_its_output_side():
-    # an odd split (one finger on SNSP against two on VOCM) gave the sense an
-    # offset of its own, about +40 mV on the output CM
+def test_the_cm_amplifier_halves_match():
+    # unequal halves would give the CM amplifier an offset of its own
     fingers = {d["name"]: d["fingers"] for d in json.loads((BUILD / "sizing.json").read_text())["devices"]}
-    for out, slow, fast in (("MSA1", "MSA2", "MSA3"), ("MSB1", "MSB2", "MSB3")):
-        assert fingers[slow] == fingers[fast] and fingers[slow] + fingers[fast] == fingers[out]
+    for a, b in first_pass.PAIRS:
+        assert fingers[a] == fingers[b], f"{a} has {fingers[a]} fingers, {b} {fingers[b]}"
 
 
 def test_a_device_the_tables_cannot_place_is_recorded_not_raised():
     # L 0.1 um lies below every table: with a dict for the failures the
     # device is left out and named, without one the look-up is an error
     record = json.loads((BUILD / "sizing.json").read_text())
-    device = next(d for d in record["devices"] if d["name"] == "M4CP")
+    device = next(d for d in record["devices"] if d["name"] == "M4P")
     device["l_um"] = 0.1
     failed = {}
     predicted = opcheck.predict(record, ROOT / "build" / "tables", failed)
-    assert "M4CP" in failed and "M4CP" not in predicted and "M4CN" in predicted
-    with pytest.raises(SizingError, match="M4CP"):
+    assert "M4P" in failed and "M4P" not in predicted and "M4N" in predicted
+    with pytest.raises(SizingError, match="M4P"):
         opcheck.predict(record, ROOT / "build" / "tables")
 
 
@@ -287,3 +286,38 @@ def test_resistor_and_mim_formulas_agree_with_the_models(tmp_path):
     assert out["r1_ohm"] == pytest.approx(20000, rel=0.01)
     assert out["r2_ohm"] == pytest.approx(500, rel=0.01)
     assert out["c_f"] == pytest.approx(k.mim.farads(11, 11), rel=0.01)
+
+
+@pytest.mark.parametrize("corner, res", [("ss", "high"), ("ff", "low")])
+def test_passives_at_a_corner_agree_with_the_corner_files(tmp_path, corner, res):
+    # a 200 kOhm and a 600 ohm res_high_po and an 11 um MIM with the corner's
+    # files, against the kit's formulas with that corner's data
+    k = kit.get()
+    r = k.resistor
+    (w1, l1), (w2, l2) = r.geometry(200e3), r.geometry(600.0)
+    deck = "\n".join([
+        "passives at a corner", *k.model_lines(corner, res, res),
+        "V1 a 0 1", f"X1 a 0 0 {r.model} w={w1} l={l1}", "V2 b 0 1", f"X2 b 0 0 {r.model} w={w2} l={l2}",
+        f"X3 c 0 {k.mim.model} w=11 l=11", "V3 c 0 dc 0 ac 1", ".control", "op",
+        "let r1_ohm = 1/abs(i(v1))", "let r2_ohm = 1/abs(i(v2))", "print r1_ohm r2_ohm",
+        "ac lin 1 1e6 1e6", "let c_f = abs(imag(i(v3)))/(2*pi*1e6)", "print c_f", ".endc", ".end"])
+    out = ngspice.run(deck, tmp_path, want=("r1_ohm", "r2_ohm", "c_f"))
+    sheet, head = k.res_corners[res]
+    dw = k.poly_dw_um[corner]
+    assert out["r1_ohm"] == pytest.approx(r.ohms(w1, l1, sheet, head, dw), rel=0.01)
+    assert out["r2_ohm"] == pytest.approx(r.ohms(w2, l2, sheet, head, dw), rel=0.01)
+    assert out["c_f"] == pytest.approx(k.mim.farads(11, 11, *k.cap_corners[res]), rel=0.01)
+
+
+def test_at_rescap_moves_the_resistors_and_the_miller_capacitor_as_the_corner_does():
+    sizes = circuit.Sizes({}, {"RZ": 8000.0, "RAP": 50e3}, 50e-15, 10e-6, {})
+    k = kit.get()
+    hot = first_pass.at_rescap(sizes, "ss", "high", "low")
+    w, l = k.resistor.geometry(50e3)
+    assert hot.ohms["RAP"] == pytest.approx(50e3 * k.resistor.ohms(w, l, 370.0, 1.125, 0.011) / k.resistor.ohms(w, l))
+    assert 1.05 < hot.ohms["RAP"] / 50e3 < 1.14
+    side = k.mim.side_um(50e-15)
+    assert hot.cc_f == pytest.approx(50e-15 * k.mim.farads(side, side, 1.77e-15, 0.055) / k.mim.farads(side, side))
+    assert first_pass.at_rescap(sizes, "tt", "nom", "nom").ohms == pytest.approx(sizes.ohms)
+    with pytest.raises(SizingError, match="has no corner"):
+        first_pass.at_rescap(sizes, "tt", "hot", "nom")

@@ -179,3 +179,52 @@ def swing(vod, vid, drop_db: float = SWING_DROP_DB) -> float:
         return mid[k] + share * (mid[j] - mid[k])
 
     return float(abs(edge(1) - edge(-1)))
+
+
+# -----------------------------------------------------------------------------
+# Output-stack headroom
+# -----------------------------------------------------------------------------
+# VDS of each output-stack device from the stack's nodes: drain, source
+STACK_NODES = {"M5": ("N5", None), "M6": ("OUT", "N5"), "M7": ("N8", "OUT"), "M8": ("VDD", "N8")}
+
+
+def stack_vds(nodes: dict, side: str, k: int) -> dict:
+    """VDS magnitude of M5 to M8 of one side (P or N) at sample k."""
+    def v(name):
+        key = name if name == "VDD" else f"{name}{side}"
+        if key not in nodes:
+            raise MeasureError(f"stack: no waveform of {key}")
+        return float(nodes[key][k])
+
+    out = {}
+    for device, (high, low) in STACK_NODES.items():
+        out[f"{device}{side}"] = v(high) - (v(low) if low else 0.0)
+    return out
+
+
+def stack_margin(time, nodes: dict, windows: list) -> tuple:
+    """Least VDS - Vdsat of the output stacks at the step's peaks. Each
+    window is (start, stop, vdsat) with vdsat the device's Vdsat at that
+    end; the peak of a side is the instant its output is farthest from the
+    other's in the window. Returns (margin in V, device, time)."""
+    time = np.asarray(time, dtype=float)
+    _finite("stack", time)
+    if not windows:
+        raise MeasureError("stack: no window")
+    worst = (math.inf, "", math.nan)
+    for start, stop, vdsat in windows:
+        inside = np.flatnonzero((time >= start) & (time <= stop))
+        if len(inside) < 2:
+            raise MeasureError(f"stack: fewer than two points between {start:g} and {stop:g} s")
+        vod = np.asarray(nodes["OUTP"], dtype=float)[inside] - np.asarray(nodes["OUTN"], dtype=float)[inside]
+        _finite("stack", vod)
+        high = 1.0 if vod[-1] > 0 else -1.0
+        k = int(inside[np.argmax(high * vod)])
+        for side in ("P", "N"):
+            for device, vds in stack_vds(nodes, side, k).items():
+                if device not in vdsat:
+                    raise MeasureError(f"stack: no Vdsat of {device}")
+                margin = vds - vdsat[device]
+                if margin < worst[0]:
+                    worst = (margin, device, float(time[k]))
+    return worst

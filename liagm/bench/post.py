@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -53,6 +54,24 @@ def loop(folder: Path, args) -> dict:
 # Step
 # -----------------------------------------------------------------------------
 STEP_VECTORS = ("time", "v(vd)", "v(outp)", "v(outn)", "v(inp)", "v(inn)")
+STACK_VECTORS = ("v(vdd)", "v(xdut.n5p)", "v(xdut.n5n)", "v(xdut.n8p)", "v(xdut.n8n)")
+DC_FILE = Path("build/ra_cl/dc.json")
+
+
+def dc_vdsat(path: Path, corner: str, temp: float, vdd: float, end: str) -> dict:
+    """Vdsat of the output stacks at one end of the step, from the .op that
+    `liagm dc` ran at the point with the output held there."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as err:
+        raise MeasureError(f"{path} can't be read: {err}") from None
+    for p in data.get("points", []):
+        if (p.get("corner"), p.get("temp"), p.get("vdd")) == (corner, temp, vdd):
+            ends = p.get("ends", {})
+            if end not in ends:
+                raise MeasureError(f"{path}: {corner}/{temp:g} C/{vdd:g} V has no output held at {end} V")
+            return {name: float(d["vdsat"]) for name, d in ends[end].items()}
+    raise MeasureError(f"{path} has no point {corner}/{temp:g} C/{vdd:g} V")
 
 
 def edges(time, source) -> list[tuple[float, float]]:
@@ -74,7 +93,7 @@ def edges(time, source) -> list[tuple[float, float]]:
 def step(folder: Path, args) -> dict:
     if args.vstep is None:
         raise MeasureError("the step's size is not given (--vstep or SIGNOFF_VSTEP_OUT)")
-    raw = vectors(folder, "step.raw", STEP_VECTORS)
+    raw = vectors(folder, "step.raw", STEP_VECTORS + STACK_VECTORS)
     time = raw["time"].real
     vod = (raw["v(outp)"] - raw["v(outn)"]).real
     ramps = edges(time, raw["v(vd)"].real)
@@ -86,10 +105,22 @@ def step(folder: Path, args) -> dict:
     fall = measure.settle_time(time, vod, t_fall, time[-1], -args.vstep)
     vin_cm = (raw["v(inp)"] + raw["v(inn)"]).real / 2
     during = time >= t_rise
+
+    # headroom of the output stacks at the step's peaks
+    point = (args.corner, args.temp, args.vdd)
+    if None in point:
+        raise MeasureError("the PVT point is not given (--corner, --temp and --vdd or SIGNOFF_CORNER, "
+                           "SIGNOFF_TEMP and SIGNOFF_VDD)")
+    nodes = {"OUTP": raw["v(outp)"].real, "OUTN": raw["v(outn)"].real, "VDD": raw["v(vdd)"].real,
+             **{n.upper(): raw[f"v(xdut.{n})"].real for n in ("n5p", "n5n", "n8p", "n8n")}}
+    windows = [(t_rise, t_fall, dc_vdsat(args.dc, *point, f"{args.vstep / 2:+g}")),
+               (t_fall, float(time[-1]), dc_vdsat(args.dc, *point, f"{-args.vstep / 2:+g}"))]
+    margin, _, _ = measure.stack_margin(time, nodes, windows)
     return {"tsettle_ns": measure.worst_edge(rise, fall) * 1e9,
             "tsettle_rise_ns": rise * 1e9, "tsettle_fall_ns": fall * 1e9,
             "window_ns": (t_fall - t_rise) * 1e9,
-            "vin_cm_swing_mv": float(np.ptp(vin_cm[during])) * 1e3}
+            "vin_cm_swing_mv": float(np.ptp(vin_cm[during])) * 1e3,
+            "stack_margin_mv": margin * 1e3}
 
 
 # -----------------------------------------------------------------------------
@@ -150,6 +181,15 @@ def main(argv=None) -> int:
     env_step = os.environ.get("SIGNOFF_VSTEP_OUT")
     ap.add_argument("--vstep", type=float, default=float(env_step) if env_step else None,
                     help="V, the differential output step (default $SIGNOFF_VSTEP_OUT)")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="step: the process corner "
+                                                                            "(default $SIGNOFF_CORNER)")
+    env_temp, env_vdd = os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_VDD")
+    ap.add_argument("--temp", type=float, default=float(env_temp) if env_temp else None,
+                    help="C, step: the temperature (default $SIGNOFF_TEMP)")
+    ap.add_argument("--vdd", type=float, default=float(env_vdd) if env_vdd else None,
+                    help="V, step: the supply (default $SIGNOFF_VDD)")
+    ap.add_argument("--dc", type=Path, default=DC_FILE, help=f"step: liagm dc's record of the output stacks "
+                                                             f"(default {DC_FILE})")
     ap.add_argument("--ref-cm", type=float, help="V, powerup: the output CM at the operating point")
     ap.add_argument("--ref-vicm", type=float, help="V, powerup: VICM at the operating point")
     ap.add_argument("--tend", type=float, help=f"s, powerup and kick: the run's end (default {startup.TEND:g} "

@@ -94,7 +94,8 @@ def run(bench: str | Path, netlist: Path, folder: Path, corner: str = "tt", temp
     name = deck_path(bench).stem
     if name in POST:
         cond = limits_mod.conditions(limits, BenchError)
-        env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()),
+        env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_CORNER=corner,
+                   SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_VDD=f"{vdd:g}",
                    **{f"SIGNOFF_{k.upper()}": f"{v:g}" for k, v in cond["params"].items()})
         proc = subprocess.run([sys.executable, "-m", "liagm.bench.post", name], cwd=ROOT, env=env,
                               capture_output=True, text=True)

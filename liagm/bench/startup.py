@@ -26,7 +26,7 @@ END_SPAN      = 100e-9
 CM_LATE_SPAN  = 2e-6
 CM_ERR_MAX_MV = 25.0
 RAIL_BAND     = 0.05
-WATCHED       = ("VBP", "VBPC", "VBNC", "XP", "XN", "TAIL", "G4", "G4C", "SU", "VICM", "OUTP", "OUTN")
+WATCHED       = ("VBP", "VBPC", "VBNC", "XP", "XN", "TAIL", "G2", "G4", "SU", "VICM", "OUTP", "OUTN")
 PINS          = ("VICM", "OUTP", "OUTN")
 
 # kick

@@ -4,8 +4,10 @@
 from __future__ import annotations
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
+from liagm import kit as kitmod
 from liagm import limits as limits_mod
 from liagm import tables
 from liagm.sizing import circuit, equations, junctions
@@ -17,14 +19,14 @@ TT = ("tt", 27.0)
 
 # VDS and VSB at which each group's density is read before the first DC
 # solution exists, in magnitudes
-HINT = {"pair": 0.25, "source": 0.2, "load": 0.55, "sink": 0.4, "cascode_n": 0.3, "cascode_p": 0.3,
-        "bias_n": 0.5, "sense": 0.4, "sense_load": 0.5, "cm_ref": 0.7, "cm_fast": 0.4, "sense_fast": 0.4}
+HINT = {"pair": 0.25, "source": 0.2, "load": 0.55, "sink": 0.35, "cm_sink": 0.45, "cascode_n": 0.3,
+        "cascode_p": 0.3, "bias_n": 0.5, "follower": 0.6, "sense": 0.3, "fold_p": 0.2, "fold_n": 0.6}
 
 # start-up devices: fixed finger counts, sized by hand for speed, not current
 STARTUP = {"MSU": 2, "MSK": 1, "MSW": 1}
 
-# G4 capacitor: gate voltage at which its capacitance is read
-CAP_VGS = 0.8
+# G4 zero capacitor: gate voltage at which its capacitance is read
+CAP_VGS = 0.6
 
 
 # -----------------------------------------------------------------------------
@@ -41,18 +43,19 @@ def design_currents(spec: Spec, v: dict) -> dict:
     c = spec.choice
     i1, i8 = v["pair_ua"] * 1e-6, v["stage2_ua"] * 1e-6
     i3 = c["load_share"] * i1
-    ib, it = c["branch_ua"] * 1e-6, c["sense_tail_ua"] * 1e-6
-    i4 = i1 - i3
-    i4c = c["fast_share"] * i4
-    i_m, i_mf = c["slow_mirror"] * it / 2, c["fast_mirror"] * it / 2
+    i2 = c["bleed_share"] * (i1 - i3)
+    i4 = i1 - i3 - i2
+    ib, it, ifold, ileg = (c[k] * 1e-6 for k in ("branch_ua", "sense_tail_ua", "fold_ua", "bleed_ua"))
+    ifol = c["follow_ua"] * 1e-6
+    iref = ifol / c["follow_ratio"]
     i1r, i3r = i1 / c["replica_pair"], i3 / c["replica_load"]
     return {
-        "M0": 2 * i1, "M1P": i1, "M1N": i1, "M3P": i3, "M3N": i3, "M4P": i4 - i4c, "M4N": i4 - i4c,
-        "M4CP": i4c, "M4CN": i4c,
+        "M0": 2 * i1, "M1P": i1, "M1N": i1, "M3P": i3, "M3N": i3, "M2P": i2, "M2N": i2, "M4P": i4, "M4N": i4,
         "M5P": i8, "M5N": i8, "M6P": i8, "M6N": i8, "M7P": i8, "M7N": i8, "M8P": i8, "M8N": i8,
-        "MSA1": it / 2, "MSA2": it / 4, "MSA3": it / 4, "MSB1": it / 2, "MSB2": it / 4, "MSB3": it / 4,
-        "MTA": it, "MTB": it, "MLS": it, "MLR": it / 2, "MLM": i_m, "M4D": i_m,
-        "MLRF": it / 2, "MLF": i_mf, "M4CD": i_mf,
+        "MFP": ifol, "MFN": ifol, "MFR": iref, "MKP": ifol, "MKN": ifol, "MKR": iref,
+        "MSA": it / 2, "MSB": it / 2, "MTS": it, "MPA": ifold, "MPB": ifold,
+        "MCA": ifold - it / 2, "MCB": ifold - it / 2, "MNA": ifold - it / 2, "MNB": ifold - it / 2,
+        "MB4": ileg, "M2D": ileg,
         "MB1": v["ibias_ua"] * 1e-6, "MB2": ib, "MB3": ib, "MBP": ib, "MBD": ib, "MBQ": ib,
         "MBN": ib, "MRA": i1r + i3r, "M3R": i3r, "M1R": i1r, "MRS": i1r,
     }
@@ -77,16 +80,24 @@ def _finger(spec: Spec, group: str, vds: float, vsb: float, folder: Path, gm_id=
 FAMILIES = (
     ("M1P", ("M1N",)),
     ("M5P", ("M5N", "M3P", "M3N")),
-    ("MB1", ("MB2", "MB3", "MTA", "MTB", "MRS")),
-    ("MBP", ("M0", "M8P", "M8N", "MBQ", "MRA")),
-    ("M4D", ("M4P", "M4N")),
-    ("M4CD", ("M4CP", "M4CN")),
-    ("MLR", ("MLS", "MLM")),
-    ("MLRF", ("MLF",)),
+    ("MB1", ("MB2", "MB3", "MTS", "MRS", "MKP", "MKN", "MKR")),
+    ("MBP", ("M0", "M8P", "M8N", "MBQ", "MRA", "MB4", "MPA", "MPB")),
+    ("M2D", ("M2P", "M2N")),
+    ("M4P", ("M4N",)),
     ("MBN", ("M6P", "M6N")),
     ("MBD", ("M7P", "M7N")),
-    ("MSA1", ("MSA2", "MSA3", "MSB1", "MSB2", "MSB3")),
+    ("MFP", ("MFN", "MFR")),
+    ("MSA", ("MSB",)),
+    ("MCA", ("MCB",)),
+    ("MNB", ("MNA",)),
 )
+
+# families whose members are degenerated in proportion to their fingers
+DEGENERATED = ("M2D",)
+
+# the two halves of the CM amplifier: equal finger counts, or it carries an
+# offset of its own
+PAIRS = (("MFP", "MFN"), ("MKP", "MKN"), ("MSA", "MSB"), ("MPA", "MPB"), ("MCA", "MCB"), ("MNB", "MNA"))
 
 
 def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
@@ -102,7 +113,7 @@ def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
         group = group_of[ref]
         vds, vsb = bias(ref)
         unit = _finger(spec, group, vds, vsb, folder)
-        if ref in ("M1P", "MSA1"):
+        if ref in ("M1P", "MSA"):
             f[ref] = max(2, 2 * round(currents[ref] / unit.id_a / 2))
         else:
             f[ref] = max(1, round(currents[ref] / unit.id_a))
@@ -116,21 +127,25 @@ def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
         except tables.TableError as err:
             raise SizingError(f"{ref}: {err}") from None
         for name in members:
+            # the bleed's resistors scale with its fingers, which leaves only
+            # a little of the VDS difference to size in, so its sinks take
+            # the current ratio alone
+            if ref in DEGENERATED:
+                f[name] = max(1, round(f[ref] * currents[name] / currents[ref]))
+                continue
             m_vds, m_vsb = bias(name)
             unit = _finger(spec, group_of[name], m_vds, m_vsb, folder, vgs=vgs)
             f[name] = max(1, round(currents[name] / unit.id_a))
-        # MLM's count is trimmed off its design ratio: the loads' DIBL at
-        # ff/125 C pulls the output CM up, and the trim centers the offset
-        # over the PVT points
-        if ref == "MLR":
-            f["MLM"] = max(1, round(f["MLM"] * spec.choice["slow_trim"]))
-        # the sense's VOCM side splits in two halves that together match its
-        # output side, or the sense carries an offset of its own
-        if ref == "MSA1":
-            f.update({name: f[ref] // 2 for name in ("MSA2", "MSA3", "MSB2", "MSB3")}, MSB1=f[ref])
-
+    for a, b in PAIRS:
+        f[b] = f[a]
+    # the reference follower and its sink are the sense followers' scaled
+    # down by a whole ratio, so that all three run at one density
+    k = spec.choice["follow_ratio"]
+    for sense, reference, twin in (("MFP", "MFR", "MFN"), ("MKP", "MKR", "MKN")):
+        f[sense] = f[twin] = k * max(1, round(f[sense] / k))
+        f[reference] = f[sense] // k
     f.update(STARTUP)
-    f["CG4"] = _cap_fingers(spec, folder)
+    f["CZ"] = _cap_fingers(spec, folder)
     missing = [name for name, *_ in ROSTER if name not in f]
     if missing:
         raise SizingError(f"no finger count for {', '.join(missing)}")
@@ -138,10 +153,10 @@ def fingers(spec: Spec, currents: dict, hints: dict, folder: Path) -> dict:
 
 
 def _cap_fingers(spec: Spec, folder: Path) -> int:
-    """Fingers of the G4 capacitor for the choice's capacitance, read as
+    """Fingers of the zero capacitor for the choice's capacitance, read as
     the gate capacitance of one finger at G4's level."""
     unit = _finger(spec, "cap", 0.025, 0.0, folder, vgs=CAP_VGS)
-    return max(1, round(spec.choice["cm_cap_pf"] * 1e-12 / unit.cgg_f))
+    return max(1, round(spec.choice["zero_pf"] * 1e-12 / unit.cgg_f))
 
 
 def _replicas(spec: Spec, currents: dict, f: dict) -> None:
@@ -155,20 +170,33 @@ def _replicas(spec: Spec, currents: dict, f: dict) -> None:
     currents["MRA"] = currents["M1R"] + currents["M3R"]
 
 
-def resistors(spec: Spec, currents: dict) -> dict:
+def resistors(spec: Spec, currents: dict, fingers: dict) -> dict:
+    """Resistances from the choices. The bleed's resistors scale with its
+    fingers against its diode's, so that the mirror is matched however the
+    fingers were rounded."""
     c = spec.choice
+    r2d = c["deg_m2_v"] / currents["M2D"]
     return {
+        "R2P": r2d * fingers["M2D"] / fingers["M2P"],
+        "R2N": r2d * fingers["M2D"] / fingers["M2N"],
+        "R2D": r2d,
         "R4P": c["deg_m4_v"] / currents["M4P"],
         "R4N": c["deg_m4_v"] / currents["M4N"],
-        "R4CP": c["deg_m4c_v"] / currents["M4CP"],
-        "R4CN": c["deg_m4c_v"] / currents["M4CN"],
-        "R4D": c["deg_m4_v"] / currents["M4D"],
-        "R4CD": c["deg_m4c_v"] / currents["M4CD"],
-        "RCG": c["cm_cap_ohms"],
+        "RZ":  c["zero_ohms"],
+        "RAP": c["avg_kohms"] * 1e3,
+        "RAN": c["avg_kohms"] * 1e3,
         "RBP": c["vsd_m8_v"] / currents["MB3"],
         "RBN": c["vds_m5_v"] / currents["MBQ"],
         "RX":  c["vsd_pair_v"] / currents["M3R"],
     }
+
+
+def plate(spec: Spec, ohms: float) -> float:
+    """Capacitance of an averaging resistor's plate to the substrate at each
+    end, as drawn at its width and length."""
+    res = kitmod.get(spec.kit).resistor
+    w, l = res.geometry(ohms)
+    return res.plate_f(w, l) / 2
 
 
 def build_sizes(spec: Spec, v: dict, hints: dict, folder: Path) -> Sizes:
@@ -179,18 +207,41 @@ def build_sizes(spec: Spec, v: dict, hints: dict, folder: Path) -> Sizes:
         diffusion = junctions.drawn(counts, shapes, spec.kit)
     except ValueError as err:
         raise SizingError(f"drawn diffusion: {err}") from None
-    return Sizes(counts, resistors(spec, currents), v["cc_pf"] * 1e-12, v["ibias_ua"] * 1e-6,
-                 spec.groups, folder, spec.kit, spec.choice["cm_cap_pf"] * 1e-12, diffusion)
+    ohms = resistors(spec, currents, counts)
+    return Sizes(counts, ohms, v["cc_pf"] * 1e-12, v["ibias_ua"] * 1e-6, spec.groups, folder, spec.kit,
+                 plate(spec, ohms["RAP"]), diffusion)
 
 
 # -----------------------------------------------------------------------------
 # Evaluation at the PVT points
 # -----------------------------------------------------------------------------
-def evaluate(sizes: Sizes, points: list, params: dict, pm_points: int) -> dict:
+def at_rescap(sizes: Sizes, corner: str, res: str, cap: str) -> Sizes:
+    """The sizes as the corner files make them: every resistor at its drawn
+    width and length with the corner's sheet, heads and poly width, and the
+    Miller capacitor with the corner's area capacitance and edge."""
+    kit = kitmod.get(sizes.kit)
+    try:
+        sheet, head = kit.res_corners[kit.rescap[res]]
+        area, edge = kit.cap_corners[kit.rescap[cap]]
+        dw = kit.poly_dw_um[corner]
+    except KeyError:
+        raise SizingError(f"kit {sizes.kit} has no corner {corner!r} with res {res!r} and cap {cap!r}") from None
+    r = kit.resistor
+    ohms = {}
+    for name, value in sizes.ohms.items():
+        w, l = r.geometry(value)
+        ohms[name] = value * r.ohms(w, l, sheet, head, dw) / r.ohms(w, l)
+    side = kit.mim.side_um(sizes.cc_f)
+    cc = sizes.cc_f * kit.mim.farads(side, side, area, edge) / kit.mim.farads(side, side)
+    return replace(sizes, ohms=ohms, cc_f=cc)
+
+
+def evaluate(sizes: Sizes, points: list, params: dict, pm_points: int, rescap: dict | None = None) -> dict:
     out = {}
     for corner, temp, vdd in points:
-        op = circuit.solve_dc(sizes, corner, temp, vdd)
-        out[(corner, temp, vdd)] = circuit.figures(sizes, op, params, pm_points)
+        at = at_rescap(sizes, corner, *rescap.get(corner, ("nom", "nom"))) if rescap else sizes
+        op = circuit.solve_dc(at, corner, temp, vdd)
+        out[(corner, temp, vdd)] = circuit.figures(at, op, params, pm_points)
     return out
 
 
@@ -240,7 +291,7 @@ def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float |
         op = circuit.solve_dc(sizes, *typical)
         hints = _hints(op)
         sizes = build_sizes(spec, v, hints, folder)
-        results = evaluate(sizes, points, params, spec.choice["pm_points"])
+        results = evaluate(sizes, points, params, spec.choice["pm_points"], cond["rescap"])
         worst = worst_points(results, cond["idd_vdd"])
         history.append({"pass": step, **{k: round(x, 4) for k, x in v.items()},
                         **{name: [_label(key), value] for name, (key, value) in worst.items()}})

@@ -16,16 +16,15 @@ from liagm.sizing.circuit import PINS, SizingError
 TEMPLATES = Path(__file__).resolve().parent.parent.parent / "templates"
 
 SECTIONS = (
-    ("input stage",      ("M0", "M1P", "M1N", "M3P", "M3N", "M4P", "M4N", "M4CP", "M4CN")),
+    ("input stage",      ("M0", "M1P", "M1N", "M3P", "M3N", "M2P", "M2N", "M4P", "M4N")),
     ("output stage",     ("M5P", "M5N", "M6P", "M6N", "M7P", "M7N", "M8P", "M8N")),
-    ("CM sense",         ("MSA1", "MSA2", "MSA3", "MSB1", "MSB2", "MSB3", "MTA", "MTB", "MLS")),
-    ("slow CM path",     ("MLR", "MLM", "M4D", "CG4")),
-    ("fast CM path",     ("MLRF", "MLF", "M4CD")),
+    ("CM sense",         ("MFP", "MFN", "MFR", "MKP", "MKN", "MKR", "MSA", "MSB", "MTS", "MPA", "MPB", "MCA",
+                          "MCB", "MNB", "MNA", "CZ")),
+    ("bleed reference",  ("MB4", "M2D")),
     ("bias",             ("MB1", "MB2", "MB3", "MBP", "MBD", "MBQ", "MBN")),
     ("start-up",         ("MSU", "MSK", "MSW")),
     ("VICM replica",     ("MRA", "M3R", "M1R", "MRS")),
 )
-
 
 def read_sizing(folder: Path) -> dict:
     path = Path(folder) / "sizing.json"

@@ -11,22 +11,25 @@ from pathlib import Path
 from liagm import kit as kitmod
 from liagm import ngspice, tables
 from liagm.sizing import first_pass
-from liagm.sizing.circuit import UNBIASED, SizingError
+from liagm.sizing.circuit import STACK, UNBIASED, SizingError
 from liagm.sizing.netlist import read_sizing
 from liagm.sizing.spec import read_toml
 
 TOLERANCE = 0.05
 QUANTITIES = ("id", "gm", "vds", "vdsat", "vgs")
-NODES = ("XP", "XN", "TAIL", "G4", "G4C", "N5P", "N8P", "VBP", "VBPC", "VBNC", "XS", "XR", "SA", "DR", "DF",
-         "DS", "SU")
-DIODES = ("M3P", "M3N", "M3R", "M1R", "MB1", "MBP", "MBD", "MBN", "M4D", "M4CD", "MLS", "MLR", "MLRF")
+NODES = ("XP", "XN", "TAIL", "G2", "G4", "N5P", "N8P", "VBP", "VBPC", "VBNC", "XS", "XR", "FP", "FN", "FR",
+         "CMS", "SS", "FA", "FB", "DB", "SU")
+DIODES = ("M3P", "M3N", "M3R", "M1R", "MB1", "MBP", "MBD", "MBN", "M2D", "MNB")
+STACK_FLOOR = 0.05     # V, VDS - Vdsat the output stack keeps at the step's ends
 
 
 # -----------------------------------------------------------------------------
 # One .op
 # -----------------------------------------------------------------------------
 def op_deck(rec: dict, netlist: Path, corner: str, temp: float, vdd: float, res: str = "nom",
-            cap: str = "nom") -> str:
+            cap: str = "nom", vod: float = 0.0) -> str:
+    """One .op with the differential output held at vod by an ideal
+    follower from VICM to the inputs."""
     kit = kitmod.get(rec["kit"])
     lines = [f"ra_cl operating point {corner} {temp:g} C {vdd:g} V",
              *kit.model_lines(corner, res, cap),
@@ -36,9 +39,8 @@ def op_deck(rec: dict, netlist: Path, corner: str, temp: float, vdd: float, res:
              f"VDD   vdd  0 {vdd:g}",
              f"VOCM  vocm 0 {vdd / 2:g}",
              f"IBIAS vdd  ibias {rec['ibias_a']:g}",
-             # differential DC loop closed by an ideal unity follower
-             "BINP  inp  0 V = V(vicm) - 0.5*(V(outp)-V(outn))",
-             "BINN  inn  0 V = V(vicm) + 0.5*(V(outp)-V(outn))",
+             f"BINP  inp  0 V = V(vicm) - 0.5*(V(outp)-V(outn)-({vod:g}))",
+             f"BINN  inn  0 V = V(vicm) + 0.5*(V(outp)-V(outn)-({vod:g}))",
              "XDUT  vdd 0 inp inn vicm outp outn outp outn vocm ibias ra_cl",
              ".control",
              "op"]
@@ -63,8 +65,9 @@ def op_deck(rec: dict, netlist: Path, corner: str, temp: float, vdd: float, res:
 
 
 def run_op(args) -> dict:
-    rec, netlist, folder, corner, temp, vdd, res, cap = args
-    deck = op_deck(rec, netlist, corner, temp, vdd, res, cap)
+    rec, netlist, folder, corner, temp, vdd, res, cap, *held = args
+    vod = held[0] if held else 0.0
+    deck = op_deck(rec, netlist, corner, temp, vdd, res, cap, vod)
     figures = ngspice.run(deck, folder)
     need = [f"{q}__{d['name'].lower()}" for d in rec["devices"] for q in QUANTITIES]
     missing = [n for n in need if n not in figures]
@@ -75,7 +78,7 @@ def run_op(args) -> dict:
         key = d["name"].lower()
         devices[d["name"]] = {q: abs(figures[f"{q}__{key}"]) for q in QUANTITIES}
     nodes = {k[3:].upper(): v for k, v in figures.items() if k.startswith("v__")}
-    return {"corner": corner, "temp": temp, "vdd": vdd, "devices": devices, "nodes": nodes,
+    return {"corner": corner, "temp": temp, "vdd": vdd, "vod": vod, "devices": devices, "nodes": nodes,
             "idd_a": figures["idd__total"]}
 
 
@@ -95,13 +98,19 @@ def dc_points(folder: Path, jobs: int = 1) -> dict:
     if "limits" not in rec:
         raise SizingError(f"{folder}/sizing.json names no limits file")
     cond = first_pass.conditions(Path(rec["limits"]))
+    if "vstep_out" not in cond["params"]:
+        raise SizingError(f"{rec['limits']}: the tt corner's params give no vstep_out")
+    ends = (-cond["params"]["vstep_out"] / 2, cond["params"]["vstep_out"] / 2)
     work = []
     for corner, temp, vdd in cond["points"]:
         res, cap = cond["rescap"].get(corner, ("nom", "nom"))
-        run_folder = folder / "dc" / f"{corner}_{temp:g}_{vdd:g}"
-        work.append((rec, netlist, run_folder, corner, temp, vdd, res, cap))
+        tag = f"{corner}_{temp:g}_{vdd:g}"
+        work.append((rec, netlist, folder / "dc" / tag, corner, temp, vdd, res, cap))
+        work += [(rec, netlist, folder / "dc" / f"{tag}_{vod:+g}", corner, temp, vdd, res, cap, vod) for vod in ends]
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        points = list(pool.map(run_op, work))
+        runs = list(pool.map(run_op, work))
+    points = [r for r in runs if r["vod"] == 0.0]
+    held = {(r["corner"], r["temp"], r["vdd"], r["vod"]): r for r in runs if r["vod"] != 0.0}
 
     design = {d["name"]: d["design"] for d in rec["devices"]}
     ratio0 = design["M5P"]["id_a"] / design["M3P"]["id_a"]
@@ -109,6 +118,13 @@ def dc_points(folder: Path, jobs: int = 1) -> dict:
     margins = {n: [p["devices"][n]["vds"] - p["devices"][n]["vdsat"] for p in points] for n in names}
     ratios = [p["devices"]["M5P"]["id"] / p["devices"]["M3P"]["id"] / ratio0 for p in points]
     cm = [((p["nodes"]["OUTP"] + p["nodes"]["OUTN"]) / 2 - p["vdd"] / 2) * 1e3 for p in points]
+    stack = {}
+    for p in points:
+        key = (p["corner"], p["temp"], p["vdd"])
+        stack[key] = {vod: {n: held[key + (vod,)]["devices"][n] for n in STACK} for vod in ends}
+    at_ends = {n: [min(stack[(p["corner"], p["temp"], p["vdd"])][vod][n]["vds"]
+                       - stack[(p["corner"], p["temp"], p["vdd"])][vod][n]["vdsat"] for vod in ends)
+                   for p in points] for n in STACK}
 
     out = [f"DC at {len(points)} points: VDS - Vdsat per device (V), from one .op of {netlist} at each point.",
            "A diode-connected device (d) is saturated whatever its margin reads and is not counted; nor is",
@@ -143,19 +159,39 @@ def dc_points(folder: Path, jobs: int = 1) -> dict:
     low, high = min(ratios), max(ratios)
     out.append(f"I5/I3 over its design ratio {ratio0:.3f}: {low:.3f} to {high:.3f} "
                f"({'inside' if 0.8 <= low and high <= 1.2 else 'outside'} the +-20 % band)")
-    reach = [i for i, p in enumerate(points) if (p["corner"], p["temp"], p["vdd"]) == ("ss", -40.0, min(q["vdd"] for q in points))]
-    for i in reach:
-        out.append(f"CM sense output at {_label(points[i])}: G4 = {points[i]['nodes']['G4']:.3f} V, "
-                   f"MLM margin {margins['MLM'][i]:.3f} V")
+    low_vdd = min(p["vdd"] for p in points)
+    for i, p in enumerate(points):
+        if (p["corner"], p["temp"], p["vdd"]) in (("ss", -40.0, low_vdd), ("ff", 125.0, low_vdd)):
+            out.append(f"CM amplifier output at {_label(p)}: G4 = {p['nodes']['G4']:.3f} V, "
+                       f"MCA margin {margins['MCA'][i]:.3f} V, MNA margin {margins['MNA'][i]:.3f} V")
+
+    # the output stack with the differential output held at the step's ends
+    out += ["", f"Output stack with the differential output held at {ends[0]:+g} and {ends[1]:+g} V: the lesser "
+            "VDS - Vdsat (mV)", "of the two ends beside the one at zero, at zero / at the ends, and the number of "
+            f"points under the {STACK_FLOOR * 1e3:g} mV floor:",
+            "point              " + "  ".join(f"{n:>11}" for n in STACK),
+            "-----------------  " + "  ".join("-" * 11 for _ in STACK)]
+    for i, p in enumerate(points):
+        cells = [f"{margins[n][i] * 1e3:5.0f}/{at_ends[n][i] * 1e3:5.0f}" for n in STACK]
+        out.append(f"{_label(p):<17}  " + "  ".join(f"{c:>11}" for c in cells))
+    short = [(_label(p), n, at_ends[n][i]) for i, p in enumerate(points) for n in STACK
+             if p["vdd"] == low_vdd and at_ends[n][i] < STACK_FLOOR]
+    out.append(f"At the {low_vdd:g} V points, devices under {STACK_FLOOR * 1e3:g} mV at the step's ends: "
+               + (", ".join(f"{n} {m * 1e3:.0f} mV at {lab}" for lab, n, m in short) if short else "none"))
     text = "\n".join(out)
     _write_dc(folder, points, names, margins, ratios, cm, text)
-    summary = {"generator": "liagm dc", "design_ratio": ratio0,
-               "points": [{"point": _label(p), "i5_i3_over_design": ratios[i], "out_cm_mv": cm[i],
+    summary = {"generator": "liagm dc", "design_ratio": ratio0, "ends_v": list(ends),
+               "points": [{"point": _label(p), "corner": p["corner"], "temp": p["temp"], "vdd": p["vdd"],
+                           "i5_i3_over_design": ratios[i], "out_cm_mv": cm[i],
                            "idd_a": p["idd_a"], "below": [n for n in counted if margins[n][i] < 0],
-                           "margins": {n: margins[n][i] for n in names}} for i, p in enumerate(points)]}
+                           "margins": {n: margins[n][i] for n in names},
+                           "ends": {f"{vod:+g}": {n: {"vds": v["vds"], "vdsat": v["vdsat"]}
+                                                   for n, v in stack[(p["corner"], p["temp"], p["vdd"])][vod].items()}
+                                    for vod in ends}}
+                          for i, p in enumerate(points)]}
     (folder / "dc.json").write_text(json.dumps(summary, indent=1) + "\n")
     return {"points": points, "margins": margins, "ratios": ratios, "cm_mv": cm, "starved": starved,
-            "design_ratio": ratio0, "text": text}
+            "design_ratio": ratio0, "at_ends": at_ends, "stack_short": short, "text": text}
 
 
 def _write_dc(folder: Path, points, names, margins, ratios, cm, text):

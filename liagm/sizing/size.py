@@ -30,12 +30,14 @@ FIGURES = {
 CURRENT = (
     ("M0 M1P M1N",                                         "pair current",          "variable.pair_ua"),
     ("M3P M3N",                                            "pair load",             "choice.load_share"),
-    ("M4P M4N",                                            "slow CM sink",          "choice.load_share choice.fast_share"),
-    ("M4CP M4CN",                                          "fast CM sink",          "choice.fast_share"),
+    ("M2P M2N",                                            "bleed",                 "choice.load_share choice.bleed_share"),
+    ("M4P M4N",                                            "CM sink",               "choice.load_share choice.bleed_share"),
     ("M5P M5N M6P M6N M7P M7N M8P M8N",                    "output branch",         "variable.stage2_ua"),
-    ("MSA1 MSA2 MSA3 MSB1 MSB2 MSB3 MTA MTB MLS MLR MLRF", "CM sense",              "choice.sense_tail_ua"),
-    ("MLM M4D",                                            "slow CM mirror",        "choice.slow_mirror"),
-    ("MLF M4CD",                                           "fast CM mirror",        "choice.fast_mirror"),
+    ("MFP MFN MKP MKN",                                    "sense follower",        "choice.follow_ua"),
+    ("MFR MKR",                                            "reference follower",    "choice.follow_ua choice.follow_ratio"),
+    ("MSA MSB MTS",                                        "CM amplifier",          "choice.sense_tail_ua"),
+    ("MPA MPB MCA MCB MNA MNB",                            "CM amplifier folding",  "choice.fold_ua choice.sense_tail_ua"),
+    ("MB4 M2D",                                            "bleed reference",       "choice.bleed_ua"),
     ("MB1",                                                "bias reference",        "variable.ibias_ua"),
     ("MB2 MB3 MBP MBD MBQ MBN",                            "bias branch",           "choice.branch_ua"),
     ("M1R",                                                "replica of M1P",        "choice.replica_pair"),
@@ -113,14 +115,14 @@ def _identity(spec: Spec, device: str) -> str:
     return f"{device} (group {GROUP_OF[device]}, {role} by {' and '.join(_knob(spec, k) for k in _knobs(device))})"
 
 
-def _density(device: str) -> tuple:
-    """Group whose gm_id sets the device's current per finger, and the
-    family reference that carries it."""
+def _density(device: str) -> str:
+    """Group whose gm_id sets the device's current per finger: that of its
+    family's reference, or of the device a replica copies."""
     original = REPLICAS.get(device, device)
     for ref, members in first_pass.FAMILIES:
         if original == ref or original in members:
-            return GROUP_OF[ref], ref
-    return GROUP_OF[device], device
+            return GROUP_OF[ref]
+    return GROUP_OF[device]
 
 
 def _number(text: str) -> float:
@@ -150,8 +152,7 @@ def explain(spec: Spec, message: str) -> str:
 
     device = origin["device"]
     where = f" at {origin['where']}" if origin["where"] else ""
-    group, ref = _density(device)
-    through = f", which sets {device}'s gate voltage through {ref}" if group != GROUP_OF[device] else ""
+    group = _density(device)
     gm_id = f"group.{group}.gm_id (now {spec.groups[group].gm_id:g})"
     knobs = " and ".join(_knobs(device))
     # fingers are rounded from the current, so the current per finger follows
@@ -164,10 +165,10 @@ def explain(spec: Spec, message: str) -> str:
         span = f"the table's range ({low * 1e6:.3g} to {high * 1e6:.3g} uA {found['at']})"
         if value < low:
             return (f"{_identity(spec, device)} needs {value * 1e6:.3g} uA per finger{where}, below {span}: "
-                    f"lower {gm_id} for more current per finger{through}{aside}")
+                    f"lower {gm_id} for more current per finger{aside}")
         if value > high:
             return (f"{_identity(spec, device)} needs {value * 1e6:.3g} uA per finger{where}, above {span}: "
-                    f"raise {gm_id} for less current per finger{through}{aside}")
+                    f"raise {gm_id} for less current per finger{aside}")
 
     found = GM_RANGE.fullmatch(origin["rest"])
     if found:
@@ -175,13 +176,13 @@ def explain(spec: Spec, message: str) -> str:
         span = f"the {found['grid']} ({found['low']} to {found['high']} /V {found['at']})"
         if value > high:
             return (f"{_identity(spec, device)} works at gm/ID {value:.4g} /V{where}, above {span}: "
-                    f"lower {gm_id}{through}")
+                    f"lower {gm_id}")
         if value < low:
             return (f"{_identity(spec, device)} works at gm/ID {value:.4g} /V{where}, below {span}: "
-                    f"raise {gm_id}{through}")
+                    f"raise {gm_id}")
 
     if VGS_OFF.match(origin["rest"]):
-        return f"{_identity(spec, device)}{where}: {origin['model']}: {origin['rest']}; its density is {gm_id}{through}"
+        return f"{_identity(spec, device)}{where}: {origin['model']}: {origin['rest']}; its density is {gm_id}"
     return message
 
 
@@ -230,18 +231,6 @@ def bound_line(rec: dict) -> str:
 # -----------------------------------------------------------------------------
 # Record
 # -----------------------------------------------------------------------------
-def _resistor_geometry(kit, ohms: float) -> tuple:
-    """Narrowest width of the kit's list whose length is at least twice the
-    width and above the minimum."""
-    res = kit.resistor
-    for w in res.widths_um:
-        l = res.length_um(ohms, w)
-        if l >= max(res.l_min_um, 2 * w):
-            return w, round(l, 3)
-    w = res.widths_um[-1]
-    return w, round(max(res.length_um(ohms, w), res.l_min_um), 3)
-
-
 def record(spec: Spec, result: dict, command: str) -> dict:
     kit = kitmod.get(spec.kit)
     sizes = result["sizes"]
@@ -261,7 +250,7 @@ def record(spec: Spec, result: dict, command: str) -> dict:
         })
     resistors = []
     for name, plus, minus, role in RESISTORS:
-        w, l = _resistor_geometry(kit, sizes.ohms[name])
+        w, l = kit.resistor.geometry(sizes.ohms[name])
         resistors.append({"name": name, "role": role, "plus": plus, "minus": minus, "model": kit.resistor.model,
                           "ohms": round(sizes.ohms[name], 2), "w_um": w, "l_um": l})
     side = round(kit.mim.side_um(sizes.cc_f), 3)
@@ -273,7 +262,9 @@ def record(spec: Spec, result: dict, command: str) -> dict:
         row = {"corner": corner, "temp": temp, "vdd": vdd, "a1": round(f.a1, 3),
                "cm_ugf": round(f.cm_ugf_hz * 1e-6, 3), "cm_gain": round(f.cm_gain_db, 2),
                "cm_ugf_held": round(f.cm_ugf_held_hz * 1e-6, 3), "cm_pm_held": round(f.cm_pm_held_deg, 3),
-               "cm_poles_mhz": {k: round(v * 1e-6, 3) for k, v in f.cm_poles_hz.items()}}
+               "cm_poles_mhz": {k: round(v * 1e-6, 3) for k, v in f.cm_poles_hz.items()},
+               "cm_ends": {"vod_v": f.cm_swing["vod_v"], "gain": round(f.cm_swing["gain_db"], 2),
+                           "ugf": round(f.cm_swing["ugf_hz"] * 1e-6, 3), "pm": round(f.cm_swing["pm_deg"], 3)}}
         for target, (attr, scale) in FIGURES.items():
             row[target] = round(getattr(f, attr) * scale, 4)
         row["flags"] = f.point.flags
@@ -350,13 +341,16 @@ def points_table(rec: dict) -> str:
 
 
 def cm_poles_table(rec: dict) -> str:
-    lines = ["point              DR MHz  DF MHz  G4 MHz  G4C MHz  held: ugf MHz  pm deg",
-             "-----------------  ------  ------  ------  -------  -------------  ------"]
+    lines = ["point              FP MHz  CMS MHz  FA MHz  DB MHz  G4 MHz  zero MHz  held: ugf MHz  pm deg  "
+             "ends: CM dB  ugf MHz  pm deg",
+             "-----------------  ------  -------  ------  ------  ------  --------  -------------  ------  "
+             "-----------  -------  ------"]
     for p in rec["points"]:
         label = first_pass._label((p["corner"], p["temp"], p["vdd"]))
-        q = p["cm_poles_mhz"]
-        lines.append(f"{label:<17}  {q['DR']:6.1f}  {q['DF']:6.1f}  {q['G4']:6.3f}  {q['G4C']:7.1f}  "
-                     f"{p['cm_ugf_held']:13.1f}  {p['cm_pm_held']:6.1f}")
+        q, e = p["cm_poles_mhz"], p["cm_ends"]
+        lines.append(f"{label:<17}  {q['FP']:6.1f}  {q['CMS']:7.1f}  {q['FA']:6.1f}  {q['DB']:6.1f}  {q['G4']:6.1f}  "
+                     f"{q['zero']:8.2f}  {p['cm_ugf_held']:13.1f}  {p['cm_pm_held']:6.1f}  "
+                     f"{e['gain']:11.1f}  {e['ugf']:7.1f}  {e['pm']:6.1f}")
     return "\n".join(lines)
 
 
@@ -389,8 +383,8 @@ def size(spec: Spec, out: Path, tables: Path, vdd: float, beta, cload, command: 
     log("Predicted figures per point (CM: the CM loop broken at the outputs):")
     log(points_table(rec))
     log("")
-    log("Inner poles of the CM loop per point (G4 with its capacitor), and the CM loop without the")
-    log("second path, as with the summing-node CM held:")
+    log("Inner poles and zero of the CM loop per point, the CM loop without the second path, as with")
+    log("the summing-node CM held, and the CM loop with the output held at the step's ends:")
     log(cm_poles_table(rec))
 
     path = netlist.write(out)

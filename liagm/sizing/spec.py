@@ -20,24 +20,26 @@ def read_toml(path: Path, what: str, error=SpecError) -> dict:
     return _read_toml(path, what, error)
 
 
-GROUPS  = ("pair", "source", "load", "sink", "cascode_n", "cascode_p", "bias_n", "sense", "sense_load",
-           "cm_ref", "cm_fast", "sense_fast", "startup_n", "startup_p", "cap")
+GROUPS  = ("pair", "source", "load", "sink", "cm_sink", "cascode_n", "cascode_p", "bias_n", "follower", "sense", "fold_p",
+           "fold_n", "startup_n", "startup_p", "cap")
 TARGETS = ("a0", "ugf", "pm", "noise", "settle", "idd", "cm_error", "cm_pm")
 VARIABLES = ("pair_ua", "stage2_ua", "cc_pf", "ibias_ua")
 CHOICES = {
     "load_share":    float,
+    "bleed_share":   float,
     "vsd_pair_v":    float,
     "vds_m5_v":      float,
     "vsd_m8_v":      float,
+    "deg_m2_v":      float,
     "deg_m4_v":      float,
-    "deg_m4c_v":     float,
-    "fast_share":    float,
+    "bleed_ua":      float,
     "sense_tail_ua": float,
-    "slow_mirror":   float,
-    "slow_trim":     float,
-    "fast_mirror":   float,
-    "cm_cap_pf":     float,
-    "cm_cap_ohms":   float,
+    "fold_ua":       float,
+    "zero_pf":       float,
+    "zero_ohms":     float,
+    "follow_ua":     float,
+    "follow_ratio":  int,
+    "avg_kohms":     float,
     "replica_pair":  int,
     "replica_load":  int,
     "branch_ua":     float,
@@ -185,7 +187,7 @@ def load(path: Path | str, root: Path | None = None) -> Spec:
     for key, value in choice.items():
         if value <= 0:
             raise SpecError(f"{where}: choice.{key} = {value!r} must be above zero")
-    for key in ("load_share", "fast_share"):
+    for key in ("load_share", "bleed_share"):
         if choice[key] >= 1:
             raise SpecError(f"{where}: choice.{key} = {choice[key]!r} must be below 1")
 

@@ -14,8 +14,8 @@ Bvbnc   VBNC   VSS    V = 0.70 * V(VDD, VSS)
 Bxp     XP     VSS    V = 0.45 * V(VDD, VSS)
 Bxn     XN     VSS    V = 0.45 * V(VDD, VSS)
 Btail   TAIL   VSS    V = 0.70 * V(VDD, VSS)
-Bg4     G4     VSS    V = 0.65 * V(VDD, VSS)
-Bg4c    G4C    VSS    V = 0.55 * V(VDD, VSS)
+Bg2     G2     VSS    V = 0.65 * V(VDD, VSS)
+Bg4     G4     VSS    V = 0.55 * V(VDD, VSS)
 Bvicm   VICM   VSS    V = 0.35 * V(VDD, VSS)
 Bop     DP     VSS    V = V(VOCM, VSS) + 50 * V(INP, INN) + 1e-4 * V(VDD, VSS)
 Bon     DN     VSS    V = V(VOCM, VSS) - 50 * V(INP, INN)
