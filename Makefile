@@ -29,7 +29,7 @@ all: check signoff
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BOOT) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test,check]'
+	$(VENV)/bin/pip install --quiet -e '.[test,check,plot]'
 	touch $@
 
 # -----------------------------------------------------------------------------

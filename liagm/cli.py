@@ -110,6 +110,21 @@ def _startup(args) -> int:
     return 0 if result["passed"] else 1
 
 
+def _cmswing(args) -> int:
+    from liagm.bench import cmswing
+    folder = Path(args.folder)
+    command = " ".join(["liagm cmswing", args.folder, "--csv", args.csv]
+                       + (["--png", args.png] if args.png else []) + (["--before", args.before] if args.before else []))
+    rows = cmswing.sweep(folder / "ra_cl.spice", folder / "cmswing", jobs=args.jobs)
+    cmswing.write_csv(rows, Path(args.csv), command, args.note or "")
+    print(f"cmswing: wrote {args.csv}")
+    if args.png:
+        before = cmswing.read_csv(Path(args.before)) if args.before else None
+        cmswing.plot(rows, Path(args.png), before)
+        print(f"cmswing: wrote {args.png}")
+    return 0
+
+
 def _capacitance(text: str) -> float:
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     value = text.strip().lower()
@@ -181,6 +196,15 @@ def main(argv=None) -> int:
     p.add_argument("folder")
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     p.set_defaults(fn=_startup)
+
+    p = sub.add_parser("cmswing", help="CM loop and output CM error against the held differential output")
+    p.add_argument("folder")
+    p.add_argument("--csv", required=True, help="the table it writes")
+    p.add_argument("--png", help="the plot it writes")
+    p.add_argument("--before", help="an earlier table, dashed in the plot")
+    p.add_argument("--note", help="a line for the table's head, such as the commit of the netlist")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.set_defaults(fn=_cmswing)
 
     p = sub.add_parser("check-layout", help="guard ring and centroid of an input pair")
     p.add_argument("gds")
