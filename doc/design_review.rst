@@ -614,7 +614,8 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
      - medium
      - RCG = 600 Ω in series with CG4; the margin it costs is in the loop
        bench's figures.
-     - the powerup bench at ten runs; open as row 46
+     - the powerup bench at ten runs; open as row 46. Issue 24 removed
+       the slow path, CG4 and RCG (section 7)
    * - 36
      - sense split off balance
      - Rounding gave one finger on the output side of each sense half and
@@ -623,7 +624,9 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
      - high
      - The first pass gives the output side an even count and each VOCM
        half half of it.
-     - test_the_sense_halves_match_its_output_side
+     - test_the_sense_halves_match_its_output_side, until issue 24
+       replaced the split sense; its successor is
+       test_the_cm_amplifier_halves_match
    * - 37
      - pfet loads at ff/125 °C
      - MLR carries DR at a VSD of only about 0.12 V at ff/125 °C/1.32 V, so
@@ -633,7 +636,8 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
      - Loads at gm/ID 16, and MLM's fingers trimmed to 0.93 of their design
        count (slow_trim), which centers the offset: the ol bench gives -7.5
        to +19.2 mV at 27 points.
-     - row cm_error on the ol bench at 27 points
+     - row cm_error on the ol bench at 27 points; issue 24 removed the
+       loads and the trim (-5.4 to -0.9 mV after, section 7)
    * - 38
      - offset under mismatch
      - With one finger of M4D and a 2/1/1 sense the output CM spread by
@@ -655,7 +659,8 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
      - medium
      - None yet: a lower load VSG costs accuracy at ff/125 °C (row 37), a
        smaller sense costs mismatch (row 38).
-     - listed miss of issue 17; the first pass's DC table
+     - listed miss of issue 17; the first pass's DC table. Issue 24
+       removed these devices; the new sense's least room is row 75
    * - 40
      - CM tail of a step
      - A 0.8 V differential step moves the output CM by tens of mV (class-A
@@ -663,7 +668,8 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
        it over about 1 us; 12 of 27 points print the whole 60 ns window.
      - high
      - Open (issue 11): a larger fast share or a class-AB output.
-     - ``ra_cl:spec:settle/schematic``
+     - ``ra_cl:spec:settle/schematic``; issue 24 removed the slow and
+       fast paths, and what remains is row 61
    * - 41
      - start-up current
      - MSU pulls VBP to VSS, so until VBNC rises every VBP-driven pfet
@@ -701,7 +707,7 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
        reviewer's 40-seed pair run; a 90/10 split would cost 1.10 times.
      - medium
      - Not tried: the fast half's pole at DF would fall about five times.
-     - open
+     - closed by removal: issue 24 has one CM path (section 7)
    * - 46
      - RCG's role (reviewer)
      - RCG is 0.8 % of CG4's impedance at 0.25 MHz, so it cannot be the
@@ -709,7 +715,7 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
        the fast sink is saturated may be.
      - medium
      - Open: reproduce row 35 and name its mechanism.
-     - open
+     - closed by removal: issue 24 removed CG4 and RCG (section 7)
    * - 47
      - positive CM path over PVT (reviewer)
      - M0's VSD is about 0.19 V at ss/-40 °C/1.08 V, so its gds is larger
@@ -733,7 +739,8 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
        error.
      - medium
      - Agreed; seen as row 40.
-     - ``ra_cl:spec:settle/schematic``
+     - ``ra_cl:spec:settle/schematic``; issue 24 removed G4's
+       capacitor, and RZ with CZ now sets the amplifier's zero
    * - 50
      - noise and current of the change (reviewer)
      - The fast sink adds noise and the start-up and sense add current.
@@ -752,7 +759,10 @@ signoff/ra_cl.toml`` on the schematic (doc/benches.md section 3).
      - None yet; the ol bench is the figure for row cm_error.
      - open: issue 18 did not touch the offset model. On the design of
        commit 7820a0b the first pass gives +0.7 to +12.6 mV and the ol
-       bench -7.4 to +19.4 mV, 18.6 mV apart at ss/-40 °C/1.32 V
+       bench -7.4 to +19.4 mV, 18.6 mV apart at ss/-40 °C/1.32 V. After
+       issue 24 the first pass gives -1.0 to -0.6 mV and the ol bench -5.4
+       to -0.9 mV, 4.6 mV apart at ss/125 °C/1.08 V, where MCA is out of
+       saturation (row 75)
 
 6. Fifth round: junctions and the crossover model
 =================================================
@@ -803,7 +813,8 @@ figure named "loop bench", "ol bench" or "step bench" comes from
      - high
      - slow_trim 0.96, so MLM is 25 again. The cause, the step's CM tail
        beyond the fast sink's range, stays open with row 40.
-     - the step bench at 27 points; ``ra_cl:spec:settle/schematic``
+     - the step bench at 27 points; ``ra_cl:spec:settle/schematic``.
+       Issue 24 removed MLM and its trim (rows 61 and 66 to 68)
    * - 54
      - swing read from one noisy step
      - At ff/-40 °C/1.32 V row swing read 0.036 Vpp on an intermediate
@@ -854,3 +865,362 @@ figure named "loop bench", "ol bench" or "step bench" comes from
      - None yet; row cm_pm holds. The pair's n-well will add to TAIL after
        extraction (row 47).
      - row cm_pm at 27 points; test_the_second_cm_path_costs_margin
+
+7. Sixth round: the linear CM sense
+===================================
+
+Issue 24 replaced the CM sense. Rows 59 to 65 are the findings of the
+fourth round of the plan's review ("Design review of the liagm plan",
+fourth round), held on the design of commit 71d0503; their failing cases
+are those of that round, and the figures before the change were measured
+again here with the project's decks (``liagm cmswing`` of build/ra_cl at
+71d0503, and the loop and ol benches with the servo holding ``vtarget``
+at 0 and +0.4 V, run by liagm/bench/run.py). Rows 66 to 79 came from the
+runs made while choosing and sizing the new sense (``liagm size`` on spec
+variants, the loop, ol and step benches on their netlists, and
+``signoff run signoff/ra_cl.toml --only spec``). Rows 80 onward came from
+one fresh reviewer who was given only the specification and the changed
+plan (doc/sizing.md section 1) and worked by hand calculation. A figure
+named "after" comes from the ``signoff run signoff/ra_cl.toml --only
+spec`` of the final design (doc/benches.md section 3.1). No limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 59
+     - CM sense saturates with the signal
+     - With the output held at +0.4 V the native sense pairs were steered
+       off: CM loop gain 66.3 to 37.5 dB and cm_pm 51.9° to 3.2° at
+       tt/27 °C/1.2 V, 65.0 to 31.1 dB and 55.2° to -40.8° at
+       ss/-40 °C/1.08 V (loop bench, 71d0503).
+     - high
+     - Native source followers on SNSP and SNSN, a 50 kΩ mean between
+       them, and one folded-cascode amplifier against a matched reference
+       follower on VOCM ("First-pass sizing of ra_cl", section 1.2). After:
+       84.4 dB and 52.9° at rest, 87.6 dB and 54.8° at +0.4 V (tt/27 °C/1.2
+       V); 78.7 dB and 50.3°, 75.9 dB and 52.3° (ss/-40 °C/1.08 V).
+     - closed: row cm_pm_swing at 54 values, least 51.33°
+       (ss/-40 °C/1.32 V, -0.4 V); doc/figures/cm_swing.png
+   * - 60
+     - CM error at full-scale output
+     - Output CM error with the output held at +0.4 V: -47.6 mV at
+       tt/27 °C/1.2 V, -99.6 mV at ss/-40 °C/1.08 V, +106.3 mV at
+       ff/125 °C/1.32 V (ol bench, 71d0503).
+     - high
+     - As row 59. After: -5.5, -6.4 and -5.6 mV at the same three points;
+       the followers' second-order term lowers the sensed mean by a few
+       millivolts at the ends (row 74).
+     - closed: row cm_error_swing at 54 values, -8.8 to -5.1 mV
+   * - 61
+     - settling hangs on the CM offset
+     - 33 of 40 mismatch samples over 15 ns at tt/27 °C/1.2 V, and 13 of
+       27 points over on the schematic, 9 of them for the whole 60 ns
+       window (``signoff run --only spec``, 71d0503).
+     - high
+     - The MLM trim went with the old sense. After: settle_mc 2 of 40
+       samples over (10.44 to 19.12 ns), settle 12 of 27 points over
+       (9.25 to 24.83 ns), none for the whole window. The points that
+       still miss are the nine at 125 °C and the three at 27 °C/1.08 V:
+       class-A slewing of the 0.8 V step dips the output CM by about
+       120 mV; at five of them a device of the output stack is out of
+       saturation at the step's peak (stack_margin_mv -39.5 to -0.6 mV,
+       row 80), and at ff/125 °C the crossover is lowest (88.3 and
+       95.4 MHz).
+     - improved, open (issue 11): ``ra_cl:spec:settle/schematic``,
+       ``ra_cl:spec:settle_mc/schematic``
+   * - 62
+     - output-stack headroom at the step's ends
+     - a0 with the output held at +0.4 V: 50.08 dB at tt/27 °C/1.08 V and
+       42.18 dB at tt/125 °C/1.08 V (ol bench, 71d0503).
+     - medium
+     - M6 at gm/ID 18, M5 at a VDS of 0.17 V, M7 at gm/ID 14 and L 1.2 um;
+       M8 keeps its 0.20 V. ``liagm dc`` prints each device's margin at the
+       step's ends beside the one at zero, and the step bench's post prints
+       the least margin at the step's peaks (stack_margin_mv). After: a0 at
+       +0.4 V 55.37 and 48.78 dB at the same points. At -40 and 27 °C every
+       device keeps 50 mV but M8 at ff/-40 °C/1.08 V (49 mV) and
+       ff/27 °C/1.08 V (38 mV); at 125 °C M6 keeps 30 to 55 mV, M7 1 to
+       18 mV and M8 21 to 65 mV. At 125 °C a pfet does not come below
+       about 0.12 V of Vdsat at a width this block carries.
+     - partly met, listed miss (issue 11): "First-pass sizing of ra_cl",
+       sections 1.5 and 5; tests/test_measure.py (stack margin)
+   * - 63
+     - sizing at every bound
+     - The first pass ends with the pair at 450 uA, stage 2 at 186 uA and
+       Cc at 0.05 pF, each at its bound.
+     - medium
+     - None here: the same three bounds hold after the change
+       (sizing.json at_bound). The refine is issue 11.
+     - open (issue 11)
+   * - 64
+     - area over the stretch row
+     - Gate area 0.0221 mm² at 71d0503 (sum of W·L·fingers of
+       sizing.json).
+     - medium
+     - None here. After: 0.0205 mm² of gate, CZ's 10 pF MOS capacitor
+       included; the MIM, resistors, wells and routing come with the
+       layout.
+     - open (issues 11 and 12)
+   * - 65
+     - VICM drive
+     - 51 kΩ out of VICM at tt/27 °C/1.2 V; no bench loads the pin.
+     - medium
+     - The ol bench prints zvicm_kohm at 100 kHz: 51.48 kΩ at
+       tt/27 °C/1.2 V against 54.4 kΩ by hand from the replica's gm and
+       gds. doc/benches.md section 5 states what a parent that resets its
+       summing nodes to VICM must add. A bench under a switched load was
+       not built.
+     - test_vicm_impedance_agrees_with_the_replica_by_hand (15 %); open:
+       the switched-load bench
+   * - 66
+     - averaged outputs: the resistors' plates
+     - res_high_po pair (2 MΩ each) from SNSP and SNSN to CMS with a 50 fF
+       MIM across each: the plates put about 37 fF on CMS at each end, so
+       a fast CM move reaches CMS at 0.51 of its DC share and the rest over
+       130 ns. settle over at 24 of 27 points (9 at the whole window) and at
+       40 of 40 samples; a0 1.5 dB lower at tt/27 °C/1.2 V (scratch sizing
+       of this change, signoff run --only spec).
+     - high
+     - Rejected for the followers of row 59.
+     - "First-pass sizing of ra_cl", section 1.2
+   * - 67
+     - degenerated pairs: tail mismatch
+     - Two native pairs, each degenerated between two tails to ±0.3 V: the
+       tails' current mismatch reaches the output CM times the linear
+       range, about 13 mV a tail at σ(I)/I 4.4 %; with longer tails at
+       ss/-40 °C/1.08 V the pairs ran out of tail and the loop settled
+       190 mV low (scratch sizing, ol bench).
+     - high
+     - Rejected.
+     - "First-pass sizing of ra_cl", section 1.2
+   * - 68
+     - five-transistor amplifier into G4
+     - With a simple mirror-loaded amplifier driving G4 the CM loop
+       latched at ff/125 °C/1.32 V: output CM +217 mV (scratch sizing, ol
+       bench). G4's range did not reach M4's gate there.
+     - high
+     - A folded-cascode amplifier, whose output range spans the NMOS
+       mirror's VGS to VBPC.
+     - row cm_error at 27 points (-5.4 to -0.9 mV); the powerup bench at
+       ten runs
+   * - 69
+     - the bleed sized at its own VDS
+     - Sized at the member's own VDS like the other families, the bleed
+       came out 7 % strong, about 20 uA over its 286 uA, and M4 (69 uA by
+       design) lost that much of its own (``liagm size``, opcheck).
+     - high
+     - The bleed is sized from M2D by its current ratio
+       (first_pass.DEGENERATED).
+     - ``liagm opcheck build/ra_cl`` with no miss and an empty known-miss
+       list
+   * - 70
+     - passives at their nominal value over corners
+     - The first pass read every resistor and the Miller capacitor at
+       their nominal value at every corner, while the kit moves
+       res_high_po's sheet and the MIM's density by corner.
+     - medium
+     - at_rescap scales each resistor and Cc by the corner's data (kit.py's
+       copy of the corner files).
+     - test_passives_at_a_corner_agree_with_the_corner_files,
+       test_at_rescap_moves_the_resistors_and_the_miller_capacitor_as_the_corner_does,
+       test_the_corner_data_match_the_corner_files
+   * - 71
+     - first-pass CM model with the summing nodes held
+     - At tt/27 °C/1.2 V the first pass puts the held CM margin 5.3° above
+       the bench (69.3 against 64.0°); its phase falls behind the bench's
+       by about 4° at 20 MHz and 10° at 50 MHz. The margin with the nodes
+       floating holds within 3°.
+     - low
+     - None yet: the lag is not carried by a modelled node.
+     - test_first_pass_held_cm_loop_holds_against_the_loop_bench_at_tt
+       (listed miss)
+   * - 72
+     - first-pass differential margin at ff/125 °C/1.08 V
+     - The first pass puts the margin 2.6° above the loop bench there
+       (70.9 against 68.3°) while its crossover holds within 0.2 %; before
+       the change it was 0.5° below.
+     - low
+     - None yet.
+     - test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners[ff_hot]
+       (listed miss)
+   * - 73
+     - differential margin at the fast corner
+     - Row pm: least 57.98° and 5 points under before, 56.63°
+       (ss/-40 °C/1.32 V) and 9 points under after; ugf there 155.6 to
+       156.7 MHz.
+     - medium
+     - None here. The output stack's change (M6 at gm/ID 18, M7 at L
+       1.2 um) and the lighter output load (the followers' gates instead of
+       the sense pairs) moved the non-dominant poles; the share of each was
+       not isolated. The crossover spread is the refine's.
+     - ``ra_cl:spec:pm/schematic`` (issue 11)
+   * - 74
+     - followers' second-order CM term
+     - The followers' VGS moves with their current, so the sensed mean
+       falls by a few millivolts at the ends: the output CM moves from
+       -5.4 to -8.8 mV at worst between zero and ±0.4 V.
+     - low
+     - None: within row cm_error_swing with 16 mV to spare.
+     - row cm_error_swing at 54 values
+   * - 75
+     - the amplifier's output cascode at 1.08 V
+     - MCA is out of saturation at six of the nine 1.08 V points (tt/27
+       and 125 °C, ss/-40, 27 and 125 °C, ff/125 °C), worst -84 mV at
+       ss/125 °C/1.08 V, where G4 sits near the top of the folded cascode's
+       range (``liagm dc build/ra_cl``).
+     - medium
+     - None yet: the amplifier's gain falls there, and row cm_error holds
+       (-5.4 mV at ss/125 °C/1.08 V). A lower VBPC or an M4 with a lower
+       VGS would give it room.
+     - listed miss (issue 11): "First-pass sizing of ra_cl", section 5
+   * - 76
+     - VICM tolerance
+     - The spread of VICM over the 40 seeds rose from 14.82 to 17.52 mV:
+       the new devices shift which values the seeds draw for the replica.
+       The tolerance fell from ±10.1 to ±2.4 mV (``liagm vicm build/ra_cl
+       --jobs 7``).
+     - medium
+     - None yet; the window itself is unchanged within 0.4 mV.
+     - ``liagm:bench:vicm_tolerance``;
+       test_replica_offset_agrees_with_its_devices_mismatch (listed miss)
+   * - 77
+     - CM offset under mismatch
+     - Row cm_error_mc: σ 8.24 mV over the 40 samples, -14.9 to +14.6 mV
+       (-18.7 to +12.9 mV before).
+     - low
+     - None: met with 10 mV to spare. The followers and the sense pair are
+       natives, whose VT mismatch is the largest of the kit's devices.
+     - row cm_error_mc
+   * - 78
+     - noise and current of the change
+     - The followers, the reference follower, the amplifier and the bleed
+       reference add current and noise sources.
+     - low
+     - Row idd: 1.485 mA at ff/125 °C/1.2 V (1.472 before). Row noise:
+       13.07 nV/√Hz at ff/125 °C/1.08 V, 4 points over (12.95, 3 points
+       before).
+     - rows idd and noise at 27 points
+   * - 79
+     - high-ohmic poly for the mean
+     - res_xhigh_po for RAP and RAN would have cut their area, but the
+       kit's model of it stopped ngspice's gmin stepping with an error in
+       its B-source.
+     - low
+     - res_high_po at 50 kΩ (49 um long).
+     - the netlist (RAP, RAN)
+   * - 80
+     - transient headroom at the step's peak (reviewer R2)
+     - The reviewer found that at 60° to 65° of margin a two-pole loop
+       overshoots 19 to 35 mV a side, more than M7's 1 to 18 mV at
+       125 °C/1.08 V, so DC margins at ±0.4 V cannot show whether a
+       device leaves saturation while settling (hand). The step post's
+       stack_margin_mv, run on the step folders of section 3.1's
+       ``signoff run``, confirms it: -39.5 to -0.6 mV at tt/27 and
+       125 °C/1.08 V, ss/-40, 27 and 125 °C/1.08 V and ss/125 °C/1.2 V.
+     - high
+     - None yet: the step post prints the margin at the step's peak at
+       every point (doc/benches.md section 3.1). Room in the p stack (M8
+       keeps 21 to 65 mV at 125 °C) or a class-AB output is the refine's.
+     - open (issue 11): ``ra_cl:spec:settle/schematic``;
+       tests/test_measure.py (stack margin on an ideal step)
+   * - 81
+     - settle cause not named in the plan (reviewer R1)
+     - The plan chose the sense that still misses settle at 12 of 27
+       points and 2 of 40 samples; its CMS pole (0.22 to 0.29 ns) is too
+       fast to explain that (hand).
+     - high
+     - Agreed that the sense's lag is not the cause. The misses are
+       classified in doc/benches.md section 3.1: output stack out of
+       saturation at the step's peak at five points (row 80), the lowest
+       differential crossover at ff/125 °C, and the CM dip of the class-A
+       slew at all of them.
+     - open (issue 11): ``ra_cl:spec:settle/schematic``,
+       ``ra_cl:spec:settle_mc/schematic``
+   * - 82
+     - G4's upper bound (reviewer R3)
+     - G4 is bounded above by about VBPC plus MCA's threshold, 0.78 to
+       0.83 V at 1.08 V (hand); the plan said G4 stayed inside the range
+       while MCA is out of saturation at six 1.08 V points.
+     - medium
+     - The plan's sentence now says that G4 sits high in the range and MCA
+       leaves saturation there ("First-pass sizing of ra_cl", section
+       1.2). The suggested fix, a gate bias for MCA and MCB of their own
+       0.15 V below VBPC, was not tried.
+     - open, as row 75 (issue 11)
+   * - 83
+     - CM offset budget (reviewer R4)
+     - For all 40 samples to pass with 95 % confidence σ must be at most
+       6.5 mV (hand, 20 000 trials); the reviewer's budget came to about
+       6.1 mV. The ol bench gives σ 8.24 mV and mean -2.87 mV over the 40
+       seeds (row cm_error_mc, all 40 inside): with a normal spread, a
+       draw of 40 other samples would put one outside ±25 mV with a
+       chance of about 15 % (hand).
+     - medium
+     - None yet. The reviewer's fix, a full-size reference pair of
+       followers on VOCM with its own mean, and interdigitated sinks, is
+       left to the refine; the row passes on its fixed seeds.
+     - row cm_error_mc (40 seeds); open (issue 11)
+   * - 84
+     - what the parent must supply (reviewer R5)
+     - VICM can sink only about MRS's current (about 2 uA, hand) through
+       about 51 kΩ, ten times less than a 1 GS/s front end moving its CM
+       by 10 mV a cycle draws (hand); the pin table states no VOCM
+       accuracy and no IBIAS value, temperature coefficient or order.
+     - medium
+     - doc/benches.md section 5 now states VICM's output impedance and
+       the buffer (below about 50 Ω) or decoupling (about 1 nF) a parent
+       adds, and the input CM tolerance (±2.4 mV). VOCM's accuracy, IBIAS
+       and VICM's largest sink current are not stated.
+     - open: a bench loading VICM with a switched capacitor (row 65)
+   * - 85
+     - the pair's VSD and the resistor corner (reviewer R6)
+     - RX·I3R sets the pair's VSD, so a high res_high_po corner takes VSD
+       from M0; the reviewer put M0 at about 0.19 V of VSD at
+       ss/-40 °C/1.08 V (hand). The specification's ss corner takes the
+       resistors high (ff low), and ``liagm dc`` and the benches include
+       those corner files while IBIAS stays at 10 uA. ``liagm dc`` gives
+       M0 129 to 133 mV of VDS - Vdsat at the three ss/1.08 V points, the
+       least of the 27.
+     - medium
+     - None: M0 keeps more than 50 mV at every point. The share of the
+       second CM path at that corner was not measured on its own.
+     - "First-pass sizing of ra_cl", section 5; open: the second path's
+       share (row 47)
+   * - 86
+     - IBIAS absent or late, CM wake through CZ (reviewer R7)
+     - With IBIAS at zero the start-up devices may hold the bias at a
+       current of their own, and if IBIAS comes after VDD every VBP pfet
+       sees VSG near VDD (hand, topology). CZ (10 pF) charged by the
+       amplifier's tail takes 0.3 to 0.8 us (hand).
+     - medium
+     - None yet. The powerup bench ramps VDD and IBIAS together (ten runs
+       hold) and was not run with IBIAS late or absent.
+     - open, with rows 41 and 48
+   * - 87
+     - M4's share misstated (reviewer R8)
+     - The plan called M4's 56 to 74 uA "about 6 %" of the pair's current;
+       it is about 16 % of the pair half's 444 uA (hand).
+     - low
+     - The plan's sentence now gives the three currents (444, 89 and
+       286 uA). The currents of every branch are in the device table
+       ("First-pass sizing of ra_cl", section 3), and row idd gives
+       1.485 mA at most.
+     - closed: row idd at 27 points
+   * - 88
+     - resistor mismatch turns signal into sensed CM (reviewer R9)
+     - A 1 % mismatch of RAP and RAN turns about 0.9 mV σ of the
+       differential output at the step's end into sensed CM (hand), which
+       no row tests under mismatch. The followers load each output with
+       about 5 fF against 1 pF (hand).
+     - low
+     - None yet: RAP and RAN are to be drawn in common centroid (issue
+       12). cm_error at ±0.4 V under mismatch was not run.
+     - open (issues 11 and 12)

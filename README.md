@@ -26,7 +26,8 @@ ra_cl itself is sized by `liagm size specs/ra_cl.toml --vdd 1.2 --beta 0.33
 --cload 1p` (`make ra_cl`): a first pass from the specification's rows and
 the tables, which writes build/ra_cl/sizing.json, renders the netlist
 build/ra_cl/ra_cl.spice (`liagm render build/ra_cl`), simulates its DC point
-at the 27 PVT points of the specification (`liagm dc build/ra_cl`) and holds
+at the 27 PVT points of the specification, with the differential output
+held at zero and at the step's ends (`liagm dc build/ra_cl`), and holds
 the tables' gm and ID against one ngspice .op at tt (`liagm opcheck
 build/ra_cl`, which fails on a miss above 5 % that is not on
 tests/cases/op_known_misses.toml). Every rendered netlist carries the
@@ -45,7 +46,11 @@ network of the specification around the block, with the supply, bias and DC
 network in benches/operating_point.inc. The input CM is tied to the block's
 VICM pin and only the differential DC loop is closed by a servo. The loop,
 step and swing benches write waveforms, and `python -m liagm.bench.post`
-prints their figures. `make vicm-tolerance` (`liagm vicm build/ra_cl`)
+prints their figures, the step bench's least output-stack margin at the
+step's peaks among them. `liagm cmswing build/ra_cl --csv FILE --png FILE`
+runs the loop bench's CM loop with the differential output held from -0.5
+to +0.5 V and plots CM loop gain at 10 Hz, crossover and margin against it
+(doc/figures/cm_swing.png). `make vicm-tolerance` (`liagm vicm build/ra_cl`)
 computes the input CM window and tolerance around VICM and runs ol and step
 at its ends. Two more benches, powerup.sp (power-up from 0 V at two
 ramps) and kick.sp (CM recovery after a charge kick into the outputs), are
@@ -95,7 +100,7 @@ gm/ID.
 
 On PATH: ngspice, Magic, Netgen, KLayout, and `signoff`; `PDK_ROOT` pointing
 at a tree that holds sky130A. From PyPI (installed by make): jinja2, gdstk,
-numpy, klayout, pytest.
+numpy, klayout, pytest, matplotlib (for the CM swing plot).
 
 ## Sign-off
 

@@ -50,10 +50,10 @@ vicm_v, vin_cm_v and vout_cm_v, the operating point it relies on.
 
 | deck | analysis | prints |
 |---|---|---|
-| ol.sp | .op; AC sweep 10 Hz to 10 GHz, 50 points a decade, from VD and then from VDD | a0_db (at 10 Hz), idd_ma, vocm_err_mv, vos_mv, psrr_db (at 1 kHz) |
+| ol.sp | .op; AC sweep 10 Hz to 10 GHz, 50 points a decade, from VD, then from VDD, then from a current into VICM | a0_db (at 10 Hz), idd_ma, vocm_err_mv, vos_mv, psrr_db (at 1 kHz), zvicm_kohm (at 100 kHz) |
 | loop.sp | four AC sweeps, 10 Hz to 10 GHz, 50 points a decade | ugf_mhz, pm_deg, cm_ugf_mhz, cm_pm_deg |
 | noise.sp | .noise of V(OUTP,OUTN) referred to Vdiff, 10 points a decade | vn_nv at 1 MHz, gain |
-| step.sp | transient to 181 ns, 20 ps largest step, reltol 1e-4 | tsettle_ns, tsettle_rise_ns, tsettle_fall_ns, window_ns, vin_cm_swing_mv |
+| step.sp | transient to 181 ns, 20 ps largest step, reltol 1e-4 | tsettle_ns, tsettle_rise_ns, tsettle_fall_ns, window_ns, vin_cm_swing_mv, stack_margin_mv |
 | swing.sp | DC sweep of vtarget from -1.4 to +1.4 V in 10 mV steps | vpp_diff |
 | powerup.sp | transient from 0 V, VDD and IBIAS ramped in tramp (1 us or 10 ns), 20 us | cm_err_end_mv, vicm_err_end_mv, cm_late_pp_mv, stuck (section 2.5) |
 | kick.sp | transient at the operating point, 50 uA into each output for 2 ns, 1 us | cm_peak_mv, cm_decay_ns, cm_late_pp_mv (section 2.5) |
@@ -111,6 +111,15 @@ window's end, or still drifts (the means of the last two 5 ns spans differ by
 more than a tenth of the band) prints the whole window (60 ns). tsettle_ns
 is the worse edge. The edges are found from the source's own waveform.
 
+stack_margin_mv is the least VDS - Vdsat of M5 to M8 of both sides while
+the output sits at either end of the step, from the rising edge to the
+run's end. The deck writes the supply and the stacks' inner nodes (N5P,
+N5N, N8P, N8N) beside the outputs, and each device's Vdsat comes from the
+.op that `liagm dc` ran at the same point with the output held at that
+end (build/ra_cl/dc.json, `--dc`). The post therefore needs dc.json of the
+netlist it measures, and it fails when the file, the point or the end is
+missing. The figure is printed beside the row's, not held to a limit.
+
 ### 2.3 Swing
 
 The servo holds V(OUTP,OUTN) at vtarget while vtarget is swept. The
@@ -127,7 +136,8 @@ a0_db is |V(OUTP,OUTN)/V(INP,INN)| at 10 Hz at the OTA's own pins, which
 the feedback network does not enter. psrr_db is that gain at 1 kHz over the
 OTA's own supply gain at 1 kHz, V(OUTP,OUTN) - A·V(INP,INN) per volt on VDD.
 vos_mv is V(INP,INN) at the .op, where the servo holds V(OUTP,OUTN) at
-zero. vocm_err_mv is the output CM less V(VOCM), and idd_ma the current
+zero. zvicm_kohm is |V(VICM)| at 100 kHz for a 1 A AC current into the
+VICM pin (Ivicm, zero at DC), with every other AC source off. vocm_err_mv is the output CM less V(VOCM), and idd_ma the current
 drawn from Vdd. Without mismatch the two halves are equal, so vos_mv is 0
 and psrr_db near 260 dB; rows offset and psrr are read under mismatch.
 
@@ -142,7 +152,7 @@ It opens at 15 us, and the summing nodes float for the last 5 us of the
 are averaged over the last 100 ns and compared with the ol bench at the same
 point, and cm_late_pp_mv is the output CM's peak-to-peak over the last
 2 us. A run holds when both errors are within 25 mV, the late peak-to-peak
-is at most 1 mV and no watched node (VBP, VBPC, VBNC, XP, XN, TAIL, G4, G4C,
+is at most 1 mV and no watched node (VBP, VBPC, VBNC, XP, XN, TAIL, G2, G4,
 SU, VICM, OUTP, OUTN) ends within 50 mV of a rail that its .op value is
 not that close to.
 
@@ -160,102 +170,141 @@ product code (liagm/bench/startup.py) with their own tests
 ### 3.1 Rows at the 27 points
 
 The table below gives each row's worst figure on the schematic, where it
-falls and its margin to the limit. It comes from the `signoff run
-signoff/ra_cl.toml` of `make signoff`, run in the working tree that became
-commit 7820a0b, on the netlist that `make ra_cl` renders (first-pass
-sizing, junctions drawn): 27 points per binding row (9 for idd, at 1.2 V)
-and 40 mismatch samples at tt/27 °C/1.2 V for the mismatch rows. The
-figures are those of build/signoff/ra_cl/spec/values.csv, and the run's
-last line was `SIGNOFF OPEN ra_cl (not signed off): 5 passed; open: spec;
-not applicable: lef, rebuilt, goals`. The `.ci/run` of a clean clone of
-commit 7820a0b (empty HOME, two cores) wrote the same values.csv line for
-line and ended on the same line.
+falls and its margin to the limit. It comes from `signoff run
+signoff/ra_cl.toml --only spec`, run on eight processors in the working
+tree of issue 24's change, on the netlist that `make ra_cl` renders
+(first-pass sizing, junctions drawn): 27 points per binding row (9 for
+idd, at 1.2 V), the same 27 points with the differential output held at
+-0.4 and +0.4 V for the swing rows (54 values), and 40 mismatch samples at
+tt/27 °C/1.2 V for the mismatch rows. The figures are those of
+build/signoff/ra_cl/spec/values.csv; the spec check took 424 s. The last
+column gives the design of commit 71d0503, before the change, from the
+same command with the same lock (the issue's own figures for the three
+new rows).
 
-| row | figure | worst | where | limit | margin | range over the points |
-|---|---|---|---|---|---|---|
-| a0 | ol.a0_db | 56.90 dB | ff/125 °C/1.08 V | ≥ 60 | -3.10 dB | 56.90 to 72.79 |
-| ugf | loop.ugf_mhz | 85.87 MHz | ff/125 °C/1.08 V | ≥ 100 | -14.13 MHz | 85.87 to 155.63 |
-| pm | loop.pm_deg | 57.98° | ss/-40 °C/1.32 V | ≥ 60 | -2.02° | 57.98 to 70.87 |
-| cm_pm | loop.cm_pm_deg | 48.49° | tt/125 °C/1.32 V | ≥ 45 | 3.49° | 48.49 to 55.28 |
-| cm_error | ol.vocm_err_mv | +19.35 mV | ff/125 °C/1.32 V | ±25 | 5.65 mV | -7.39 to +19.35 |
-| noise | noise.vn_nv | 12.95 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 | -0.95 nV/√Hz | 6.95 to 12.95 |
-| settle | step.tsettle_ns | 60 ns (window) | 9 points (listed below) | ≤ 15 | -45 ns | 10.09 to 60 |
-| idd | ol.idd_ma | 1.472 mA | ff/125 °C/1.2 V | ≤ 1.5 | 0.028 mA | 1.210 to 1.472 |
-| a0_mc | ol.a0_db | 65.25 dB | sample 32 | ≥ 60 | 5.25 dB | 65.25 to 70.24 |
-| cm_error_mc | ol.vocm_err_mv | -18.65 mV | sample 9 | ±25 | 6.35 mV | -18.65 to +12.92 |
-| swing (stretch) | swing.vpp_diff | 0.377 Vpp | ff/125 °C/1.08 V | ≥ 1.0 | -0.623 Vpp | 0.377 to 0.980 |
-| offset (stretch) | ol.vos_mv | σ 1.49 mV | 40 samples | ≤ 1 | -0.49 mV | |
-| psrr (stretch) | ol.psrr_db | 68.90 dB | sample 40 | ≥ 60 | 8.90 dB | 68.90 to 129.29 |
+| row | figure | worst | where | limit | margin | range over the points | at 71d0503 |
+|---|---|---|---|---|---|---|---|
+| a0 | ol.a0_db | 57.15 dB | ff/125 °C/1.08 V | ≥ 60 | -2.85 dB | 57.15 to 70.28 | 56.90, 1 point under |
+| ugf | loop.ugf_mhz | 88.26 MHz | ff/125 °C/1.08 V | ≥ 100 | -11.74 MHz | 88.26 to 156.70 | 85.87, 3 under |
+| pm | loop.pm_deg | 56.63° | ss/-40 °C/1.32 V | ≥ 60 | -3.37° | 56.63 to 68.33 | 57.98, 5 under |
+| cm_pm | loop.cm_pm_deg | 48.84° | ss/125 °C/1.08 V | ≥ 45 | 3.84° | 48.84 to 56.11 | 48.49 |
+| cm_error | ol.vocm_err_mv | -5.44 mV | ss/125 °C/1.08 V | ±25 | 19.56 mV | -5.44 to -0.95 | +19.35 |
+| noise | noise.vn_nv | 13.07 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 | -1.07 nV/√Hz | 7.01 to 13.07 | 12.95, 3 over |
+| settle | step.tsettle_ns | 24.83 ns | ss/125 °C/1.08 V | ≤ 15 | -9.83 ns | 9.25 to 24.83 | 60 (window), 13 over |
+| idd | ol.idd_ma | 1.485 mA | ff/125 °C/1.2 V | ≤ 1.5 | 0.015 mA | 1.223 to 1.485 | 1.472 |
+| a0_mc | ol.a0_db | 64.95 dB | sample 31 | ≥ 60 | 4.95 dB | 64.95 to 66.33 | 65.25 |
+| cm_error_mc | ol.vocm_err_mv | -14.93 mV | sample 6 | ±25 | 10.07 mV | -14.93 to +14.58 | -18.65 |
+| settle_mc | step.tsettle_ns | 19.12 ns | sample 2 | ≤ 15 | -4.12 ns | 10.44 to 19.12 | 33 of 40 over |
+| cm_pm_swing | loop.cm_pm_deg | 51.33° | ss/-40 °C/1.32 V, -0.4 V | ≥ 45 | 6.33° | 51.33 to 66.41 | -40.8, 44 of 54 under |
+| cm_error_swing | ol.vocm_err_mv | -8.81 mV | ss/125 °C/1.08 V, -0.4 V | ±25 | 16.19 mV | -8.81 to -5.06 | -103 to +106, 46 of 54 out |
+| swing (stretch) | swing.vpp_diff | 0.571 Vpp | ss/125 °C/1.08 V | ≥ 1.0 | -0.429 Vpp | 0.571 to 1.225 | 0.377 |
+| offset (stretch) | ol.vos_mv | σ 1.42 mV | 40 samples | ≤ 1 | -0.42 mV | | σ 1.49 |
+| psrr (stretch) | ol.psrr_db | 70.89 dB | sample 40 | ≥ 60 | 10.89 dB | 70.89 to 113.29 | 68.90 |
 
-Rows a0, ugf, pm and noise miss on the schematic, near where the first
-pass put them ("First-pass sizing of ra_cl", section 4). a0 misses at
-ff/125 °C/1.08 V only. ugf misses at tt/125 °C/1.08 V (96.3 MHz) and at
-ff/125 °C/1.08 V and 1.2 V (94.1 MHz), pm at tt/-40 °C/1.32 V and at
-ss/-40 °C/1.2 V, ss/-40 °C/1.32 V, ss/27 °C/1.32 V and ss/125 °C/1.32 V
-(57.98 to 59.81°), and noise at ff/125 °C at all three supplies (12.25 to
-12.95 nV/√Hz). The drawn junctions took about 6 % off the crossover and
-the re-sizing gave part of it back ("First-pass sizing of ra_cl",
-section 4.1). These misses are left to the refine (issue 11).
+Rows a0, ugf, pm and noise still miss on the schematic, near where the
+first pass put them ("First-pass sizing of ra_cl", section 4). a0 misses
+at ff/125 °C/1.08 V and 1.2 V (59.89 dB), ugf at ff/125 °C/1.08 V and
+1.2 V (95.38 MHz) and tt/125 °C/1.08 V (98.45 MHz), pm at nine points
+between 56.63 and 59.71° (tt/-40 °C/1.2 and 1.32 V, ss/-40 °C at all
+three supplies, ss/27 °C/1.2 and 1.32 V, ss/125 °C/1.2 and 1.32 V), and
+noise at ff/125 °C at all three supplies and at tt/125 °C/1.08 V
+(12.02 nV/√Hz). The pm count rose from 5 to 9 and noise from 3 to 4
+points with the change ("Design review of liagm", section 7, rows 73 and
+78). These misses are left to the refine (issue 11).
 
-Row settle misses at 13 of the 27 points, listed below. The other 14
-points settle within 10.09 to 14.68 ns, and tt/27 °C/1.2 V takes 14.41 ns.
+Row settle misses at 12 of the 27 points, listed below, and no point
+prints the whole window. The other 15 points settle within 9.25 to
+14.63 ns, and tt/27 °C/1.2 V takes 11.85 ns (14.41 ns before).
 
 | point | tsettle_ns |
 |---|---|
-| tt/-40 °C/1.08 V | 60 (window) |
-| tt/27 °C/1.08 V | 60 (window) |
-| tt/125 °C/1.08 V | 16.06 |
-| ss/-40 °C/1.08 V | 60 (window) |
-| ss/-40 °C/1.2 V | 60 (window) |
-| ss/27 °C/1.08 V | 60 (window) |
-| ss/27 °C/1.2 V | 60 (window) |
-| ss/125 °C/1.08 V | 60 (window) |
-| ss/125 °C/1.2 V | 15.10 |
-| ff/27 °C/1.08 V | 60 (window) |
-| ff/125 °C/1.08 V | 60 (window) |
-| ff/125 °C/1.2 V | 20.76 |
-| ff/125 °C/1.32 V | 20.26 |
+| tt/27 °C/1.08 V | 15.81 |
+| tt/125 °C/1.08 V | 23.78 |
+| tt/125 °C/1.2 V | 18.29 |
+| tt/125 °C/1.32 V | 15.70 |
+| ss/27 °C/1.08 V | 16.56 |
+| ss/125 °C/1.08 V | 24.83 |
+| ss/125 °C/1.2 V | 18.00 |
+| ss/125 °C/1.32 V | 15.81 |
+| ff/27 °C/1.08 V | 15.82 |
+| ff/125 °C/1.08 V | 23.89 |
+| ff/125 °C/1.2 V | 18.82 |
+| ff/125 °C/1.32 V | 15.56 |
 
-Every 1.08 V point but ff/-40 °C/1.08 V is among them. The 0.8 V
-differential step slews the class-A output stage, which moves the output
-CM by tens of millivolts, more than the fast CM sink can take back. The
-slow path then restores the CM over about 1 us, and within the 60 ns
-window the differential output does not hold its band at these points
-("Design review of liagm", section 5, row 40). Whether a point settles
-depends on where its output CM sits: with MLM at 24 fingers instead of 25
-the CM at tt/27 °C/1.2 V sits 4.3 mV lower and that step no longer settles
-(section 6 of the review). A larger fast share or a class-AB output stage
-is open under issue 11.
+They are the nine points at 125 °C and the three at 27 °C/1.08 V. The
+0.8 V differential step slews the class-A output stage, which dips the
+output CM by about 120 mV, and the CM loop's recovery reaches the
+differential output where the output stacks have the least headroom. The
+step post's stack_margin_mv (section 2.2), the least VDS - Vdsat of M5 to
+M8 at the step's peaks, is listed below for the 27 points beside the
+settling time; it was printed by `python -m liagm.bench.post step` run
+again on the step folders of the same `signoff run` (build/signoff/ra_cl/
+spec/step).
 
-Row cm_pm is met at every point. It is measured with the summing nodes
-floating, so the second CM path of section 4 is counted in it, and the CM
-loop crosses at 16.9 to 36.1 MHz (loop.cm_ugf_mhz of the same run),
-below the differential crossover at every point. The drain junction of M0
-on TAIL made the second path dearer, and the least CM margin fell from
-53.98° to 48.49°. The 6 dB gain drop of row swing falls inside the 0.8 V
-step at 23 of the 27 points, so at the step's ends the loop gain is down
-by half or more. The swing measurement now takes the median of each step's
-gain and its two neighbours: the input moves a few uV a step, near the
-solver's tolerance, and at ff/-40 °C/1.32 V one noisy step had set the peak
-and cut the figure to 0.036 Vpp on the sizing of an intermediate step of
-this change. On the present design the point reads 0.980 Vpp with the
-median, against 0.927 Vpp from the same swing deck with the solver's
-tolerances tightened to reltol 1e-7, vntol 1e-10 and abstol 1e-15, which
-smooths the steps but takes minutes a run (a run at that point outside the
-benches, measured by liagm.bench.measure.swing).
+| point | tsettle_ns | stack_margin_mv |
+|---|---|---|
+| tt/-40 °C/1.08 V | 13.58 | +10.9 |
+| tt/-40 °C/1.2 V | 9.90 | +37.7 |
+| tt/-40 °C/1.32 V | 10.82 | +67.6 |
+| tt/27 °C/1.08 V | 15.81 | -0.6 |
+| tt/27 °C/1.2 V | 11.85 | +25.0 |
+| tt/27 °C/1.32 V | 10.06 | +57.6 |
+| tt/125 °C/1.08 V | 23.78 | -17.7 |
+| tt/125 °C/1.2 V | 18.29 | +6.8 |
+| tt/125 °C/1.32 V | 15.70 | +36.9 |
+| ss/-40 °C/1.08 V | 14.63 | -4.6 |
+| ss/-40 °C/1.2 V | 11.59 | +17.1 |
+| ss/-40 °C/1.32 V | 11.31 | +45.4 |
+| ss/27 °C/1.08 V | 16.56 | -19.7 |
+| ss/27 °C/1.2 V | 11.10 | +1.0 |
+| ss/27 °C/1.32 V | 11.53 | +28.1 |
+| ss/125 °C/1.08 V | 24.83 | -39.5 |
+| ss/125 °C/1.2 V | 18.00 | -20.8 |
+| ss/125 °C/1.32 V | 15.81 | +3.5 |
+| ff/-40 °C/1.08 V | 13.08 | +39.0 |
+| ff/-40 °C/1.2 V | 10.06 | +57.1 |
+| ff/-40 °C/1.32 V | 9.25 | +62.2 |
+| ff/27 °C/1.08 V | 15.82 | +34.8 |
+| ff/27 °C/1.2 V | 12.54 | +46.7 |
+| ff/27 °C/1.32 V | 10.44 | +51.3 |
+| ff/125 °C/1.08 V | 23.89 | +23.5 |
+| ff/125 °C/1.2 V | 18.82 | +33.0 |
+| ff/125 °C/1.32 V | 15.56 | +37.6 |
+
+At five of the points that miss (tt/27 and 125 °C/1.08 V, ss/27 and
+125 °C/1.08 V, ss/125 °C/1.2 V) a device of the output stack is out of
+saturation at the step's peak (-39.5 to -0.6 mV) while the loop settles,
+and at tt/125 °C/1.2 and 1.32 V and ss/125 °C/1.32 V it keeps 3.5 to
+36.9 mV. At ff/125 °C the margin stays at 23.5 to 37.6 mV and settle
+still misses: there the differential crossover is
+lowest (88.3 and 95.4 MHz at 1.08 and 1.2 V), so headroom is not the only
+cause. ss/-40 °C/1.08 V reads -4.6 mV and settles in 14.63 ns. Under
+mismatch at
+tt/27 °C/1.2 V 2 of 40 samples miss (sample 2 at 19.12 ns, sample 32 at
+18.61 ns); the mean is 13.02 ns with σ 1.68 ns. A class-AB output stage or
+more headroom is open under issue 11.
+
+Row cm_pm is met at every point, with the summing nodes floating so that
+the second CM path is counted, and the CM loop crosses at 16.4 to
+19.9 MHz at the three points of section 4, below the differential
+crossover. With the output held at ±0.4 V (rows cm_pm_swing and
+cm_error_swing) the CM loop keeps at least 51.33° and the output CM lies
+within -8.8 to -5.1 mV at all 54 values. CM loop gain at 10 Hz, crossover
+and margin against the held output, before and after, are plotted in
+"First-pass sizing of ra_cl", section 4.2 (doc/figures/cm_swing.png).
 
 ### 3.2 Power-up and kick
 
-The start-up study `liagm startup build/ra_cl --jobs 7` (`make startup`),
+The start-up study `liagm startup build/ra_cl --jobs 8` (`make startup`),
 run in the same working tree, wrote build/ra_cl/startup.md. All 15 runs
 hold by the rules of section 2.5. Both ramps (tramp of 1 us and 10 ns)
 gave the same power-up figures at every point, and they are listed below.
 
 | point | cm_err_end_mv | vicm_err_end_mv | cm_late_pp_mv | stuck |
 |---|---|---|---|---|
-| tt/27 °C/1.2 V | +0.05 | +0.00 | 0.000 | 0 |
-| ss/-40 °C/1.08 V | +0.10 | +0.00 | 0.000 | 0 |
-| ss/-40 °C/1.32 V | +0.01 | +0.00 | 0.000 | 0 |
+| tt/27 °C/1.2 V | +0.00 | +0.00 | 0.000 | 0 |
+| ss/-40 °C/1.08 V | +0.00 | +0.00 | 0.000 | 0 |
+| ss/-40 °C/1.32 V | +0.00 | +0.00 | 0.000 | 0 |
 | ff/125 °C/1.08 V | +0.00 | +0.00 | 0.000 | 0 |
 | ff/125 °C/1.32 V | +0.00 | +0.00 | 0.000 | 0 |
 
@@ -263,86 +312,98 @@ The kick runs are listed below.
 
 | point | cm_peak_mv | cm_decay_ns | cm_late_pp_mv |
 |---|---|---|---|
-| tt/27 °C/1.2 V | 61.0 | 16.2 | 0.001 |
-| ss/-40 °C/1.08 V | 63.8 | 12.5 | 0.000 |
-| ss/-40 °C/1.32 V | 61.1 | 14.7 | 0.001 |
-| ff/125 °C/1.08 V | 56.4 | 19.1 | 0.000 |
-| ff/125 °C/1.32 V | 58.9 | 16.4 | 0.000 |
+| tt/27 °C/1.2 V | 59.6 | 29.8 | 0.000 |
+| ss/-40 °C/1.08 V | 61.7 | 39.5 | 0.000 |
+| ss/-40 °C/1.32 V | 60.7 | 19.8 | 0.000 |
+| ff/125 °C/1.08 V | 56.8 | 52.7 | 0.000 |
+| ff/125 °C/1.32 V | 58.3 | 39.8 | 0.000 |
+
+The CM decays more slowly after a kick than with the earlier sense (12.5
+to 19.1 ns before). The CM loop now crosses lower (16.4 to 19.9 MHz at
+the three points of section 4, against 16.9 to 36.1 MHz over the 27 points
+before), which accounts for part of it; the rest was not isolated. Every
+run stays within the rule's 100 ns.
 
 The test test_ra_cl_powers_up_at_ss_cold_with_the_summing_nodes_held_weakly_throughout
 of tests/test_startup.py runs the powerup bench at ss/-40 °C/1.08 V with a
 10 ns ramp and the summing-node CM held through only 10 uS for the whole
 run, where an earlier sizing relaxed. In the pytest run of the same working
-tree it held, with the output CM 0.10 mV from the ol bench's and no stuck
-node (recomputed with the test's arithmetic from
+tree it held, with the output CM within 0.01 mV of the ol bench's and no
+stuck node (recomputed with the test's arithmetic from
 build/startup_check/held_10us).
 
 ## 4. Second simulations and hand figures
 
 Each kind of figure was compared with a second simulation or a hand figure
 by the tests of tests/test_bench.py, run by `make test`, at
-tt/27 °C/1.2 V and, for the first pass's CM loop, also at
-ff/125 °C/1.32 V. The table below gives both values and the tolerance of
-each test. The values were recomputed with the tests' own arithmetic from
-the run folders that the pytest run of that `make test` left in
-build/bench_check (one ngspice thread a run, signoff's .spiceinit). The
-tree was that of commit 722351a, before the junctions were drawn. On the
-design of commit 7820a0b the same tests passed, and their values were not
-recomputed, except those of the first pass's crossover, which follow the
-table.
+tt/27 °C/1.2 V and, for the first pass's loops, also at ff/125 °C/1.32 V,
+ss/-40 °C/1.32 V and ff/125 °C/1.08 V. The table below gives both values
+and the tolerance of each test. The values were recomputed with the tests'
+own arithmetic from the run folders that the pytest run (`.venv/bin/python
+-m pytest -q -rxX`, 401 passed and 4 expected failures) left in
+build/bench_check, in the working tree of section 3.1 (one ngspice thread
+a run, signoff's .spiceinit); the a0 hand figure from one more .op of the
+same deck.
 
 | figure | bench | second value | how | tolerance | test |
 |---|---|---|---|---|---|
-| ugf_mhz | 129.47 | 126.23 | β·A(f) from the ol sweep, β = cfb/(cfb + csamp + cgg1) = 0.2511 | 10 % | test_ugf_and_pm_agree_with_beta_times_the_open_loop_gain |
-| pm_deg | 63.06 | 60.18 | the same β·A(f) | 5° | the same |
-| vn_nv | 9.14 | 9.09 | first-pass formula with the tables' noise densities | 20 % | test_noise_agrees_with_the_hand_formula |
-| a0_db | 67.61 | 67.96 | A1·A2 from gm, gds and gmbs at one .op | 1.5 dB | test_a0_agrees_with_gm_and_gds_at_the_operating_point |
-| vocm_err_mv | -2.47 | -2.43 | `liagm dc` .op, unity-follower DC loop | 0.5 mV | test_vocm_err_agrees_with_the_dc_table |
-| vpp_diff | 0.766 | 6.25 dB drop at both ends | ol a0 with the servo at ±vpp/2 | 6 ± 1 dB | test_swing_ends_agree_with_the_ac_gain_there |
-| tsettle_ns | 12.75 | 12.08 | M8 slew (3.16 ns) plus a two-pole closed loop from ugf and pm into the band (8.93 ns) | 35 % | test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew |
-| cm_ugf_mhz, summing-node CM held | 28.71 | 29.18 | loop bench with the summing-node CM held (tests/cases/loop_held.sp) against the CM loop broken at the sense pins with the same hold (tests/cases/cm_break.sp) | 10 % | test_cm_loop_agrees_with_a_break_at_the_sense_pins |
-| cm_pm_deg, summing-node CM held | 64.89 | 67.43 | the same two runs | 10° | the same |
-| cm_pm_deg, floating against held | 57.37 | 64.89 | loop bench against loop_held.sp, held at least 3° higher, and ugf_mhz equal within 2 % (129.47 against 129.75) | above 3° | test_the_second_cm_path_costs_margin |
-| cm_pm_deg | 57.37 | 61.13 | first pass (circuit.cm_loop, sizing.json) | 5° | test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt |
-| cm_ugf_mhz | 27.90 | 29.27 | the same | 20 % | the same |
-| cm_pm_deg, summing-node CM held | 64.89 | 67.17 | the same, without the second path | 5° | the same |
-| cm_pm_deg at ff/125 °C/1.32 V | 53.98 | 50.01 | first pass | 5° | test_first_pass_cm_margin_holds_against_the_loop_bench_at_ff_125_1v32 |
-| cm_ugf_mhz at ff/125 °C/1.32 V | 31.68 | 39.81 | first pass | 20 % | test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32 (listed miss) |
-| cm_ugf_mhz | 27.90 | 10 to 90 % rise of 4.02 ns measured, 7.50 ns expected | rise of the output CM after a 1 mV step ahead of the sense, against that of a two-pole loop with the bench's cm_ugf_mhz and cm_pm_deg | 30 % | test_cm_ugf_agrees_with_the_rise_of_a_cm_step (listed miss) |
-| window edges | -54.7, +89.0 mV | -46.5, +74.9 mV | VSD1 - 0.20 V and VSD0 - 0.15 V from the `liagm dc` .op at ss/-40 °C/1.08 V | 30 % | test_window_edges_agree_with_the_headroom_in_the_dc_table |
-| VICM σ | 14.82 mV | 12.03 mV | root sum of squares of VSG(M1R) (11.61 mV), VGS(M3R) (1.90 mV) and RX·I(MRA) (2.50 mV), each device alone under the same 40 seeds | 35 % | test_replica_offset_agrees_with_its_devices_mismatch |
+| ugf_mhz | 126.00 | 123.18 | β·A(f) from the ol sweep, β = cfb/(cfb + csamp + cgg1) = 0.2511 | 10 % | test_ugf_and_pm_agree_with_beta_times_the_open_loop_gain |
+| pm_deg | 61.09 | 58.37 | the same β·A(f) | 5° | the same |
+| vn_nv | 9.22 | 9.26 | first-pass formula with the tables' noise densities | 20 % | test_noise_agrees_with_the_hand_formula |
+| a0_db | 65.55 | 65.81 | A1·A2 from gm, gds and gmbs at one .op, M2 and M4 degenerated | 1.5 dB | test_a0_agrees_with_gm_and_gds_at_the_operating_point |
+| zvicm_kohm | 51.48 | 54.31 | M1R's 1/gm plus RX and M3R's 1/gm shunted by MRA's, all shunted by MRS's output resistance, from sizing.json | 15 % | test_vicm_impedance_agrees_with_the_replica_by_hand |
+| vocm_err_mv | -1.52 | -1.52 | `liagm dc` .op, unity-follower DC loop | 0.5 mV | test_vocm_err_agrees_with_the_dc_table |
+| vpp_diff | 0.871 | 6.03 dB drop at both ends | ol a0 with the servo at ±vpp/2 | 6 ± 1 dB | test_swing_ends_agree_with_the_ac_gain_there |
+| tsettle_ns | 11.85 | 12.40 | M8 slew (3.10 ns) plus a two-pole closed loop from ugf and pm into the band (9.30 ns) | 35 % | test_settle_agrees_with_the_estimate_from_ugf_pm_and_slew |
+| cm_ugf_mhz, summing-node CM held | 20.43 | 20.45 | loop bench with the summing-node CM held (tests/cases/loop_held.sp) against the CM loop broken at the sense pins with the same hold (tests/cases/cm_break.sp) | 10 % | test_cm_loop_agrees_with_a_break_at_the_sense_pins |
+| cm_pm_deg, summing-node CM held | 64.04 | 66.79 | the same two runs | 10° | the same |
+| cm_pm_deg, floating against held | 52.95 | 64.04 | loop bench against loop_held.sp, held at least 3° higher, and ugf_mhz equal within 2 % (126.00 against 126.00) | above 3° | test_the_second_cm_path_costs_margin |
+| cm_ugf_mhz | 19.93 | 10 to 90 % rise of 6.36 ns measured, 10.32 ns expected | rise of the output CM after a 1 mV step ahead of the sense, against that of a two-pole loop with the bench's cm_ugf_mhz and cm_pm_deg | 30 % | test_cm_ugf_agrees_with_the_rise_of_a_cm_step (listed miss) |
+| window edges | -54.9, +89.0 mV | VSD1 - 0.20 V and VSD0 - 0.15 V | from the `liagm dc` .op at ss/-40 °C/1.08 V | 30 % | test_window_edges_agree_with_the_headroom_in_the_dc_table |
+| VICM σ | 17.52 mV | 12.0 mV | root sum of squares of VSG(M1R), VGS(M3R) and RX·I(MRA), each device alone under the same 40 seeds | 35 % | test_replica_offset_agrees_with_its_devices_mismatch (listed miss) |
 
-The first pass's crossover and margin, junctions counted, are held to the
-loop bench by the tests below, on the design of commit 7820a0b. The bench
-values are those of section 3.1's run, whose loop deck and netlist the
-tests' own runs in build/bench_check repeat; the first pass's values are
-those of build/ra_cl/sizing.json.
+The first pass's crossovers and margins are held to the loop bench by the
+tests below, in the same pytest run. The bench values are those of
+build/bench_check; the first pass's values are those of
+build/ra_cl/sizing.json. The CM figures at the step's end come from the
+loop bench with the servo holding the output at +0.4 V (build/bench_check/loop_end).
 
 | figure | bench | first pass | tolerance | test |
 |---|---|---|---|---|
-| ugf_mhz at tt/27 °C/1.2 V | 124.73 | 128.69 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_tt |
-| pm_deg at tt/27 °C/1.2 V | 62.38 | 63.73 | 2° | the same |
-| ugf_mhz at ss/-40 °C/1.32 V | 155.63 | 158.23 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_ss_cold |
-| pm_deg at ss/-40 °C/1.32 V and ff/125 °C/1.08 V | 57.98, 70.87 | 59.82, 70.39 | 2° | test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners |
-| ugf_mhz at ff/125 °C/1.08 V | 85.87 | 94.93 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot (listed miss) |
-| cm_ugf_mhz at ff/125 °C/1.32 V | 31.34 | 35.61 | 20 % | test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32 |
-| cm_pm_deg at tt/27 °C/1.2 V | 51.88 | 53.51 | 5° | test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt |
+| ugf_mhz at tt/27 °C/1.2 V | 126.00 | 128.83 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_tt |
+| pm_deg at tt/27 °C/1.2 V | 61.09 | 63.01 | 2° | the same |
+| ugf_mhz at ss/-40 °C/1.32 V | 156.70 | 161.23 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_ss_cold |
+| pm_deg at ss/-40 °C/1.32 V | 56.63 | 58.56 | 2° | test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners |
+| pm_deg at ff/125 °C/1.08 V | 68.33 | 70.91 | 2° | the same (listed miss) |
+| ugf_mhz at ff/125 °C/1.08 V | 88.26 | 88.15 | 5 % | test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot |
+| cm_ugf_mhz at tt/27 °C/1.2 V | 19.93 | 21.20 | 10 % | test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt |
+| cm_pm_deg at tt/27 °C/1.2 V | 52.95 | 55.68 | 5° | the same |
+| cm_ugf_mhz at tt/27 °C/1.2 V, output at +0.4 V | 19.14 | 20.61 | 10 % | test_first_pass_cm_loop_holds_against_the_loop_bench_at_the_step_end |
+| cm_pm_deg at tt/27 °C/1.2 V, output at +0.4 V | 54.79 | 57.05 | 5° | the same |
+| cm_ugf_mhz at ff/125 °C/1.32 V | 16.98 | 16.81 | 10 % | test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32 |
+| cm_pm_deg at ff/125 °C/1.32 V | 55.97 | 60.56 | 5° | test_first_pass_cm_margin_holds_against_the_loop_bench_at_ff_125_1v32 |
+| cm_ugf_mhz, summing-node CM held, at tt/27 °C/1.2 V | 20.43 | 21.93 | 10 % | test_first_pass_held_cm_loop_holds_against_the_loop_bench_at_tt |
+| cm_pm_deg, summing-node CM held, at tt/27 °C/1.2 V | 64.04 | 69.30 | 5° | the same (listed miss) |
+
+The first pass's CM model was also held against the loop bench at
+ss/-40 °C/1.08 V and at ff/125 °C/1.32 V with the output at +0.4 V, by a
+scratch run of the loop bench at each point, outside the tests: its
+crossover within 8 % and its margin within 4.6° at all six cases
+("First-pass sizing of ra_cl", section 4.2).
 
 The CM loop has a second path beside the sense. With the summing nodes
 floating, as in the benches and in the MDAC during amplification, the
 summing-node CM follows the outputs through cfb by about β, TAIL follows
 it, and M0's drain conductance and drain capacitance then take current
-from the pair and so from X. This path is positive feedback. It is now
+from the pair and so from X. This path is positive feedback. It is
 modelled in the first pass (circuit.cm_loop), which also reports the
 margin without it (cm_pm_held in sizing.json). At tt/27 °C/1.2 V it costs
-about 7.5° of CM margin: the loop bench reads 57.4° with the summing nodes
-floating and 64.9° with their CM held through 1 mS, and the first pass
-predicts 61.1° and 67.2°. At 10 Hz both bench runs read 66.4 dB at 0°, so
-the path takes phase near the crossover rather than gain at DC. The break
-at the sense pins now holds the summing-node CM as well, because with the
-nodes floating it would leave the second path closed, and so it measures
-the same loop as loop_held.sp. Over the 27 points the loop bench measures
-the CM margin with the second path closed (row cm_pm), and the path's own
+11.1° of CM margin: the loop bench reads 52.95° with the summing nodes
+floating and 64.04° with their CM held through 1 mS. The break at the
+sense pins holds the summing-node CM as well, because with the nodes
+floating it would leave the second path closed, and so it measures the
+same loop as loop_held.sp. Over the 27 points the loop bench measures the
+CM margin with the second path closed (row cm_pm), and the path's own
 loop gain is not reported.
 
 The measurement code itself is tested by tests/test_measure.py, on ideal
@@ -366,7 +427,7 @@ tests. The cases and their hand figures are listed below.
 A truncated waveform file, a garbled header, a missing vector, a missing
 file and a step without its size each fail.
 
-## 5. Input CM tolerance
+## 5. Input CM tolerance and VICM drive
 
 The input CM tolerance is computed by `make vicm-tolerance` (`liagm vicm
 build/ra_cl`). A DC sweep of dvicm from -250 to +250 mV
@@ -376,56 +437,64 @@ ff/125 °C/1.32 V. The replica's offset is three times the spread of VICM
 over the 40 mismatch samples of the ol bench at tt/27 °C/1.2 V (seeds 1
 to 40). The tolerance is the nearer window edge at the worse end less that
 offset, and ol and step then run at both ends of it at both points. The
-figures of this section were printed by `liagm vicm build/ra_cl --jobs 7`
+figures of this section were printed by `liagm vicm build/ra_cl --jobs 8`
 (`make vicm-tolerance`) in the working tree of section 3.1. The window is
-listed below, with VICM from the ol bench at each point.
+listed below.
 
-| point | VICM | window low | window high |
-|---|---|---|---|
-| ss/-40 °C/1.08 V | 0.222 V | -54.5 mV | +89.0 mV |
-| ff/125 °C/1.32 V | 0.558 V | -80.9 mV | beyond +250 mV (sweep end) |
+| point | window low | window high |
+|---|---|---|
+| ss/-40 °C/1.08 V | -54.9 mV | +89.0 mV |
+| ff/125 °C/1.32 V | -81.3 mV | beyond +250 mV (sweep end) |
 
-VICM moves by 0.336 V between the two points, and the window is 143.5 mV
-wide at the cold end. VICM spreads by σ = 14.82 mV under mismatch, so 3σ
-is 44.5 mV and the tolerance comes to ±10.1 mV. The figures at its ends
-are listed below.
+The window moved by 0.4 mV at most with the change (-54.5 and -80.9 mV
+before). VICM now spreads by σ = 17.52 mV under mismatch (14.82 mV
+before), so 3σ is 52.6 mV and the tolerance comes to ±2.4 mV (±10.1 mV
+before). The replica did not change; ngspice draws each device's
+mismatch in turn, and the new devices of the CM sense change the values
+that the same seeds give the replica's devices (test
+test_replica_offset_agrees_with_its_devices_mismatch, section 6). The
+figures at the tolerance's ends are listed below.
 
 | point | dvicm | a0 (dB) | cm_error (mV) | settle (ns) |
 |---|---|---|---|---|
-| ss/-40 °C/1.08 V | -10.1 mV | 68.87 | -7.97 | 60 |
-| ss/-40 °C/1.08 V | +10.1 mV | 69.05 | -6.65 | 60 |
-| ff/125 °C/1.32 V | -10.1 mV | 63.24 | +19.25 | 19.69 |
-| ff/125 °C/1.32 V | +10.1 mV | 63.67 | +19.46 | 20.78 |
+| ss/-40 °C/1.08 V | -2.4 mV | 66.85 | -2.29 | 14.54 |
+| ss/-40 °C/1.08 V | +2.4 mV | 66.90 | -2.24 | 14.71 |
+| ff/125 °C/1.32 V | -2.4 mV | 61.87 | -1.35 | 15.54 |
+| ff/125 °C/1.32 V | +2.4 mV | 61.97 | -1.35 | 15.57 |
 
-a0 and cm_error are met at all four ends. Settle is missed at all four, as
-at both points themselves (section 3.1).
+a0 and cm_error are met at all four ends, and settle at both ends at
+ss/-40 °C/1.08 V; settle is missed at both ends at ff/125 °C/1.32 V, as at
+the point itself (section 3.1).
 
-The tolerance fell from the ±28.2 mV of the design before issue 17 to
-±10.1 mV.
-The spread of VICM hardly changed (14.24 mV before), but the window is no
-longer centered on VICM at ss/-40 °C/1.08 V: its low edge moved from
--71.1 mV to -54.7 mV, so VICM now sits nearer the edge where the pair runs
-out of VSD1. A replica aimed 15 mV higher (vsd_pair_v = 0.275 instead of
-0.26) was sized and studied on a copy of specs/ra_cl.toml (`liagm size`
-and `liagm vicm --jobs 8` on a scratch build). It moved the cold window to
--67.0 to +76.9 mV and widened the tolerance to ±21.6 mV. It was not kept,
-because the higher VICM takes headroom from M0: with it the step at
-tt/27 °C/1.2 V no longer settled, and the power-up with the summing nodes
-held only weakly relaxed ("Design review of liagm", section 5, row 34).
+VICM is a replica's output, not a buffer's. The ol bench's current into
+the pin gives 51.48 kΩ at 100 kHz at tt/27 °C/1.2 V (zvicm_kohm, the run
+of section 4), against 54.4 kΩ by hand: M1R's 1/gm in series with RX plus
+M3R's 1/gm, shunted by MRA's and MRS's output resistance
+(test_vicm_impedance_agrees_with_the_replica_by_hand). A parent that
+resets its summing nodes to VICM must not draw on the pin directly:
+resetting 1.5 pF to within 0.1 % in 0.5 ns, as a 1 GS/s MDAC does each
+half period, needs a source below about 50 Ω (0.5 ns over ln 1000 and
+1.5 pF), so the parent adds a buffer with that output resistance, or a
+decoupling capacitor on VICM large enough that the charge of each reset
+moves it by less than the tolerance above (about 1 nF for 1.5 pF moved
+by 1 V to stay within 1.5 mV). No bench loads the pin with a switched
+capacitor yet ("Design review of liagm", section 7, row 65).
 
 ## 6. Listed misses
 
-Two tests of section 4 fail on the present design and are marked as
-expected failures, so that they do not fail CI. The pytest run of the
-`.ci/run` of commit 7820a0b gave these 2 expected failures and no other
-failure. The CM crossover at ff/125 °C/1.32 V, a listed miss of issue 17,
-now holds (35.61 against 31.34 MHz) since the first pass's CM divider
-counts only the pair's cgd, and its test is no longer marked.
+Four tests of section 4 fail on the present design and are marked as
+expected failures, so that they do not fail CI. The pytest run of section
+4 gave these 4 expected failures and no other failure. The crossover at
+ff/125 °C/1.08 V, a listed miss before this change, now holds (88.15
+against 88.26 MHz), and its test is no longer marked. The tests are listed
+below.
 
 | test | what fails | why |
 |---|---|---|
-| test_cm_ugf_agrees_with_the_rise_of_a_cm_step | The output CM rose from 10 to 90 % in 4.02 ns, against 7.50 ns for a two-pole loop crossing at 27.90 MHz with 57.4° (30 % allowed), on the design of commit 722351a. | The CM loop sums a fast path, a slow path whose G4 capacitor leaves a pole-zero doublet, and the second CM path through the summing nodes, so its step is not that of a two-pole loop. |
-| test_first_pass_crossover_holds_against_the_loop_bench_at_ff_hot | At ff/125 °C/1.08 V the first pass puts the crossover at 94.93 MHz against 85.87 MHz on the loop bench, 10.5 % high (5 % allowed). | The first pass's DC point there has M5 10 mV nearer triode and the pair's VSD 13 mV wider than the simulation's; with the simulated gm and gds the model is still about 5 % high ("First-pass sizing of ra_cl", section 4.1). |
+| test_cm_ugf_agrees_with_the_rise_of_a_cm_step | The output CM rose from 10 to 90 % in 6.36 ns, against 10.32 ns for a two-pole loop crossing at 19.93 MHz with 52.95° (30 % allowed). | The CM loop holds an integrator whose zero (RZ and CZ, near 1 MHz) leaves a doublet, and the second CM path through the summing nodes, so its step is not that of a two-pole loop. |
+| test_first_pass_held_cm_loop_holds_against_the_loop_bench_at_tt | With the summing-node CM held the first pass puts the CM margin at 69.30° against 64.04° on the bench (5° allowed); the crossover holds (21.93 against 20.43 MHz). | The folded cascode lags about 4° more near the crossover than its modelled nodes ("First-pass sizing of ra_cl", section 4.2). |
+| test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners[ff_hot] | At ff/125 °C/1.08 V the first pass puts the margin at 70.91° against 68.33° (2° allowed), while its crossover holds within 0.2 %. | Not isolated; the model's margin there was 0.5° below the bench before the output stack and the CM sense changed. |
+| test_replica_offset_agrees_with_its_devices_mismatch | The block's VICM spreads by 17.52 mV over the 40 seeds against 12.0 mV from the replica's devices alone (35 % allowed). | The same seeds draw other values since the CM sense's devices were added (14.82 mV before), and the hand sum leaves out MRS's current mismatch, about 4.7 mV. |
 
 ## 7. Limits
 
@@ -433,8 +502,15 @@ Everything above is on the schematic netlist. It carries the drain and
 source junctions of the rows the primitives draw, planned for ra_cl until
 it is laid out. Extraction comes with the layout (issue 12), and the
 pair's n-well will then load TAIL and so the second CM path. The
-second simulations ran at tt/27 °C/1.2 V, and the first pass's CM loop was
-also held against the loop bench at ff/125 °C/1.32 V.
+second simulations ran at tt/27 °C/1.2 V, and the first pass's loops were
+also held against the loop bench at ss/-40 °C/1.32 V, ff/125 °C/1.08 V and
+ff/125 °C/1.32 V and, for the CM loop, with the output held at +0.4 V.
+
+The step bench's stack_margin_mv is printed, not held to a limit. At
+tt/27 °C/1.2 V it reads 25.0 mV, against 66.7 mV (M8) that the output
+stack keeps there with the output held at the step's ends
+(build/ra_cl/dc.json): at the step's peak the outputs overshoot, which a
+DC hold does not show, and the figure uses the Vdsat of the DC hold.
 
 The powerup and kick benches run at five points only. The start-up surge
 was not measured: while MSU holds VBP low, every pfet that VBP drives
