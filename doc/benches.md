@@ -177,7 +177,11 @@ tree of issue 24's change, on the netlist that `make ra_cl` renders
 idd, at 1.2 V), the same 27 points with the differential output held at
 -0.4 and +0.4 V for the swing rows (54 values), and 40 mismatch samples at
 tt/27 °C/1.2 V for the mismatch rows. The figures are those of
-build/signoff/ra_cl/spec/values.csv; the spec check took 424 s. The last
+build/signoff/ra_cl/spec/values.csv; the spec check took 424 s. The
+`.ci/run` of a clean clone of commit bb1c00a (empty HOME, two cores, 2315 s)
+wrote the same values.csv line for line and ended on `SIGNOFF OPEN ra_cl
+(not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt,
+goals` (that clone had no lock beside it to compare). The last
 column gives the design of commit 71d0503, before the change, from the
 same command with the same lock (the issue's own figures for the three
 new rows).
