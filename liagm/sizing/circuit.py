@@ -203,9 +203,9 @@ def _settle(old: float, new: float, vdd: float, damp: float) -> float:
 def solve_dc(sizes: Sizes, corner: str, temp: float, vdd: float, iterations: int = 14) -> OperatingPoint:
     """Node voltages and branch currents of ra_cl in closed loop, from table
     look-ups. Each pass walks the bias, stage 2, the bleed, stage 1, the
-    VICM replica, the followers and the CM amplifier in turn. The CM amplifier's gain holds
-    the output CM at VOCM but for its own systematic offset, and M4 takes
-    whatever the pair leaves after M3 and the bleed."""
+    VICM replica, the followers and the CM amplifier in turn. The CM
+    amplifier's gain holds the output CM at VOCM but for its own systematic
+    offset, and M4 takes whatever the pair leaves after M3 and the bleed."""
     f, R = sizes.fingers, sizes.ohms
     n = {"VDD": vdd, "VOCM": vdd / 2, "X": 0.55, "XR": 0.55, "XS": 0.75, "TAIL": 0.8, "VICM": 0.3,
          "G2": 0.75, "S2": 0.2, "S2D": 0.2, "G4": 0.6, "S4": 0.05, "SS": vdd / 2 - 0.2, "FA": vdd - 0.3,
@@ -435,7 +435,7 @@ class Figures:
     cm_poles_hz: dict = field(default_factory=dict)   # CMS, FA, DB, G4 and the zero
     cm_ugf_held_hz: float = math.nan                   # summing-node CM held
     cm_pm_held_deg: float = math.nan
-    cm_swing: dict = field(default_factory=dict)       # output held at the step's end: vod_v, gain_db, ugf_hz, pm_deg
+    cm_ends: dict = field(default_factory=dict)        # output held at the step's end: vod_v, gain_db, ugf_hz, pm_deg
 
 
 def device_values(sizes: Sizes, point: OperatingPoint, name: str) -> dict:
@@ -517,7 +517,8 @@ def _output_path(sizes: Sizes, d: dict, s, suffix: str = "P") -> tuple:
     pc = (m6["gm_s"] + m6["gmb_s"]) / max(cn5, 1e-16)
     y_out = (cascode_admittance(s, m6["gm_s"] + m6["gmb_s"], m6["gds_s"], m5["gds_s"], cn5)
              + cascode_admittance(s, m7["gm_s"] + m7["gmb_s"], m7["gds_s"], m8["gds_s"], cn8))
-    follow = mf["gm_s"] / (mf["gm_s"] + mf["gmb_s"] + mf["gds_s"] + d[f"MK{suffix}"]["gds_s"] + 1 / sizes.ohms["RAP"])
+    g_f = mf["gm_s"] + mf["gmb_s"] + mf["gds_s"] + d[f"MK{suffix}"]["gds_s"] + 1 / sizes.ohms["RAP"]
+    follow = mf["gm_s"] / g_f
     cout = m6["cdd_f"] + m7["cdd_f"] + m6["cdb_f"] + m7["cdb_f"] + mf["cgg_f"] - mf["cgs_f"] * follow
     return y_out, cout, cn5, pc
 
@@ -572,7 +573,7 @@ def figures(sizes: Sizes, point: OperatingPoint, params: dict, pm_points: int = 
     paths = [_output_path(sizes, e, s, side) for side in ("P", "N")]
     t_ends, _ = cm_loop(sizes, e, point, y_out=[p[0] for p in paths], pc=[p[3] for p in paths], **loop)
     ugf_ends, pm_ends = crossing(freq, t_ends)
-    cm_swing = {"vod_v": 2 * swing, "gain_db": 20 * math.log10(abs(t_ends[0])), "ugf_hz": ugf_ends,
+    cm_ends = {"vod_v": 2 * swing, "gain_db": 20 * math.log10(abs(t_ends[0])), "ugf_hz": ugf_ends,
                 "pm_deg": pm_ends}
 
     # noise per side, currents at X; stage 2 reaches X through G1/gm5. The
@@ -601,7 +602,7 @@ def figures(sizes: Sizes, point: OperatingPoint, params: dict, pm_points: int = 
     return Figures(point, d, a1, a2, 20 * math.log10(a0), g1, gout, cx, cl, cin, cn5, beta, gain,
                    ugf, pm, vn_in, {k: v / total for k, v in parts.items()}, settle, idd,
                    point.nodes["CM_ERR"], total / m1["sid_a2_hz"], cm_ugf, cm_pm,
-                   20 * math.log10(abs(t_cm[0])), poles, cm_ugf_held, cm_pm_held, cm_swing)
+                   20 * math.log10(abs(t_cm[0])), poles, cm_ugf_held, cm_pm_held, cm_ends)
 
 
 def zero_capacitance(sizes: Sizes, point: OperatingPoint) -> float:
@@ -654,8 +655,10 @@ def cm_loop(sizes: Sizes, d: dict, point: OperatingPoint, freq, g1, cx, cl, beta
     c_z = zero_capacitance(sizes, point)
     r_z = sizes.ohms["RZ"]
     g_out = na["gds_s"] + ca["gds_s"] * pa["gds_s"] / (ca["gm_s"] + ca["gmb_s"])
+    # M4's source follows its gate by gm R4 / (1 + gm R4), so cgs counts for the rest
+    sink_follow = m4["gm_s"] * sizes.ohms["R4P"] / (1 + m4["gm_s"] * sizes.ohms["R4P"])
     c_g4 = (na["cdd_f"] + na["cdb_f"] + ca["cdd_f"] + ca["cdb_f"]
-            + 2 * (m4["cgg_f"] - m4["cgs_f"] * (m4["gm_s"] * sizes.ohms["R4P"]) / (1 + m4["gm_s"] * sizes.ohms["R4P"])))
+            + 2 * (m4["cgg_f"] - m4["cgs_f"] * sink_follow))
     y_g4 = g_out + s * c_g4 + s * c_z / (1 + s * r_z * c_z)
     g4 = m4["gm_s"] / (1 + (m4["gm_s"] + m4["gmb_s"]) * sizes.ohms["R4P"])
 

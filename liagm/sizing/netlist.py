@@ -26,6 +26,7 @@ SECTIONS = (
     ("VICM replica",     ("MRA", "M3R", "M1R", "MRS")),
 )
 
+
 def read_sizing(folder: Path) -> dict:
     path = Path(folder) / "sizing.json"
     if not path.is_file():

@@ -118,13 +118,10 @@ def dc_points(folder: Path, jobs: int = 1) -> dict:
     margins = {n: [p["devices"][n]["vds"] - p["devices"][n]["vdsat"] for p in points] for n in names}
     ratios = [p["devices"]["M5P"]["id"] / p["devices"]["M3P"]["id"] / ratio0 for p in points]
     cm = [((p["nodes"]["OUTP"] + p["nodes"]["OUTN"]) / 2 - p["vdd"] / 2) * 1e3 for p in points]
-    stack = {}
-    for p in points:
-        key = (p["corner"], p["temp"], p["vdd"])
-        stack[key] = {vod: {n: held[key + (vod,)]["devices"][n] for n in STACK} for vod in ends}
-    at_ends = {n: [min(stack[(p["corner"], p["temp"], p["vdd"])][vod][n]["vds"]
-                       - stack[(p["corner"], p["temp"], p["vdd"])][vod][n]["vdsat"] for vod in ends)
-                   for p in points] for n in STACK}
+    keys = [(p["corner"], p["temp"], p["vdd"]) for p in points]
+    stack = {key: {vod: {n: held[key + (vod,)]["devices"][n] for n in STACK} for vod in ends} for key in keys}
+    at_ends = {n: [min(stack[key][vod][n]["vds"] - stack[key][vod][n]["vdsat"] for vod in ends) for key in keys]
+               for n in STACK}
 
     out = [f"DC at {len(points)} points: VDS - Vdsat per device (V), from one .op of {netlist} at each point.",
            "A diode-connected device (d) is saturated whatever its margin reads and is not counted; nor is",

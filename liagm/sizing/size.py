@@ -263,8 +263,8 @@ def record(spec: Spec, result: dict, command: str) -> dict:
                "cm_ugf": round(f.cm_ugf_hz * 1e-6, 3), "cm_gain": round(f.cm_gain_db, 2),
                "cm_ugf_held": round(f.cm_ugf_held_hz * 1e-6, 3), "cm_pm_held": round(f.cm_pm_held_deg, 3),
                "cm_poles_mhz": {k: round(v * 1e-6, 3) for k, v in f.cm_poles_hz.items()},
-               "cm_ends": {"vod_v": f.cm_swing["vod_v"], "gain": round(f.cm_swing["gain_db"], 2),
-                           "ugf": round(f.cm_swing["ugf_hz"] * 1e-6, 3), "pm": round(f.cm_swing["pm_deg"], 3)}}
+               "cm_ends": {"vod_v": f.cm_ends["vod_v"], "gain": round(f.cm_ends["gain_db"], 2),
+                           "ugf": round(f.cm_ends["ugf_hz"] * 1e-6, 3), "pm": round(f.cm_ends["pm_deg"], 3)}}
         for target, (attr, scale) in FIGURES.items():
             row[target] = round(getattr(f, attr) * scale, 4)
         row["flags"] = f.point.flags
