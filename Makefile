@@ -10,6 +10,7 @@ NETLISTS := $(foreach c,$(CELLS),build/$(c)/$(c).spice)
 SOURCES  := $(wildcard liagm/*.py liagm/layout/*.py) specs/cells.toml
 TABLES   := build/tables/.done
 RA_CL    := build/ra_cl/sizing.json
+REFINED  := specs/ra_cl.refined.json
 VICM     := build/ra_cl/vicm_tolerance.md
 STARTUP  := build/ra_cl/startup.md
 BENCHES  := $(wildcard benches/*.sp) benches/operating_point.inc $(wildcard liagm/bench/*.py)
@@ -17,7 +18,7 @@ SIZING   := $(wildcard liagm/sizing/*.py) liagm/tables.py liagm/kit.py liagm/ngs
             specs/ra_cl.toml templates/ra_cl.spice.j2 tests/cases/op_known_misses.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cells tables ra_cl vicm-tolerance startup check signoff test clean
+.PHONY: all cells tables ra_cl refine refine-check bench vicm-tolerance startup check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -29,7 +30,7 @@ all: check signoff
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BOOT) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test,check,plot]'
+	$(VENV)/bin/pip install --quiet -e '.[test,check,plot,size]'
 	touch $@
 
 # -----------------------------------------------------------------------------
@@ -57,8 +58,29 @@ $(TABLES): $(VENV)/.done liagm/kit.py liagm/tables.py liagm/ngspice.py
 # -----------------------------------------------------------------------------
 ra_cl: $(RA_CL)
 
-$(RA_CL): $(VENV)/.done $(TABLES) $(SIZING)
-	$(PYTHON) -m liagm.cli size specs/ra_cl.toml --vdd 1.2 --beta 0.33 --cload 1p --jobs $(JOBS)
+$(RA_CL): $(VENV)/.done $(TABLES) $(SIZING) $(REFINED)
+	$(PYTHON) -m liagm.cli size specs/ra_cl.toml --vdd 1.2 --beta 0.33 --cload 1p --jobs $(JOBS) \
+	    --refined $(REFINED)
+
+# -----------------------------------------------------------------------------
+# Refine: COBYLA against bench runs at the worst points, and its check
+# -----------------------------------------------------------------------------
+# The refine takes about 20 minutes on 8 cores, so its point is committed and
+# CI only checks that the build reproduces the figures it recorded.
+refine: $(VENV)/.done $(TABLES)
+	$(PYTHON) -m liagm.cli refine specs/ra_cl.toml --out $(REFINED) --jobs $(JOBS)
+
+refine-check: $(RA_CL)
+	$(PYTHON) -m liagm.cli refine-check $(REFINED) build/ra_cl --jobs $(JOBS)
+
+# -----------------------------------------------------------------------------
+# Characterisation over the PVT grid and mismatch
+# -----------------------------------------------------------------------------
+# 175 runs; the 27 swing sweeps take most of its time, about 14 minutes at
+# three jobs, so CI leaves it to the engineer.
+bench: $(RA_CL)
+	$(PYTHON) -m liagm.cli bench build/ra_cl --corners tt,ss,ff --temps -40,27,125 \
+	    --vdd 1.08,1.2,1.32 --mc 40 --seed 7 --jobs $(JOBS)
 
 # -----------------------------------------------------------------------------
 # Input CM tolerance: window, replica offset, ol and step at its ends
@@ -92,6 +114,7 @@ signoff: cells $(RA_CL)
 test: cells tables $(RA_CL)
 	$(PYTHON) -m pytest -q -rxX
 	$(MAKE) --no-print-directory check
+	$(MAKE) --no-print-directory refine-check
 	$(MAKE) --no-print-directory vicm-tolerance
 	$(MAKE) --no-print-directory startup
 	$(MAKE) --no-print-directory signoff

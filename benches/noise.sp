@@ -29,6 +29,7 @@ print vicm_v vin_cm_v vout_cm_v
 * output noise over the gain from VD, at 1 MHz
 noise v(outp, outn) vdiff dec 10 100k 10meg
 setplot noise1
+write noise.raw inoise_spectrum onoise_spectrum
 let vn_nv   = inoise_spectrum[10] * 1e9
 let freq_hz = frequency[10]
 let gain    = onoise_spectrum[10] / inoise_spectrum[10]

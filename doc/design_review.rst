@@ -1224,3 +1224,176 @@ eased.
      - None yet: RAP and RAN are to be drawn in common centroid (issue
        12). cm_error at ±0.4 V under mismatch was not run.
      - open (issues 11 and 12)
+
+8. Seventh round: the refine
+============================
+
+Issue 11 added the refine and ``liagm bench``. The rows below came from
+the runs made while building them: scratch evaluations of spec variants
+with the refine's own functions (``liagm.sizing.refine.design`` and
+``measure`` at its six points, from the first pass's currents of 450 uA,
+186 uA and Cc 0.05 pF unless a row says otherwise), four runs of
+``liagm refine`` (the last of them wrote specs/ra_cl.refined.json), the
+step deck at smaller steps (benches/probes/step_size.py), and the class-AB
+probe (benches/probes/class_ab.py). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 89
+     - refine trades met rows for one it can't reach
+     - COBYLA with every row's slack as a constraint minimises the largest
+       violation, which was settle's: in the first refine run it took
+       settle from 28.5 to 18.4 ns and gave up pm (59.1 to 55.9°) and
+       cm_pm (43.4 to 39.4°, under the row) on the way (evaluation 16 of
+       40).
+     - high
+     - An exact penalty instead: idd over its limit plus ten times the
+       summed shortfalls, a shortfall from the limit counted ten times one
+       from the aim, and a hundred times for a row the start meets, which
+       keeps 1 % of its limit as margin.
+     - tests test_a_held_row_weighs_its_limit_above_an_open_one,
+       test_a_held_row_keeps_its_margin_inside_the_limit and
+       test_the_merit_prefers_the_point_that_meets_a_limit; the refined
+       point (doc/refine.md section 2)
+   * - 90
+     - swing rows outside the refine
+     - The refine read the rows at rest only, and its third run drove
+       cm_pm at rest to 45.8° with nothing to say where cm_pm_swing went
+       (51.33° on the design of fc37b15).
+     - high
+     - The refine runs ol and loop with the output held at -0.4 and +0.4 V
+       at its six points and reads cm_pm_swing and cm_error_swing from
+       them.
+     - test test_the_swing_rows_read_runs_with_the_output_held_at_both_ends;
+       rows cm_pm_swing and cm_error_swing in the spec check
+   * - 91
+     - stack margin read from another design
+     - The step post read build/ra_cl/dc.json whatever netlist the step
+       ran, so the refine's evaluations and every probe printed the stack
+       margin of the build's design.
+     - medium
+     - liagm's runner hands the post the dc.json beside the netlist, and
+       every refine evaluation runs ``liagm dc`` on its own netlist.
+       Signoff's runs keep the default, the build's record, which is the
+       netlist they run.
+     - test test_the_step_post_reads_the_dc_record_beside_its_own_netlist
+   * - 92
+     - an overridden step measured against the specification's
+     - ``liagm.bench.run.run`` passed an overridden ``vstep_out`` to the
+       deck but the specification's 0.8 V to the post, so a 0.1 V step
+       read 60 ns (the whole window) while it settled in about 9 ns.
+     - medium
+     - The runner hands the post the corner params as overridden.
+     - test test_an_overridden_corner_param_reaches_the_post
+   * - 93
+     - the pair's density stops at the noise sub-grid
+     - With group.pair.gm_id 14 the first pass failed at ff/125 °C: the
+       pair's gm/ID there (11.5 /V) lies outside the pfet table's noise
+       sub-grid (1.41 to 11 /V at VDS 1 V).
+     - low
+     - None: the refine bounds the pair's density at 9 to 12 /V, inside
+       what the tables cover at every point. A wider sub-grid costs table
+       time (design review row 10).
+     - the refine's bounds in specs/ra_cl.toml
+   * - 94
+     - the X pole sets pm at the fast corner
+     - On the first pass's design pm was 57.0° at ss/-40 °C/1.32 V, with
+       ugf 155.7 MHz there. M3 and M5 at L 0.35 instead of 0.5 um gave
+       66.2° at 160.1 MHz, a0 0.7 dB lower at ff/125 °C/1.08 V.
+     - medium
+     - group.load.l_um = 0.35 in specs/ra_cl.toml.
+     - the refine's start and its evaluations
+   * - 95
+     - the load share trades A1 against both margins and the slew
+     - A load share of 0.15 instead of 0.2 raised ugf at ff/125 °C/1.08 V
+       from 87.6 to 102.4 MHz and cut noise from 13.11 to 12.16 nV/√Hz,
+       but pm fell to 48.5° and cm_pm to 39.8°, and the step at
+       ss/125 °C/1.08 V no longer settled in its 60 ns window. The
+       diode takes the whole steered current in a slew, so M5 of the
+       falling side carries 1 + 1/share times its current.
+     - medium
+     - A knob of the refine, bounded at 0.10 to 0.22; with L 0.35 (row
+       94) the refine's start uses 0.143.
+     - the refine's evaluations
+   * - 96
+     - settling is a large-signal miss
+     - On the refined design ss/125 °C/1.08 V settles in 9.33 ns for a
+       0.1 V step and 10.80 ns for 0.4 V, but 19.55 ns for 0.8 V, when the
+       output CM dips 128.2 mV and overshoots 35.8 mV
+       (benches/probes/step_size.py on build/ra_cl). The falling side's M5
+       carries several times its current while the rising side has only
+       M8's, and the CM loop's zero (RZ with CZ, about 1.4 MHz) returns the
+       CM slowly while the high side's stack has little headroom, so the
+       differential output follows it.
+     - high
+     - None that meets row settle in this issue: the refine and the
+       attempts of rows 97 and 98 and of "Refine of ra_cl", section 5.
+     - open: rows settle (7 of 27 points, at most 19.64 ns) and settle_mc
+       on signoff/pending
+   * - 97
+     - class-AB pull-up: where it pushes
+     - A copy of the other side's M5 (5 of its 78 fingers) mirrored 1:2
+       into the output shortened settle from 19.64 to 18.63 ns on the
+       refined design, but a0 fell from 58.32 to 51.07 dB at ff/125 °C/1.08
+       V, its drain conductance on the output with no cascode, and idd rose
+       to 1.527 mA. Into N8 it did not shorten settle (19.79 ns) and pm fell
+       to 56.06°: on the refine's first start its output, at 0.19 V of
+       VSD, peaked at 48 uA in a step, in triode.
+     - medium
+     - None in this issue. A pull-up that keeps the output's resistance
+       needs a cascode of its own and headroom that 1.08 V lacks.
+     - benches/probes/class_ab.py ("Refine of ra_cl", section 5)
+   * - 98
+     - a faster CM loop runs out of margin
+     - At the refine's start, twice the CM amplifier's tail and folding
+       currents raised the CM crossover to 36.0 to 66.1 MHz at the six
+       points and took cm_pm to 14.9° at ss/-40 °C/1.32 V, and CZ 5 pF with
+       RZ 16 kΩ (the same zero) gave 26.3°. From the first pass's currents
+       with L 0.35 um and a load share of 0.15, RZ 4 kΩ or 16 kΩ with CZ
+       10 pF gave 6.1° and 12.9° against 42.4° at 8 kΩ.
+     - medium
+     - None: RZ and CZ are knobs of the refine within 7 to 13 kΩ and 7 to
+       13 pF. The sense followers and the 50 kΩ mean set poles near the
+       CM crossover that a faster loop meets.
+     - the refine's evaluations
+   * - 99
+     - ``liagm bench`` and CI time
+     - The 27 swing sweeps take about 90 s each, most of the command's 14
+       minutes at three jobs; on CI's two cores it would add about 25
+       minutes to the 40 of ``make test``.
+     - low
+     - ``make bench`` stands apart from ``make test``; the bench's tests
+       run one point with two mismatch samples.
+     - test_grid.py
+   * - 100
+     - VICM window narrower than the replica's offset
+     - On the refined design the input CM window at ss/-40 °C/1.08 V is
+       -42.3 to +75.9 mV (-54.9 to +89.0 mV on fc37b15), and 3σ of VICM
+       over 40 samples is 52.0 mV, so ``liagm vicm build/ra_cl`` finds a
+       tolerance of -9.7 mV (±2.4 mV before). a0, cm_error and settle still
+       hold at ±9.7 mV at both of its points.
+     - medium
+     - None in this issue: the refine holds no window, and VICM's place in
+       it (choice.vsd_pair_v) is not a knob. The window is off centre by
+       about 17 mV, which a lower vsd_pair_v would take back; the refine
+       would then have to run again.
+     - open: liagm:bench:vicm_tolerance on signoff/pending
+   * - 101
+     - settle_mc worse after the refine
+     - 12 of 40 samples over 15 ns at tt/27 °C/1.2 V, at most 19.96 ns,
+       against 2 of 40 and 19.12 ns on fc37b15; the nominal point settles
+       in 12.11 ns (11.85 ns before), and the samples split into 28 near 12
+       ns and 12 between 17.05 and 19.96 ns (``signoff run
+       signoff/ra_cl.toml --only spec``).
+     - high
+     - None in this issue: the refine runs no mismatch. The split follows
+       the CM tail of row 96 sitting near the band at tt.
+     - open: settle_mc on signoff/pending

@@ -94,10 +94,15 @@ def run(bench: str | Path, netlist: Path, folder: Path, corner: str = "tt", temp
     name = deck_path(bench).stem
     if name in POST:
         cond = limits_mod.conditions(limits, BenchError)
+        # an override of a corner param reaches the post as it reached the deck
+        lowered = {k.lower(): v for k, v in (overrides or {}).items()}
+        params = {k: lowered.get(k.lower(), v) for k, v in cond["params"].items()}
         env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_CORNER=corner,
                    SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_VDD=f"{vdd:g}",
-                   **{f"SIGNOFF_{k.upper()}": f"{v:g}" for k, v in cond["params"].items()})
-        proc = subprocess.run([sys.executable, "-m", "liagm.bench.post", name], cwd=ROOT, env=env,
+                   **{f"SIGNOFF_{k.upper()}": f"{float(v):g}" for k, v in params.items()})
+        # the step's stack margin reads the DC record of this netlist, not the build's
+        extra = ["--dc", str(Path(netlist).resolve().parent / "dc.json")] if name == "step" else []
+        proc = subprocess.run([sys.executable, "-m", "liagm.bench.post", name, *extra], cwd=ROOT, env=env,
                               capture_output=True, text=True)
         if proc.returncode != 0:
             raise BenchError(f"post {name} in {folder} failed: {proc.stderr.strip()}")

@@ -271,7 +271,11 @@ def _hints(op) -> dict:
     return {name: (vds, vsb) for name, (current, vgs, vds, vsb) in op.bias.items()}
 
 
-def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float | None, log=print) -> dict:
+def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float | None, log=print,
+        passes: int = OUTER) -> dict:
+    """The first pass: the equations' updates for `passes` rounds, then one
+    evaluation at the 27 points. With passes 0 the variables stay at their
+    starts, as the refine sets them."""
     cond = conditions(spec.limits)
     params = dict(cond["params"])
     if cload is not None:
@@ -286,7 +290,7 @@ def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float |
     v = {name: var.start for name, var in spec.variables.items()}
     history = []
     hints = {}
-    for step in range(OUTER + 1):
+    for step in range(passes + 1):
         sizes = build_sizes(spec, v, hints, folder)
         op = circuit.solve_dc(sizes, *typical)
         hints = _hints(op)
@@ -298,7 +302,7 @@ def run(spec: Spec, folder: Path, vdd: float, beta: float | None, cload: float |
         log(f"pass {step}: pair {v['pair_ua']:.0f} uA, stage 2 {v['stage2_ua']:.0f} uA, Cc {v['cc_pf']:.3f} pF; "
             f"worst noise {worst['noise'][1] * 1e9:.2f} nV/rtHz, ugf {worst['ugf'][1] / 1e6:.1f} MHz, "
             f"pm {worst['pm'][1]:.1f} deg, idd {worst['idd'][1] * 1e3:.3f} mA")
-        if step == OUTER:
+        if step == passes:
             break
 
         # gm1 from noise at its worst point

@@ -358,15 +358,25 @@ def cm_poles_table(rec: dict) -> str:
 # liagm size
 # -----------------------------------------------------------------------------
 def size(spec: Spec, out: Path, tables: Path, vdd: float, beta, cload, command: str,
-         jobs: int = 1, known: Path | None = None, log=print) -> int:
+         jobs: int = 1, known: Path | None = None, log=print, refined: Path | None = None) -> int:
     cond = first_pass.conditions(spec.limits)
     vdd = supply(cond, vdd, spec.limits)
     check_cload(cond, cload, spec.limits)
+    point = None
+    if refined is not None:
+        from liagm.sizing import refine
+        point = refine.read(refined)
+        spec = refine.variant(spec, point["values"])
+        log(f"{spec.name}: sized at the refined point of {refined} (evaluation {point.get('best')} of "
+            f"{point.get('evaluations')}), no first-pass updates")
     try:
-        result = first_pass.run(spec, tables, vdd, beta, cload, log=log)
+        result = first_pass.run(spec, tables, vdd, beta, cload, log=log, passes=0 if point else first_pass.OUTER)
     except SizingError as err:
         raise SizingError(explain(spec, str(err))) from None
     rec = record(spec, result, command)
+    if point is not None:
+        rec["refined"] = {"file": str(refined), "values": point["values"], "evaluations": point.get("evaluations"),
+                          "best": point.get("best"), "feasible": point.get("feasible")}
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.json").write_text(json.dumps(rec, indent=1) + "\n")
     log(f"{spec.name}: wrote {out / 'sizing.json'}")

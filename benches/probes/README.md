@@ -149,3 +149,21 @@ Cin is cgg alone, without the Miller share of cgd, so β and the
 closed-loop figures are slightly optimistic. The tail is ideal and
 stage 2, the CMFB and layout parasitics are absent, and R4 is an ideal
 resistor with thermal noise only.
+
+## 5. Probes of the refined design
+
+Two Python probes serve the refine's study of settling ("Refine of
+ra_cl", sections 5 and 6). Each takes a rendered ra_cl netlist with its
+dc.json beside it and runs the project's decks through liagm's runner,
+one ngspice thread a run.
+
+| probe | what it runs | prints |
+|---|---|---|
+| class_ab.py NETLIST OUT | adds a class-AB pull-up to the netlist (an nfet copy of the other side's M5, a pfet diode and a pfet mirror into the output, or into N8 with `--into n8`; M8 gives up the mirror's current at rest) and runs the refine's benches at its six points | the finger counts, then each binding row's worst figure and where |
+| step_size.py NETLIST OUT | the step deck at three points with vstep_out of 0.8, 0.4, 0.2 and 0.1 V, measured with the post's rules | rise and fall settling and the output CM's dip and peak during the step |
+
+The class-AB probe copies the base design's dc.json, so the stack margin
+its step runs print is the base design's, not its own. The step-size
+probe measures settling from the waveform itself, because the step post
+reads the stack's Vdsat at ±vstep_out/2 from liagm dc's record, which
+holds the specification's step only.
