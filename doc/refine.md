@@ -47,11 +47,12 @@ and the optimiser steps away from it.
 ## 2. The refined point
 
 The point in specs/ra_cl.refined.json was written by `liagm refine
-specs/ra_cl.toml --out /tmp/r/ref4/refined.json --work /tmp/r/ref4/work
---jobs 8` (the command its first line names; the file was then copied to
-its place) in the working tree of this change, on 8 processors. It used
-40 evaluations of 40 in 1514 s, and evaluation 39 had the least merit
-(58.9, from 70.3 at the start). The rows the start met, and which the
+specs/ra_cl.toml --out specs/ra_cl.refined.json --jobs 6` (the command its
+first line names) in the working tree of this change, on 8 processors
+that a CI run shared. It used 40 evaluations of 40 in 1650 s, and
+evaluation 39 had the least merit (58.9, from 70.3 at the start). An
+earlier run of the same refine with 8 jobs and another output file wrote
+the same 40 evaluations, figure for figure, in 1514 s. The rows the start met, and which the
 refine therefore held, were pm, cm_pm, cm_error, noise, idd, cm_pm_swing
 and cm_error_swing. The knobs, their bounds, the start and the refined
 values are listed below. Besides the knobs, M3 and M5 (group load) went
