@@ -2,7 +2,7 @@
 
 ## 1. Method
 
-The first pass (doc/sizing.md) solves ra_cl from hand equations and the
+The first pass ("First-pass sizing of ra_cl") solves ra_cl from hand equations and the
 gm/ID tables, and lands near the design, not on it. The refine moves a
 handful of knobs from there and judges each move by the project's own
 benches on the rendered netlist. `liagm refine specs/ra_cl.toml --out
@@ -14,9 +14,11 @@ An evaluation sizes the circuit at the knobs' values with the first pass's
 equations but none of its updates (`first_pass.run` with no passes),
 writes sizing.json, renders the netlist, runs `liagm dc` at the 27 points
 (which the step bench's stack margin reads), and then runs the ol, loop,
-noise and step benches at the six points below, one ngspice thread a run.
-Each binding row is read as its worst value over those points (idd at
-1.2 V only).
+noise and step benches at the six points below, and ol and loop again with
+the servo holding the differential output at -0.4 and +0.4 V for rows
+cm_pm_swing and cm_error_swing, 48 runs of one ngspice thread each. Each
+binding row is read as its worst value over those runs (idd at 1.2 V
+only).
 
 | point | chosen for |
 |---|---|
@@ -36,11 +38,12 @@ evaluations. It minimises a merit:
 
 A row's shortfall from its aim is its distance past the limit moved by
 10 % of the limit towards the safe side (a0 66 dB, ugf 110 MHz, pm 66°,
-cm_pm 49.5°, cm_error ±22.5 mV, noise 10.8 nV/√Hz, settle 13.5 ns, idd
-1.35 mA), as a fraction of that aim. Its shortfall from the limit itself is
-counted again with a weight of 10, or of 100 for a row that the start
-meets, so that the refine gives up no row the start meets for one it
-can't reach. The best evaluation is the one of least merit. A point that
+cm_pm and cm_pm_swing 49.5°, cm_error and cm_error_swing ±22.5 mV, noise
+10.8 nV/√Hz, settle 13.5 ns, idd 1.35 mA), as a fraction of that aim. Its
+shortfall from the limit itself is counted again with a weight of 10. A
+row that the start meets is held: its shortfall from its limit moved by
+1 % counts with a weight of 100, so that the refine does not trade it for
+a row it can't reach. The best evaluation is the one of least merit. A point that
 the first pass can't size or a bench can't run counts as missing every row
 and the optimiser steps away from it.
 
