@@ -65,7 +65,7 @@ $(RA_CL): $(VENV)/.done $(TABLES) $(SIZING) $(REFINED)
 # -----------------------------------------------------------------------------
 # Refine: COBYLA against bench runs at the worst points, and its check
 # -----------------------------------------------------------------------------
-# The refine takes about 20 minutes on 8 cores, so its point is committed and
+# The refine takes 25 to 28 minutes on 8 cores, so its point is committed and
 # CI only checks that the build reproduces the figures it recorded.
 refine: $(VENV)/.done $(TABLES)
 	$(PYTHON) -m liagm.cli refine specs/ra_cl.toml --out $(REFINED) --jobs $(JOBS)
