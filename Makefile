@@ -4,21 +4,24 @@
 PYTHON_BOOT ?= $(shell command -v python3.11 || command -v python3)
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
-CELLS    := ra_pair ra_mirror
+CELLS    := ra_pair ra_mirror ra_mim ra_res ra_nvt
 GDS      := $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),build/$(c)/$(c).spice)
 SOURCES  := $(wildcard liagm/*.py liagm/layout/*.py) specs/cells.toml
 TABLES   := build/tables/.done
 RA_CL    := build/ra_cl/sizing.json
+RA_CL_GDS := build/ra_cl.gds
+RA_CL_PEX := build/ra_cl/ra_cl.pex.spice
 REFINED  := specs/ra_cl.refined.json
 VICM     := build/ra_cl/vicm_tolerance.md
 STARTUP  := build/ra_cl/startup.md
 BENCHES  := $(wildcard benches/*.sp) benches/operating_point.inc $(wildcard liagm/bench/*.py)
-SIZING   := $(wildcard liagm/sizing/*.py) liagm/tables.py liagm/kit.py liagm/ngspice.py \
+SIZING   := $(wildcard liagm/sizing/*.py) liagm/layout/floorplan.py liagm/layout/block.py \
+            liagm/tables.py liagm/kit.py liagm/ngspice.py \
             specs/ra_cl.toml templates/ra_cl.spice.j2 tests/cases/op_known_misses.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cells tables ra_cl refine refine-check bench vicm-tolerance startup check signoff test clean
+.PHONY: all cells tables ra_cl layout extract refine refine-check bench vicm-tolerance startup check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -61,6 +64,28 @@ ra_cl: $(RA_CL)
 $(RA_CL): $(VENV)/.done $(TABLES) $(SIZING) $(REFINED)
 	$(PYTHON) -m liagm.cli size specs/ra_cl.toml --vdd 1.2 --beta 0.33 --cload 1p --jobs $(JOBS) \
 	    --refined $(REFINED)
+
+# -----------------------------------------------------------------------------
+# ra_cl: layout from the sizing, extraction, merged netlist for the benches
+# -----------------------------------------------------------------------------
+layout: $(RA_CL_GDS)
+
+$(RA_CL_GDS): $(RA_CL) $(SOURCES)
+	$(PYTHON) -m liagm.cli layout build/ra_cl --out $@
+
+# Magic writes one device per finger, which the benches can't afford;
+# liagm pex merges parallel fingers and keeps every wiring capacitor. The
+# empty merged_ra_cl makes signoff extract write Magic's own netlist.
+$(RA_CL_PEX): $(RA_CL_GDS) liagm/pex.py signoff/ra_cl.toml
+	signoff extract signoff/ra_cl.toml ra_cl -D merged_ra_cl=
+	$(PYTHON) -m liagm.cli pex build/extracted/ra_cl.spice --out $@
+
+# Every step again, whatever the timestamps: the fault builds use this.
+extract:
+	$(PYTHON) -m liagm.cli render build/ra_cl
+	$(PYTHON) -m liagm.cli layout build/ra_cl --out $(RA_CL_GDS)
+	signoff extract signoff/ra_cl.toml ra_cl -D merged_ra_cl=
+	$(PYTHON) -m liagm.cli pex build/extracted/ra_cl.spice --out $(RA_CL_PEX)
 
 # -----------------------------------------------------------------------------
 # Refine: COBYLA against bench runs at the worst points, and its check
@@ -107,11 +132,11 @@ check: cells $(RA_CL)
 
 # SIGNOFF OPEN exits 0 while every failure is on signoff/pending; the list is
 # printed either way.
-signoff: cells $(RA_CL)
+signoff: cells $(RA_CL) $(RA_CL_PEX)
 	signoff run signoff/ra_cl.toml; rc=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$rc
 
-test: cells tables $(RA_CL)
+test: cells tables $(RA_CL) $(RA_CL_PEX)
 	$(PYTHON) -m pytest -q -rxX
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory refine-check

@@ -1397,3 +1397,178 @@ probe (benches/probes/class_ab.py). No limit was eased.
      - None in this issue: the refine runs no mismatch. The split follows
        the CM tail of row 96 sitting near the band at tt.
      - open: settle_mc on signoff/pending
+
+9. Eighth round: the layout
+===========================
+
+Issue 12 drew ra_cl whole and put its rows on the extracted netlist. The
+rows below came from the runs made while drawing it: the development
+floorplans through ``signoff run`` with ``--only drc,lvs,pex``, ``signoff
+extract`` and ``liagm pex``, the loop bench at tt/27 °C/1.2 V on hybrid
+netlists (the schematic with some of the extracted wiring capacitors added),
+the study of the CM loop in build/cm_study/, the first whole ``make
+signoff`` on the layout (the refined point of issue 11, before the refine
+of this issue) and the last one, on the point that the refine of this
+issue wrote (doc/layout.md, section 3). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 102
+     - extraction too large to simulate
+     - Magic writes one device a finger. A step run on ra_cl with one
+       instance per finger (4,485) did not finish in 150 s of CPU and took
+       1.68 GB, against 5.8 s and 56 MB for the schematic's 49 instances.
+     - high
+     - ``liagm pex`` merges exactly parallel fingers into one instance
+       with m and mult and keeps every other line; signoff simulates it as
+       the cell's ``extracted`` netlist (6.5 s, figures equal to the
+       printed digit at tt).
+     - tests/test_pex.py; doc/benches.md, section 8
+   * - 103
+     - diffusion far from a tap
+     - Rows up to 150 um long in rings only: Magic's full rules found 2,041
+       places of p-diffusion more than 15 um from an n-tap (LU.3) and 9 of
+       n-diffusion from a p-tap (LU.2).
+     - high
+     - A tap strip of the ring's kind between every two rows of a block,
+       and one inside the 2-D pair.
+     - drc of ra_cl and ra_pair
+   * - 104
+     - Magic books a shorted dummy's net twice
+     - A device with drain and source on one net carries the whole net's
+       diffusion in Magic's netlist on top of the other devices' shares:
+       N8P 630 against 318 um2 drawn, which doubled the junction of N8P
+       and N8N to VDD in the benches; TAIL 1,810 against 912 um2 (on a
+       dummy whose body is TAIL, so without effect).
+     - medium
+     - ``liagm pex`` gives such a device no diffusion. Its own strips go
+       with it: on the refined point N8P and N8N come out 321 against
+       327 um2 drawn, FA and FB 23.8 against 24.6 um2; Magic's figure is
+       the whole net on most nets but not on FA and FB, so the remainder
+       is not taken from it.
+     - test_floorplan.py (merged netlist against the rendered one, per net,
+       within 2 %, where no device is tied; the tied nets a listed miss);
+       test_pex.py
+   * - 105
+     - CM loop lost to the wiring
+     - On the extracted netlist cm_pm is 6.29° at ss/-40 °C/1.32 V and at
+       most 28.1° over the 27 points (47.58° on the schematic); every step
+       runs to the end of its window (``make signoff``). At tt the hybrid
+       netlists gave 51.0° with no wiring, 21.6° with only the ten CM
+       amplifier nets' capacitors and 13.6° with all. The folding branch
+       carried 2.3 uA a side, so FA and DB sat at 26 and 37 kΩ, and 30 to
+       60 fF each put four or five poles at 75 to 150 MHz.
+     - high
+     - Layout: the CM amplifier's blocks side by side, tracks spread over
+       wide fingers, channel columns 0.8 um apart (FA 142 to 42 fF, FB 129
+       to 46 fF, DB 79 to 33 fF); at tt cm_pm went from -15.5° to 14.0°.
+       Sizing: the wiring back-annotated into the refine
+       (specs/ra_cl.wiring.spice) with the folding current and the
+       averaging resistors as knobs; by hand, fold 20 uA with RZ 7 kΩ, CZ
+       13 pF and 25 kΩ averaging resistors gave 36.5° at the refine's worst
+       point. The refine (doc/refine.md, section 7) then gave, on the new
+       extraction, cm_pm 47.15° and cm_pm_swing 46.14° at ss/-40 °C/1.32 V,
+       both met.
+     - cm_pm and cm_pm_swing on the extracted netlist; doc/layout.md,
+       section 5
+   * - 106
+     - crossover, margin and noise after extraction
+     - At the refined point of issue 11: ugf 71.36 MHz at ff/125 °C/1.08 V
+       (89.84 on the schematic), 13 of 27 points under 100; pm 56.38° at
+       ss/-40 °C/1.32 V (60.44); noise 13.06 nV/√Hz (11.88). XP and XN
+       carry 437 and 454 fF of wiring, OUTP and OUTN 341 fF, INP and INN
+       180 and 202 fF.
+     - high
+     - The refine of this issue sees the wiring; it gave back pm (63.66°
+       at ss/-40 °C/1.32 V on the new extraction) but ugf fell to 61.16 MHz
+       (25 of 27 points under) and noise rose to 13.70 nV/√Hz; rows ugf
+       and noise on signoff/pending with their extracted figures.
+     - spec rows on the extracted netlist
+   * - 107
+     - no wire resistance
+     - Resistance extraction ("rc") gives every finger's terminals nodes of
+       their own, so nothing merges and the benches can't run it. By hand
+       the VDD column (met3, 3 um by 385 um, about 0.047 Ω/sq) is about 6 Ω,
+       9 mV at 1.5 mA, and TAIL's (2 um by 120 um) about 3 Ω, 2.5 mV at
+       0.9 mA.
+     - medium
+     - None: parasitics "c". The drops are within the rows' margins of DC
+       level, and the supply and tail columns are wide.
+     - none
+   * - 108
+     - miller_open can't reach row pm
+     - ``signoff extract`` refuses a layout that does not match its
+       schematic, so the fault's build (``make extract``) fails and the
+       faults check counts it as no catch.
+     - low
+     - None in the project: pending row ra_cl:faults:miller_open_pm with a
+       'tool:' reason; lvs catches the same fault (miller_open_lvs).
+     - faults check
+   * - 109
+     - tail_halved can't catch
+     - ugf and settle already fail on the clean extracted design, so the
+       faults check can't turn them from passing to failing.
+     - medium
+     - None: listed misses ra_cl:faults:tail_halved_ugf and
+       tail_halved_settle on signoff/pending until the rows are met.
+     - faults check
+   * - 110
+     - area
+     - 294.5 x 385.1 um, 113,403 um2, 5.7 times the stretch row area.
+     - low
+     - None: the devices' gate area alone is about 0.022 mm2 (row 64).
+     - stretch row area
+   * - 111
+     - MIM plate order
+     - The template wrote each Miller capacitor bottom plate first, while
+       signoff's LVS takes the first node as the top plate; drawn as the
+       sizing means it (bottom plate on X), LVS would have swapped them.
+     - low
+     - The template writes the top plate first.
+     - lvs of ra_cl
+   * - 112
+     - rows closed by an odd finger
+     - A member with an odd finger count closes a row on that finger's
+       drain strip with no dummy beside it, so the end fingers of M2, M4,
+       M6, MPA/MPB and MNA/MNB see a poly edge their other fingers do not.
+     - low
+     - None yet: listed miss in test_floorplan.py.
+     - test_floorplan.py
+   * - 113
+     - supply current over its row
+     - The refine against the wiring raised the pair to 473.5 uA and
+       stage 2 to 190.4 uA a side: idd 1.574 mA at ff/125 °C/1.2 V, 2 of 9
+       points over 1.5 mA, on the schematic and the extracted netlist alike
+       (1.471 mA on the point of issue 11).
+     - high
+     - None yet: no point of the refine's 40 met idd together with cm_pm
+       (doc/refine.md, section 7); row idd on signoff/pending.
+     - row idd
+   * - 114
+     - CM error under mismatch
+     - On the extracted netlist the output CM of 40 samples at tt spans
+       -55.94 to +23.17 mV, 10 of them outside ±25 mV (-42.73 mV at worst
+       on the schematic, ``make bench``; -14.84 mV on the schematic of the
+       point of issue 11). The refine ran no mismatch.
+     - high
+     - None yet: row cm_error_mc on signoff/pending.
+     - row cm_error_mc
+   * - 115
+     - settling after extraction
+     - 24.08 ns at ss/125 °C/1.08 V, 18 of 27 points over 15 ns; 35 of 40
+       mismatch samples over, at most 28.17 ns. On the schematic, 18.96 ns
+       at tt/125 °C/1.08 V, 4 of 27 points over, and every sample met (at
+       most 14.12 ns; ``signoff sim signoff/ra_cl.toml step --schematic
+       --samples 40``).
+     - high
+     - None yet: rows settle and settle_mc on signoff/pending; the crossover
+       (row 106) is the first cause to look at.
+     - rows settle and settle_mc

@@ -40,6 +40,10 @@ SKY130A_LAYERS = {
     "met4": (71, 20),
     "met4_label": (71, 5),
     "capm": (89, 44),
+    "poly_res": (66, 13),
+    "rpm": (86, 20),
+    "hvntm": (125, 20),
+    "lvnative": (81, 60),
 }
 
 # Design rules in um (areas in um2), each under the name the kit's rule table
@@ -52,6 +56,7 @@ SKY130A_RULES = {
     "difftap.9": 0.34,     # n+ diff spacing to nwell
     "difftap.10": 0.18,    # nwell enclosure of n+ tap
     "difftap.11": 0.13,    # p+ tap spacing to nwell
+    "lu.3": 15.0,          # p+ diff distance to the nearest n+ tap, at most
     "nwell.1": 0.84,       # nwell width
     "nwell.2a": 1.27,      # nwell spacing
     "poly.1a": 0.15,       # poly width
@@ -60,8 +65,12 @@ SKY130A_RULES = {
     "poly.5": 0.055,       # poly spacing to tap
     "poly.7": 0.25,        # diff extension past a gate
     "poly.8": 0.13,        # poly end-cap past diff
+    "poly.9": 0.48,        # poly resistor spacing to poly, diff and tap
     "licon.1": 0.17,       # licon size (square)
+    "licon.1b": 0.19,      # licon width in a poly resistor head
+    "licon.1c": 2.0,       # licon length in a poly resistor head
     "licon.2": 0.17,       # licon spacing
+    "licon.2c": 0.51,      # slotted licon spacing along their long edges
     "licon.5a": 0.04,      # diff enclosure of licon
     "licon.5c": 0.06,      # diff enclosure of licon, one direction
     "licon.7": 0.12,       # tap enclosure of licon, one direction
@@ -75,8 +84,29 @@ SKY130A_RULES = {
     "npc.4": 0.09,         # npc spacing to gate
     "nsd.5a": 0.125,       # nsdm/psdm enclosure of diff and tap
     "nsd.1": 0.38,         # nsdm/psdm width
+    "nsd.2": 0.38,         # nsdm/psdm spacing
     "lvtn.1a": 0.38,       # lvtn width
     "lvtn.4b": 0.18,       # lvtn enclosure of gate
+    "hvi.1": 0.6,          # hvi width
+    "hvi.2a": 0.7,         # hvi spacing
+    "hvdifftap.14": 0.29,  # diff width inside hvi
+    "hvdifftap.22": 0.18,  # hvi enclosure of diff and tap
+    "hvdifftap.23": 0.18,  # diff and tap outside hvi spacing to hvi
+    "hvntm.1": 0.7,        # hvntm width
+    "hvntm.3": 0.185,      # hvntm enclosure of n+ diff inside hvi
+    "hvntm.6a": 0.185,     # hvntm spacing to p+ tap
+    "hvpoly.13": 0.5,      # gate length inside hvi
+    "rpm.1a": 1.27,        # rpm width
+    "rpm.1g": 1,           # licons per head, 0.35 um resistor
+    "rpm.1h": 1,           # licons per head, 0.69 um resistor
+    "rpm.1i": 2,           # licons per head, 1.41 um resistor
+    "rpm.1j": 4,           # licons per head, 2.85 um resistor
+    "rpm.1k": 8,           # licons per head, 5.73 um resistor
+    "rpm.2": 0.84,         # rpm spacing
+    "rpm.3": 0.2,          # rpm enclosure of the resistor poly
+    "rpm.4": 0.11,         # psdm enclosure of the resistor poly
+    "rpm.5": 0.095,        # npc enclosure of the resistor poly (also its maximum, npc.5)
+    "rpm.7": 0.2,          # rpm spacing to other poly
     "li.1": 0.17,          # li width
     "li.3": 0.17,          # li spacing
     "li.5": 0.08,          # li enclosure of licon, one direction
@@ -104,6 +134,7 @@ SKY130A_RULES = {
     "m3.1": 0.3,           # met3 width
     "m3.2": 0.3,           # met3 spacing
     "m3.4": 0.065,         # met3 enclosure of via2
+    "m3.3cd": 0.4,         # met3 spacing to met3 wider than 3 um
     "m3.6": 0.24,          # met3 area
     "via3.1": 0.2,         # via3 size
     "via3.2": 0.2,         # via3 spacing
@@ -113,6 +144,14 @@ SKY130A_RULES = {
     "m4.2": 0.3,           # met4 spacing
     "m4.3": 0.065,         # met4 enclosure of via3
     "m4.4a": 0.24,         # met4 area
+    "m4.5ab": 0.4,         # met4 spacing to met4 wider than 3 um
+    "capm.1": 1.0,         # capm width
+    "capm.2a": 0.84,       # capm spacing
+    "capm.2b": 1.2,        # bottom plate spacing to other met3
+    "capm.3": 0.14,        # met3 enclosure of capm
+    "capm.4": 0.14,        # capm enclosure of via3
+    "capm.5": 0.14,        # capm spacing to via3
+    "capm.6": 20.0,        # longest capm side over its shortest
 }
 
 
@@ -125,19 +164,23 @@ class Device:
     l_max_um: float      # longest L the models cover
     w_min_um: float
     vgs_from_v: float    # first VGS of its table
-    markers: tuple       # extra layers over the gate: lvtn, hvi, ...
+    markers: tuple       # extra layers over the diffusion: lvtn, hvi, ...
     drawn: bool          # the layout primitives can draw it today
 
 
 # The project keeps pfet_01v8_lvt at L >= 0.35 um, which is also where the
 # model's bins start. nfet_03v3_nvt is binned only from 0.5 to 0.908 um.
+# Magic reads a gate as nfet_03v3_nvt where diff, poly and nsdm lie under
+# lvtn, hvi and the native marker (areaid.lvNative) together, and hvntm
+# covers its n+ diffusion.
 SKY130A_DEVICES = {
     d.name: d
     for d in (
         #      name             model                          pol  Lmin  Lmax  Wmin  VGS0  markers   drawn
         Device("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, 20.0, 0.42,  0.0, ("lvtn",), True),
         Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, 20.0, 0.42,  0.0, ("lvtn",), True),
-        Device("nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", "n", 0.5,  0.9,  0.42, -0.3, ("hvi",),  False),
+        Device("nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", "n", 0.5,  0.9,  0.42, -0.3,
+               ("lvtn", "hvi", "hvntm", "lvnative"), True),
     )
 }
 

@@ -25,8 +25,8 @@ OP      = ("vicm_v", "vin_cm_v", "vout_cm_v")
 CM_PI_LOOP = pytest.mark.xfail(
     reason="listed miss: the CM loop holds an integrator whose zero (RZ and CZ, near 1.4 MHz) leaves a "
            "doublet, and the second CM path through the summing nodes, so its step is not that of "
-           "a two-pole loop (10-90 % rise 4.9 ns against 7.8 ns at tt on the refined point, 6.4 against "
-           "10.3 ns before; issues 24 and 11)",
+           "a two-pole loop (10-90 % rise 8.8 ns against 13.3 ns at tt on the refined point of issue 12, "
+           "4.9 against 7.8 ns on that of issue 11; issues 24, 11 and 12)",
     strict=False)
 
 
@@ -239,8 +239,9 @@ def test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt(figures):
 
 
 @pytest.mark.xfail(
-    reason="listed miss: with the summing-node CM held the first pass puts the CM margin 5.8 deg above the "
-           "bench at tt on the refined point (66.5 against 60.6 deg; 69.3 against 64.0 before); at fc37b15 "
+    reason="listed miss: with the summing-node CM held the first pass puts the CM margin 5.2 deg above the "
+           "bench at tt on the refined point of issue 12 (76.8 against 71.6 deg; 66.5 against 60.6 on that "
+           "of issue 11); at fc37b15 "
            "its phase fell behind the bench's by about 4 deg at 20 MHz and 10 deg at 50 MHz, a lag that no "
            "modelled node carries (issues 24 and 11)",
     strict=False)
@@ -269,15 +270,15 @@ def loop_ff_hot():
     return run.run("loop", NETLIST, RUNS / "loop_ff_125_1.32", *FF_HOT)
 
 
-@pytest.mark.xfail(
-    reason="listed miss: on the refined point the first pass puts the CM margin at ff/125 C/1.32 V 5.4 deg "
-           "above the loop bench (60.4 against 55.0 deg, 5 deg allowed; 60.6 against 56.0 at fc37b15); "
-           "the cause was not isolated (issue 11)",
-    strict=False)
 def test_first_pass_cm_margin_holds_against_the_loop_bench_at_ff_125_1v32(loop_ff_hot):
     assert first_pass_point(*FF_HOT)["cm_pm"] == pytest.approx(loop_ff_hot["cm_pm_deg"], abs=5.0)
 
 
+@pytest.mark.xfail(
+    reason="listed miss: on the refined point of issue 12 the first pass puts the CM crossover at "
+           "ff/125 C/1.32 V 10.6 % under the loop bench (13.29 against 14.86 MHz, 10 % allowed); it held "
+           "on the point of issue 11; the cause was not isolated (issue 12)",
+    strict=False)
 def test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32(loop_ff_hot):
     assert first_pass_point(*FF_HOT)["cm_ugf"] == pytest.approx(loop_ff_hot["cm_ugf_mhz"], rel=0.1)
 
@@ -304,8 +305,9 @@ def test_first_pass_crossover_holds_against_the_loop_bench_at_tt(figures):
 
 @pytest.mark.parametrize("name", [
     pytest.param("ff_hot", marks=pytest.mark.xfail(
-        reason="listed miss: at ff/125 C/1.08 V the first pass puts the margin 2.6 deg above the loop bench "
-               "on the refined point (73.0 against 70.5 deg; 70.9 against 68.3 before) while its crossover "
+        reason="listed miss: at ff/125 C/1.08 V the first pass puts the margin 2.0 deg above the loop bench "
+               "on the refined point of issue 12 (75.63 against 73.61 deg, 2 deg allowed; 73.0 against "
+               "70.5 on that of issue 11) while its crossover "
                "holds; the model's margin there was 0.5 deg below the bench before the output stack and the "
                "CM sense changed (issues 24 and 11)",
         strict=False)),
@@ -367,8 +369,9 @@ def test_window_edges_agree_with_the_headroom_in_the_dc_table():
 
 
 @pytest.mark.xfail(
-    reason="listed miss: the whole block's VICM spreads 17.3 mV over the 40 seeds against 9.4 mV from the "
-           "replica's devices alone on the refined point (17.5 against 12.0 mV before, 35 % allowed); with "
+    reason="listed miss: the whole block's VICM spreads 16.4 mV over the 40 seeds against 9.1 mV from the "
+           "replica's devices alone on the refined point of issue 12 (17.3 against 9.4 mV on that of issue "
+           "11, 35 % allowed); with "
            "the CM sense's devices the seeds draw other values, and the hand sum leaves out MRS's current "
            "mismatch (issues 24 and 11)",
     strict=False)

@@ -8,8 +8,9 @@ import klayout.db as db
 import pytest
 
 from liagm import cells, cli, kit
-from liagm.layout import check
+from liagm.layout import check, pair
 from liagm.layout.check import CheckError, check_pair
+from liagm.layout.tap import tap_width
 
 K = kit.get()
 L_GATE = 0.35
@@ -37,7 +38,7 @@ def _contact(cell, net, x, y, label=True):
         cell.add(gdstk.Label(net, (x, y), layer=lay, texttype=dt))
 
 
-def _toy_row(cell, order, y_row, shift, lift, labels, implant):
+def _toy_row(cell, order, y_row, shift, lift, labels, implant, w_row=W_ROW):
     n = len(order)
     xs = [0.5 + i * PITCH + shift.get(i, 0.0) for i in range(n)]
     length = xs[-1] + 0.5 + L_GATE
@@ -48,25 +49,25 @@ def _toy_row(cell, order, y_row, shift, lift, labels, implant):
         edges += [x, x + L_GATE]
     edges.append(length)
     for k in range(0, len(edges) - 1, 2):
-        _rect(cell, "diff", edges[k], y_row, edges[k + 1], y_row + W_ROW)
+        _rect(cell, "diff", edges[k], y_row, edges[k + 1], y_row + w_row)
     for i, x in enumerate(xs):
         dy = y_row + lift.get(i, 0.0)
-        _rect(cell, "diff", x, dy, x + L_GATE, W_ROW + dy)
-    _rect(cell, implant, -0.2, y_row - 0.2, length + 0.2, y_row + W_ROW + 0.2)
+        _rect(cell, "diff", x, dy, x + L_GATE, w_row + dy)
+    _rect(cell, implant, -0.2, y_row - 0.2, length + 0.2, y_row + w_row + 0.2)
 
     # gates and their bars
     bars = {"A": [], "B": []}
     for i, (u, x) in enumerate(zip(order, xs)):
         dy = y_row + lift.get(i, 0.0)
         if u == "A":
-            _rect(cell, "poly", x, -0.15 + dy, x + L_GATE, y_row + 3.2)
+            _rect(cell, "poly", x, -0.15 + dy, x + L_GATE, y_row + w_row + 1.2)
         elif u == "B":
-            _rect(cell, "poly", x, y_row - 1.2, x + L_GATE, W_ROW + 0.15 + dy)
+            _rect(cell, "poly", x, y_row - 1.2, x + L_GATE, w_row + 0.15 + dy)
         else:
-            _rect(cell, "poly", x, -0.15 + dy, x + L_GATE, W_ROW + 0.15 + dy)
+            _rect(cell, "poly", x, -0.15 + dy, x + L_GATE, w_row + 0.15 + dy)
         if u in bars:
             bars[u].append(x)
-    for u, y, net in (("A", y_row + 3.0, labels[0]), ("B", y_row - 1.0, labels[1])):
+    for u, y, net in (("A", y_row + w_row + 1.0, labels[0]), ("B", y_row - 1.0, labels[1])):
         if bars[u]:
             _rect(cell, "poly", min(bars[u]), y - 0.2, max(bars[u]) + L_GATE, y + 0.2)
             _contact(cell, net, min(bars[u]) + L_GATE / 2, y, label=net is not None)
@@ -74,7 +75,8 @@ def _toy_row(cell, order, y_row, shift, lift, labels, implant):
 
 
 def toy_pair(path, order="DABBAABBAD", shift=None, lift=None, ring="n", gap=0.0,
-             corner=False, contacts=True, labels=("INP", "INN"), implant="psdm", rows=None):
+             corner=False, contacts=True, labels=("INP", "INN"), implant="psdm", rows=None,
+             w_row=W_ROW):
     """Rows of fingers at PITCH, ROW_PITCH apart: A on INP (bar above), B on
     INN (bar below), D a floating dummy. shift and lift move finger i of the
     first row by (dx, dy) um."""
@@ -84,8 +86,8 @@ def toy_pair(path, order="DABBAABBAD", shift=None, lift=None, ring="n", gap=0.0,
     for r, row_order in enumerate(rows or [order]):
         y_row = r * ROW_PITCH
         moved = (shift, lift) if r == 0 else ({}, {})
-        length = max(length, _toy_row(cell, row_order, y_row, *moved, labels, implant))
-    top_y = (len(rows or [order]) - 1) * ROW_PITCH
+        length = max(length, _toy_row(cell, row_order, y_row, *moved, labels, implant, w_row))
+    top_y = (len(rows or [order]) - 1) * ROW_PITCH + w_row - W_ROW
 
     # guard ring with an optional gap in its top strip
     if ring:
@@ -128,17 +130,33 @@ def test_clean_ra_pair_passes_with_the_hand_figures(tmp_path):
     res = check_pair(gds, "ra_pair")
     assert res.passed, check.report(res)
     p = cells.sizes("ra_pair")
+    assert len(res.rows) == 4
+    first, last = res.rows[0].box, res.rows[-1].box
     for half in res.halves.values():
         assert half.fingers == p["fingers_per_side"]
         # hand figure: fingers x W x L
         assert half.area2 * res.dbu ** 2 / 2 == pytest.approx(p["fingers_per_side"] * p["finger_w"] * p["l"])
-        # hand figure: the centre of a symmetric row, at half the finger width
-        diff = res.rows[0].box
-        assert float(half.centroid()[0]) == pytest.approx((diff.left + diff.right) / 2)
-        assert float(half.centroid()[1]) * res.dbu == pytest.approx(p["finger_w"] / 2)
-    assert res.rows[0].nets[0] == res.rows[0].nets[-1] == "TAIL"
+        # hand figure: the centre of the array of equal rows, in x and in y
+        assert float(half.centroid()[0]) == pytest.approx((first.left + first.right) / 2)
+        assert float(half.centroid()[1]) == pytest.approx((first.bottom + last.top) / 2)
+    for row in res.rows:
+        assert row.nets[0] == row.nets[-1] == "TAIL"
+    # dummy units at both ends of the outer rows
+    assert [sum(n == "TAIL" for n in row.nets) for row in res.rows] == [6, 2, 2, 6]
     assert res.ring.startswith("n+ tap, closed")
-    assert res.ring.endswith("net VDD")
+    assert res.ring.endswith("net TAIL")
+
+
+def test_pair_of_294_fingers_passes(tmp_path):
+    gds = tmp_path / "ra_pair.gds"
+    cells.layout("ra_pair", dict(cells.sizes("ra_pair"), fingers_per_side=294)).write_gds(gds)
+    res = check_pair(gds, "ra_pair")
+    assert res.passed, check.report(res)
+    assert [h.fingers for h in res.halves.values()] == [294, 294]
+    assert len(res.rows) == 12
+    assert all(row.nets[0] == row.nets[-1] == "TAIL" for row in res.rows)
+    assert [sum(n == "TAIL" for n in row.nets) for row in res.rows] == [6, 6] + [2] * 9 + [6]
+    assert res.ring.endswith("net TAIL")
 
 
 def test_clean_toy_pair_passes(tmp_path):
@@ -159,6 +177,16 @@ def test_centroid_offset_at_the_tolerance_passes_and_past_it_fails(tmp_path, off
     assert res.passed is passes, check.report(res)
     if not passes:
         assert any("centroid offset dx" in m for m in res.misses)
+
+
+@pytest.mark.parametrize("offset,passes", [(0.005, True), (-0.005, True), (0.006, False), (-0.006, False)])
+def test_centroid_offset_in_y_at_the_tolerance_passes_and_past_it_fails(tmp_path, offset, passes):
+    res = check_pair(toy_pair(tmp_path / "t.gds", lift={1: 4 * offset}), "toy")
+    dy = res.halves["INP"].centroid()[1] - res.halves["INN"].centroid()[1]
+    assert dy * Fraction(res.dbu) == pytest.approx(offset, abs=1e-9)
+    assert res.passed is passes, check.report(res)
+    if not passes:
+        assert any("centroid offset dy" in m for m in res.misses)
 
 
 @pytest.mark.parametrize("finger,offset", [(1, 0.010), (3, 0.010), (1, -0.010)])
@@ -182,6 +210,32 @@ def test_two_row_arrays_with_a_common_centroid_pass(tmp_path, rows):
 def test_two_row_arrays_without_one_fail(tmp_path, rows, miss):
     res = check_pair(toy_pair(tmp_path / "t.gds", rows=rows), "toy")
     assert any(miss in m for m in res.misses), check.report(res)
+
+
+# Rows of unequal halves, balanced in y only by their order: + - - + passes,
+# + - + - and its mirror do not.
+@pytest.mark.parametrize("rows,passes", [(["DAABD", "DBBAD", "DBBAD", "DAABD"], True),
+                                         (["DAABD", "DBBAD", "DAABD", "DBBAD"], False),
+                                         (["DBBAD", "DAABD", "DBBAD", "DAABD"], False)])
+def test_four_row_arrays_cross_coupled_in_y(tmp_path, rows, passes):
+    res = check_pair(toy_pair(tmp_path / "t.gds", rows=rows), "toy")
+    assert res.passed is passes, check.report(res)
+    if not passes:
+        assert [m for m in res.misses if "centroid" in m] == [m for m in res.misses if "offset dy" in m] != []
+
+
+# A finger lifted by 0.15 um must not be taken for the row's last.
+@pytest.mark.parametrize("rows,lift,end", [(["DABD", "DBAD"], 0.0, None), (["DABD", "DBAD"], 0.15, None),
+                                           (["DABA", "DBAD"], 0.0, "last"), (["DABD", "BBAD"], 0.0, "first")])
+def test_rows_taller_than_long_are_read_along_their_gates(tmp_path, rows, lift, end):
+    res = check_pair(toy_pair(tmp_path / "t.gds", rows=rows, w_row=5.0, lift={1: lift}), "toy")
+    assert res.rows[0].box.height() > res.rows[0].box.width()
+    ends = [m for m in res.misses if "not a dummy" in m]
+    if end is None:
+        assert ends == [], check.report(res)
+        assert res.passed is (lift == 0.0)
+    else:
+        assert len(ends) == 1 and f"the {end} finger" in ends[0], check.report(res)
 
 
 @pytest.mark.parametrize("order", ["DABBAABBAAD", "DABBAABBABD"])
@@ -229,6 +283,40 @@ def test_nfet_pair_wants_a_p_ring(tmp_path):
     res = check_pair(toy_pair(tmp_path / "t.gds", implant="nsdm", ring="n"), "toy")
     assert res.polarity == "n"
     assert any("no closed p+ tap ring" in m for m in res.misses), check.report(res)
+
+
+# -----------------------------------------------------------------------------
+# The planted faults, drawn by the generator
+# -----------------------------------------------------------------------------
+def test_ra_pair_without_its_ring_fails(tmp_path, monkeypatch):
+    def outline(c, kind, inner):
+        w = tap_width(c)
+        return (inner[0] - w, inner[1] - w, inner[2] + w, inner[3] + w)
+
+    monkeypatch.setattr(pair, "guard_ring", outline)
+    gds = tmp_path / "ra_pair.gds"
+    cells.layout("ra_pair", cells.sizes("ra_pair")).write_gds(gds)
+    res = check_pair(gds, "ra_pair")
+    assert res.misses == ["no closed n+ tap ring encloses the pair: no ring found"], check.report(res)
+
+
+def test_ra_pair_with_two_units_exchanged_fails_in_x(tmp_path, monkeypatch):
+    clean = pair.row_orders
+
+    def exchanged(fingers, count):
+        orders = clean(fingers, count)
+        bottom = list(orders[0])
+        i, j = bottom.index("A"), bottom.index("B")
+        bottom[i], bottom[j] = bottom[j], bottom[i]
+        return ["".join(bottom)] + orders[1:]
+
+    monkeypatch.setattr(pair, "row_orders", exchanged)
+    gds = tmp_path / "ra_pair.gds"
+    cells.layout("ra_pair", cells.sizes("ra_pair")).write_gds(gds)
+    res = check_pair(gds, "ra_pair")
+    # hand figure: an A unit moves one 1.26 um slot right and a B unit one
+    # left, so each centroid moves 2 x 1.26 / 24 um and they part by 0.21 um
+    assert res.misses == ["centroid offset dx = +0.2100 um exceeds 0.005 um"], check.report(res)
 
 
 # -----------------------------------------------------------------------------

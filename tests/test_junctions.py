@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from liagm import cells, kit, ngspice
+from liagm.layout import pair
 from liagm.layout.mos import diffusion, strip_geometry
 
 # GDS layers of sky130A, written out here rather than read from the kit's map
@@ -81,9 +82,10 @@ def netlist_diffusion(text: str) -> dict:
     return totals
 
 
-@pytest.mark.parametrize("cell", ["ra_pair", "ra_mirror"])
-def test_netlist_diffusion_per_net_matches_the_drawn_strips(cell, tmp_path):
-    params = cells.sizes(cell)
+@pytest.mark.parametrize("cell,sizes", [("ra_pair", {}), ("ra_pair", {"fingers_per_side": 294}),
+                                        ("ra_mirror", {})])
+def test_netlist_diffusion_per_net_matches_the_drawn_strips(cell, sizes, tmp_path):
+    params = dict(cells.sizes(cell), **sizes)
     gds = tmp_path / f"{cell}.gds"
     cells.layout(cell, params).write_gds(str(gds))
 
@@ -94,6 +96,21 @@ def test_netlist_diffusion_per_net_matches_the_drawn_strips(cell, tmp_path):
     for net in SD_NETS[cell]:
         assert listed[net][0] == pytest.approx(drawn[net][0], rel=0.05), f"{net} area"
         assert listed[net][1] == pytest.approx(drawn[net][1], rel=0.05), f"{net} perimeter"
+
+
+def test_pair_junctions_add_up_over_its_rows():
+    # Every strip is 0.28 x 2 um. A drain strip is shared by the two fingers
+    # of its unit, and the TAIL strips, the dummies' included, go to the two
+    # devices by finger count, so m x (AS of M1P + AS of M1N) covers them all.
+    p = cells.sizes("ra_pair")
+    k = kit.get()
+    got = pair.junctions(k, p["finger_w"], p["l"], p["fingers_per_side"])
+    tail = sum(nets.count("TAIL") for _, nets in pair.rows(p["fingers_per_side"], 4))
+    for d in got.values():
+        assert (d.ad_um2, d.pd_um) == pytest.approx((0.28, 2.28))
+    m = p["fingers_per_side"]
+    assert m * (got["M1P"].as_um2 + got["M1N"].as_um2) == pytest.approx(tail * 0.56, abs=1e-4)
+    assert m * (got["M1P"].ps_um + got["M1N"].ps_um) == pytest.approx(tail * 4.56, abs=1e-4)
 
 
 # -----------------------------------------------------------------------------

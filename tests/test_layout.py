@@ -1,6 +1,7 @@
 # =============================================================================
 # test_layout.py  layout primitives and the two cells
 # =============================================================================
+import dataclasses
 import re
 
 import gdstk
@@ -10,7 +11,7 @@ from liagm import cells, kit
 from liagm.kit import KitError
 from liagm.layout import mirror, pair
 from liagm.layout.draw import Canvas
-from liagm.layout.mos import Finger, mos_row
+from liagm.layout.mos import Finger, mos_row, strip_geometry
 from liagm.layout.route import hwire, vwire
 from liagm.layout.tap import guard_ring, tap_strip
 
@@ -51,7 +52,9 @@ def test_width_below_minimum_unknown_device_and_nokit_fail_in_layout():
 
 
 def test_device_not_drawn_yet_is_refused():
-    c = Canvas("t", kit.get())
+    k = kit.get()
+    hidden = dataclasses.replace(k.device("nfet_03v3_nvt"), drawn=False)
+    c = Canvas("t", dataclasses.replace(k, devices=dict(k.devices, nfet_03v3_nvt=hidden)))
     with pytest.raises(ValueError, match="do not draw this device yet"):
         mos_row(c, "nfet_03v3_nvt", 1.0, 0.5, [Finger("G")], ["S", "D"])
 
@@ -59,25 +62,6 @@ def test_device_not_drawn_yet_is_refused():
 # -----------------------------------------------------------------------------
 # Cells
 # -----------------------------------------------------------------------------
-def test_centroid_order_needs_an_even_unit_count():
-    assert pair.centroid_order(4) == "ABBAABBA"
-    for bad in (1, 3):
-        with pytest.raises(ValueError, match="even number of units"):
-            pair.centroid_order(bad)
-
-
-def test_pair_halves_share_a_centroid_in_the_generator():
-    c = Canvas("ra_pair", kit.get())
-    row = pair.draw(c, **cells.sizes("ra_pair"))["row"]
-    xs = {"INP": [], "INN": []}
-    for f, x in zip(row.fingers, row.gate_x):
-        if not f.dummy:
-            xs[f.gate].append(x)
-    assert len(xs["INP"]) == len(xs["INN"]) == 8
-    assert sum(xs["INP"]) / 8 == pytest.approx(sum(xs["INN"]) / 8, abs=1e-9)
-    assert row.fingers[0].dummy and row.fingers[-1].dummy
-
-
 def test_interdigitation_is_symmetric_or_refused():
     assert mirror.interdigitate(1, 4) == "OOROO"
     assert mirror.interdigitate(2, 4) == "OROORO"
@@ -112,6 +96,141 @@ def test_cells_refuse_the_other_polarity():
         cells.layout("ra_pair", dict(cells.sizes("ra_pair"), device="nfet_01v8_lvt"))
     with pytest.raises(ValueError, match="not an nfet"):
         cells.layout("ra_mirror", dict(cells.sizes("ra_mirror"), device="pfet_01v8_lvt"))
+
+
+# -----------------------------------------------------------------------------
+# Input pair
+# -----------------------------------------------------------------------------
+def _halves(orders):
+    """Units and x, y moments of each half about the array's centre, in
+    half-slots and half-rows, so every figure is an integer."""
+    count, slots = len(orders), len(orders[0])
+    out = {u: [0, 0, 0] for u in "AB"}
+    for r, order in enumerate(orders):
+        assert len(order) == slots
+        for j, u in enumerate(order):
+            if u != pair.DUMMY:
+                out[u][0] += 1
+                out[u][1] += 2 * j - (slots - 1)
+                out[u][2] += 2 * r - (count - 1)
+    return out
+
+
+def _drawn_pair(fingers):
+    c = Canvas("ra_pair", kit.get())
+    return c, pair.draw(c, **dict(cells.sizes("ra_pair"), fingers_per_side=fingers))
+
+
+@pytest.mark.parametrize("fingers", [0, 2, 3, 7, 25, -4])
+def test_pair_refuses_odd_zero_or_too_few_fingers(fingers):
+    with pytest.raises(ValueError, match="fingers per side must be an even number of at least 4"):
+        pair.row_orders(fingers, 4)
+    with pytest.raises(ValueError, match="fingers per side must be an even number of at least 4"):
+        cells.layout("ra_pair", dict(cells.sizes("ra_pair"), fingers_per_side=fingers))
+
+
+@pytest.mark.parametrize("count", [0, 2, 6, 10])
+def test_pair_row_count_off_a_multiple_of_four_is_refused(count):
+    with pytest.raises(ValueError, match="must be a multiple of 4"):
+        pair.row_orders(24, count)
+
+
+def test_pair_halves_balance_in_x_and_y_at_every_even_size():
+    k = kit.get()
+    for fingers in range(4, 302, 2):
+        counts = {pair.row_count(k, 2.0, 0.35, fingers)} | {4, 8, 12}
+        for count in counts:
+            try:
+                orders = pair.row_orders(fingers, count)
+            except ValueError as e:
+                assert "do not fill" in str(e) and count > fingers // 2
+                continue
+            a, b = _halves(orders).values()
+            assert a == b and a[0] == fingers // 2, (fingers, count, orders)
+            assert all(o == o[::-1] for o in orders)
+
+
+def test_pair_rows_feed_the_junctions_finger_by_finger():
+    for owners, nets in pair.rows(24, 4):
+        assert len(nets) == len(owners) + 1
+        assert owners[0] is None and owners[-1] is None
+    owners = [o for row, _ in pair.rows(24, 4) for o in row]
+    assert owners.count("M1P") == owners.count("M1N") == 24
+
+
+def test_pair_of_24_fingers_in_the_generator():
+    c, res = _drawn_pair(24)
+    assert res["orders"] == ["DABABAD", "ABBABBA", "ABBABBA", "DABABAD"]
+    assert res["tap_rows"] == []
+
+    # gate centroids from the drawn rows, every gate W x L
+    k = kit.get()
+    sd_w, pitch = strip_geometry(k, 0.35)
+    sums = {u: [0, 0.0, 0.0] for u in "AB"}
+    for order, y in zip(res["orders"], res["row_y"]):
+        for j, u in enumerate(order):
+            if u != pair.DUMMY:
+                for position in (2 * j + 1, 2 * j + 2):
+                    sums[u][0] += 1
+                    sums[u][1] += sd_w + 0.35 / 2 + position * pitch
+                    sums[u][2] += y + 1.0
+    (na, xa, ya), (nb, xb, yb) = sums.values()
+    assert na == nb == 24
+    assert xa / na == pytest.approx(xb / nb, abs=1e-9)
+    assert ya / na == pytest.approx(yb / nb, abs=1e-9)
+
+
+def test_pair_of_294_fingers():
+    c, res = _drawn_pair(294)
+    orders = res["orders"]
+    # 147 units per side in 12 rows of 25 slots; the 300 slots leave 6 for dummies
+    assert len(orders) == 12 and {len(o) for o in orders} == {25}
+    # dummy units at both ends of the rows taken from the outside in
+    assert [r for r, o in enumerate(orders) if pair.DUMMY in o] == [0, 1, 11]
+    assert all(o.count(pair.DUMMY) == 2 and o[0] == o[-1] == pair.DUMMY for o in orders if pair.DUMMY in o)
+    a, b = _halves(orders).values()
+    assert a == b and a[0] == 147
+
+    # aspect ratio of the whole block, ring and n-well included
+    x0, y0, x1, y1 = res["box"]
+    assert 2 / 3 <= (x1 - x0) / (y1 - y0) <= 3 / 2
+
+    # lu.3: one tap strip, between the two groups of six rows
+    assert len(res["tap_rows"]) == 1
+    assert res["row_y"][5] < res["tap_rows"][0] < res["row_y"][6]
+    assert res["tap_distance"] <= kit.get().rule("lu.3")
+
+
+@pytest.mark.parametrize("fingers", [24, 294])
+def test_pair_keeps_the_block_contract(fingers):
+    c, res = _drawn_pair(fingers)
+    k = kit.get()
+    x0, y0, x1, y1 = res["box"]
+    boxes = [p.bounding_box() for p in c.cell.polygons]
+    assert min(b[0][0] for b in boxes) == pytest.approx(x0)
+    assert min(b[0][1] for b in boxes) == pytest.approx(y0)
+    assert max(b[1][0] for b in boxes) == pytest.approx(x1)
+    assert max(b[1][1] for b in boxes) == pytest.approx(y1)
+    nwell = [p.bounding_box() for p in c.cell.polygons if (p.layer, p.datatype) == k.layer("nwell")]
+    assert nwell == [((x0, y0), (x1, y1))]
+
+    # every port a met2 wire from the left edge; nothing else on met2 near it
+    met2 = [p.bounding_box() for p in c.cell.polygons if (p.layer, p.datatype) == k.layer("met2")]
+    near = [b for b in met2 if b[0][0] < x0 + k.rule("m2.2") - 1e-9]
+    assert len(near) == len(res["ports"])
+    for port in res["ports"]:
+        wire = [b for b in near if b[0][1] == pytest.approx(port.y - port.width / 2)
+                and b[1][1] == pytest.approx(port.y + port.width / 2)]
+        assert len(wire) == 1 and wire[0][0][0] == pytest.approx(x0), port
+        assert wire[0][1][0] > x0 + 5
+    assert {p.net for p in res["ports"]} == set(pair.PORTS)
+    rows = len(res["orders"])
+    assert sorted(p.net for p in res["ports"]).count("TAIL") == rows
+
+    # nothing on met3 or above
+    high = {k.layer(name) for name in ("via2", "met3", "via3", "met4", "capm")}
+    assert not [p for p in c.cell.polygons if (p.layer, p.datatype) in high]
+    assert res["well"] == "TAIL"
 
 
 # -----------------------------------------------------------------------------

@@ -257,8 +257,11 @@ def check_pair(gds, cell: str, gates: tuple = ("INP", "INN"), kit: str = "sky130
             continue
         pair_diff.insert(row_poly)
         box = row_poly.bbox()
-        axis = 0 if box.width() >= box.height() else 1
         members = [(poly, names) for poly, names in found if not (db.Region(poly) & row).is_empty()]
+        # along the spread of the gate centres, so a short row of wide fingers sorts right too
+        xs = [m[0].bbox().center().x for m in members]
+        ys = [m[0].bbox().center().y for m in members]
+        axis = 0 if max(xs) - min(xs) >= max(ys) - min(ys) else 1
         members.sort(key=lambda m: (m[0].bbox().center().x, m[0].bbox().center().y)[axis])
         row_nets = [",".join(sorted(n)) or "unnamed" for _, n in members]
         res.rows.append(Row(box, row_nets))
@@ -299,7 +302,8 @@ def report(res: Result) -> str:
     dx, dy = (float(p - q) * dbu for p, q in zip(a.centroid(), b.centroid()))
     lines.append(f"  centroid offset  dx = {dx:+.4f} um  dy = {dy:+.4f} um  (tolerance {res.grid} um)")
     for n, row in enumerate(res.rows, 1):
-        lines.append(f"  row {n}  {_box_um(row.box, dbu)}  {len(row.nets)} fingers  "
+        dummies = sum(net not in res.halves for net in row.nets)
+        lines.append(f"  row {n:<3}{_box_um(row.box, dbu)}  {len(row.nets)} fingers, {dummies} dummies, "
                      f"ends {row.nets[0]}, {row.nets[-1]}")
     ring = f"  ring   {res.ring}"
     if res.ring_box is not None:

@@ -9,6 +9,16 @@ from liagm.layout.draw import Canvas, snap, snap_up
 from liagm.layout.via import cut_array
 
 
+# Enclosure of the row's diffusion by each device marker. The native marker
+# has no rule of its own and is drawn with lvtn.
+MARKER_ENCLOSURE = {
+    "lvtn":     "lvtn.4b",
+    "hvi":      "hvdifftap.22",
+    "hvntm":    "hvntm.3",
+    "lvnative": "lvtn.4b",
+}
+
+
 @dataclass(frozen=True)
 class Finger:
     gate: str             # gate net
@@ -127,6 +137,9 @@ def mos_row(c: Canvas, device: str, finger_w: float, l: float, fingers: list,
     dev = c.kit.check_size(device, finger_w, l)
     if not dev.drawn:
         raise ValueError(f"{device}: the layout primitives do not draw this device yet")
+    unknown = [m for m in dev.markers if m not in MARKER_ENCLOSURE]
+    if unknown:
+        raise ValueError(f"{device}: no enclosure known for marker(s) {', '.join(unknown)}")
     nf = len(fingers)
     if nf == 0 or len(sd_nets) != nf + 1:
         raise ValueError(f"{c.cell.name}: {nf} fingers need {nf + 1} source/drain nets, not {len(sd_nets)}")
@@ -140,11 +153,11 @@ def mos_row(c: Canvas, device: str, finger_w: float, l: float, fingers: list,
     x_end = c.snap(nf * pitch + sd_w)
     diff = c.rect("diff", 0, 0, x_end, W)
 
-    # Implant and threshold marker over the diffusion.
+    # Implant and device markers over the diffusion.
     e = r("nsd.5a")
     c.rect("psdm" if dev.polarity == "p" else "nsdm", -e, -e, x_end + e, W + e)
     for marker in dev.markers:
-        m = r("lvtn.4b")
+        m = r(MARKER_ENCLOSURE[marker])
         c.rect(marker, -m, -m, x_end + m, W + m)
 
     # Source/drain contacts: licon column, li strip, mcon column, met1 strap.

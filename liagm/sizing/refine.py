@@ -310,9 +310,33 @@ def settings(spec: Spec) -> dict:
         raise RefineError(f"{spec.path}: refine.count = {count!r} must be a whole count of 2 or more")
     if not isinstance(margin, (int, float)) or not 0 <= margin < 1:
         raise RefineError(f"{spec.path}: refine.margin = {margin!r} must lie in 0 to 1")
+    wiring = section.get("wiring")
+    if wiring is not None:
+        if not isinstance(wiring, str) or not wiring:
+            raise RefineError(f"{spec.path}: refine.wiring = {wiring!r} must name a file")
+        wiring = Path(wiring)
+        if not wiring.is_file():
+            raise RefineError(f"{spec.path}: refine.wiring names {wiring}, which does not exist")
     start = section.get("start", {})
-    return {"knobs": knobs, "count": count, "margin": float(margin),
+    return {"knobs": knobs, "count": count, "margin": float(margin), "wiring": wiring,
             "start": {n: float(start.get(n, knob_value(spec, n))) for n in knobs}}
+
+
+def wired(netlist_path: Path, wiring: Path | None, block: str, out: Path) -> Path:
+    """The netlist that the refine simulates: the rendered one, with the
+    layout's wiring capacitors where the spec file names them."""
+    if wiring is None:
+        return Path(netlist_path)
+    from liagm import pex
+    try:
+        lines = pex.wiring(Path(wiring).read_text(), str(wiring))
+        text = pex.annotate(Path(netlist_path).read_text(), lines, block)
+    except (OSError, pex.PexError) as err:
+        raise RefineError(f"wiring {wiring}: {err}") from None
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
 
 
 def refine(spec: Spec, out: Path, tables: Path, work: Path, vdd: float, command: str, jobs: int = 1,
@@ -344,7 +368,8 @@ def refine(spec: Spec, out: Path, tables: Path, work: Path, vdd: float, command:
         folder = work / f"eval_{k:03d}"
         try:
             rec = design(variant(spec, {**fixed, **values}), folder, tables, vdd, command, jobs)
-            figures = measure(folder / f"{spec.name}.spice", folder / "runs", runs=runs_of(defs), jobs=jobs)
+            net = wired(folder / f"{spec.name}.spice", conf["wiring"], spec.name, folder / f"{spec.name}.wired.spice")
+            figures = measure(net, folder / "runs", runs=runs_of(defs), jobs=jobs)
             found = worst(figures, defs)
         except (SizingError, RefineError) as err:
             # a point the sizing can't build or the benches can't run misses
@@ -379,7 +404,8 @@ def refine(spec: Spec, out: Path, tables: Path, work: Path, vdd: float, command:
         raise RefineError("no evaluation of the refine could be built and run")
     record = {
         "generator": command,
-        "spec": str(spec.path), "margin": conf["margin"], "knobs": {n: list(b) for n, b in conf["knobs"].items()},
+        "spec": str(spec.path), "margin": conf["margin"],
+        "wiring": None if conf["wiring"] is None else str(conf["wiring"]), "knobs": {n: list(b) for n, b in conf["knobs"].items()},
         "fixed": fixed, "rows_held": sorted(kept),
         "points": [list(p) for p in POINTS], "runs": runs_of(defs),
         "evaluations": result["evaluations"], "count": count, "feasible": result["feasible"],
@@ -430,8 +456,10 @@ def check(path: Path, folder: Path, limits: Path, jobs: int = 1) -> dict:
             misses.append(f"{name}: {built.get(name)} fingers built, {fingers} recorded")
     defs = rows(limits, record["margin"])
     points = [tuple((p[0], float(p[1]), float(p[2]))) for p in record["points"]]
-    figures = measure(folder / f"{sizing['block']}.spice", folder / "refine_check", points,
-                      tuple(record["runs"]), jobs)
+    wiring = record.get("wiring")
+    net = wired(folder / f"{sizing['block']}.spice", None if wiring is None else Path(wiring), sizing["block"],
+                folder / f"{sizing['block']}.wired.spice")
+    figures = measure(net, folder / "refine_check", points, tuple(record["runs"]), jobs)
     found = worst(figures, defs)
     for name, d in defs.items():
         if name not in record["worst"]:

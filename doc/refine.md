@@ -269,7 +269,71 @@ needs the rising side to pull harder without loading the output
 than the sense followers and the 50 kΩ mean leave ("Design review of
 liagm", section 8, rows 96 to 98).
 
-## 7. Limits
+## 7. Refine against the layout's wiring
+
+Sections 2 to 6 describe the refine on the schematic netlist, whose point
+(specs/ra_cl.refined.json as committed at 011780d) lost its CM loop once
+the layout's wiring was added ("Layout of ra_cl", section 5). The present
+point was written by `liagm refine specs/ra_cl.toml --out
+specs/ra_cl.refined.json --jobs 6` on 8 processors, with the spec file's
+`refine.wiring` naming specs/ra_cl.wiring.spice: every evaluation's
+netlist gets the 513 wiring capacitors (11.8 pF in all) that `liagm wiring
+build/ra_cl/ra_cl.pex.spice --out specs/ra_cl.wiring.spice` took from the
+merged extraction of the first layout, drawn at the point of issue 11.
+`liagm refine-check` adds the same file, named in the record. Two knobs
+were added, the folding current of the CM amplifier (choice.fold_ua) and
+its averaging resistors (choice.avg_kohms), and the zero's bounds were
+widened to 3 to 13 kOhm and 7 to 30 pF. The start moved the CM amplifier by
+hand from the point of issue 11: folding current 5 to 20 uA, RZ 10.0 to 7.0
+kOhm, CZ 11.5 to 13 pF, averaging resistors 50 to 25 kOhm.
+
+The run used 40 evaluations in 1712 s, and evaluation 28 had the least
+merit (132.9, from 436.1 at the start). The only row the start met, and so
+the only row held, was cm_error. The knobs went as listed below.
+
+| knob | bounds | start | refined |
+|---|---|---|---|
+| variable.pair_ua (uA) | 350 to 520 | 447.5 | 473.5 |
+| variable.stage2_ua (uA) | 150 to 240 | 183.3 | 190.4 |
+| variable.cc_pf (pF) | 0.05 to 0.40 | 0.197 | 0.287 |
+| choice.load_share | 0.10 to 0.22 | 0.150 | 0.189 |
+| choice.vsd_m8_v (V) | 0.13 to 0.22 | 0.173 | 0.167 |
+| choice.zero_ohms (kOhm) | 3 to 13 | 7.0 | 8.48 |
+| choice.zero_pf (pF) | 7 to 30 | 13.0 | 19.18 |
+| group.pair.gm_id (1/V) | 9 to 12 | 11.76 | 11.73 |
+| choice.fold_ua (uA) | 8 to 30 | 20.0 | 19.25 |
+| choice.avg_kohms (kOhm) | 15 to 60 | 25.0 | 23.16 |
+
+The worst figures at the refine's six points on the netlist with the
+wiring are compared below with those of the point of issue 11 on the same
+netlist (`liagm refine specs/ra_cl.toml --count 1 --from` that point's
+record, a scratch run) and with its figures on the schematic alone.
+
+| row | issue 11, schematic | issue 11, with wiring | refined, with wiring | limit |
+|---|---|---|---|---|
+| a0 (dB) | 58.32 | 58.32 | 57.20 | ≥ 60 |
+| ugf (MHz) | 89.84 | 71.58 | 61.92 | ≥ 100 |
+| pm (°) | 60.44 | 56.83 | 64.14 | ≥ 60 |
+| cm_pm (°) | 47.58 | 7.42 | 49.74 | ≥ 45 |
+| cm_error (mV) | -4.32 | -4.32 | -13.34 | ±25 |
+| noise (nV/√Hz) | 11.88 | 13.06 | 13.64 | ≤ 12 |
+| settle (ns) | 19.64 | 60 | 22.80 | ≤ 15 |
+| idd (mA) | 1.471 | 1.471 | 1.574 | ≤ 1.5 |
+| cm_pm_swing (°) | 47.82 | 7.58 | 48.65 | ≥ 45 |
+| cm_error_swing (mV) | -7.66 | -7.66 | -24.98 | ±25 |
+
+The refine bought back the CM loop and settling with current and
+crossover. A larger Cc and load share gave pm its margin and the folding
+current the CM loop's, but the crossover fell to 62 MHz and idd rose past
+its row by 74 uA, most of it in the pair. Noise rose with the wiring on
+the inputs and X nodes. The CM error at the step's end sits at its limit:
+the larger folding current lowers the CM amplifier's gain. No point of the
+40 met idd together with cm_pm. The wiring file was taken from the layout
+at the earlier point, and the layout at the refined point differs a little
+in its rows, so the sign-off figures on the new extraction differ from
+those above ("Layout of ra_cl", section 3).
+
+## 8. Limits
 
 The refine reads six points and the rows at rest and at the step's ends.
 It runs no mismatch, so rows a0_mc, cm_error_mc and settle_mc are seen
@@ -279,6 +343,6 @@ than the replica's 3σ offset of 52.0 mV, so `make vicm-tolerance`
 finds no tolerance ("Benches of ra_cl", section 5). Its knobs are
 continuous; device lengths, which lie on the tables' grid, were moved by
 hand (group load). The pair's density stops at 12 /V, where the pfet
-table's noise sub-grid ends at ff/125 °C. Everything above is on the
-schematic netlist with the drawn junctions; the layout (issue 12) will
-add the wiring.
+table's noise sub-grid ends at ff/125 °C. The refine of section 7 sees the
+wiring of one earlier layout as fixed capacitors, not the layout that its
+own point draws.
