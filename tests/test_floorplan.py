@@ -5,8 +5,8 @@ import json
 import re
 from pathlib import Path
 
-import klayout.db as db
 import pytest
+import test_junctions
 
 from liagm import kit, pex
 from liagm.layout import floorplan
@@ -26,7 +26,6 @@ EXTRACTED = ROOT / "build/extracted/ra_cl.spice"
 
 # GDS layers of sky130A, written out here rather than read from the kit's map
 DIFF      = (65, 20)
-POLY      = (66, 20)
 TAP       = (65, 44)
 NWELL     = (64, 20)
 MET2      = (69, 20)
@@ -406,34 +405,7 @@ def drawn_strips(gds: Path) -> dict:
     """Net -> (area um2, perimeter um) of the diff less poly on it, the net
     found through the contact stack up to the met3 columns and named by
     the pin labels; inner nets keep KLayout's numbers."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(gds_layer, name):
-        return l2n.make_layer(layout.layer(*gds_layer), name)
-
-    strips = layer(DIFF, "diff") - layer(POLY, "poly")
-    l2n.register(strips, "strips")
-    stack = [strips] + [layer(g, f"{g[0]}_{g[1]}") for g in STACK]
-    for layer_shapes in stack:
-        l2n.connect(layer_shapes)
-    for lower, upper in zip(stack, stack[1:]):
-        l2n.connect(lower, upper)
-    l2n.connect(stack[-1], l2n.make_text_layer(layout.layer(*MET3_TEXT), "met3_text"))
-    l2n.extract_netlist()
-
-    dbu = layout.dbu
-    totals = {}
-    for net in l2n.netlist().circuit_by_name(top.name).each_net():
-        on_net = l2n.shapes_of_net(net, strips, True)
-        if not on_net.is_empty():
-            totals[net.expanded_name()] = (on_net.area() * dbu ** 2, on_net.perimeter() * dbu)
-
-    # no strip left off a net
-    assert sum(a for a, _ in totals.values()) == pytest.approx(strips.area() * dbu ** 2, rel=1e-9)
-    return totals
+    return test_junctions.drawn_strips(gds, STACK, {MET3_TEXT: STACK[-1]})
 
 
 def diffusion_per_net(text: str, source: str) -> dict:

@@ -29,9 +29,10 @@ SD_NETS   = {
 # -----------------------------------------------------------------------------
 # Drawn strips and netlist per net
 # -----------------------------------------------------------------------------
-def drawn_strips(gds: Path) -> dict:
+def drawn_strips(gds: Path, stack_layers: list = STACK, labels: dict = LABELS) -> dict:
     """Net -> (area um2, perimeter um) of the diff less poly on it, gate
-    edges included, the net found through the contact and metal stack."""
+    edges included, the net found through the contact and metal stack and
+    named by the labels (label layer -> metal layer)."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -42,13 +43,13 @@ def drawn_strips(gds: Path) -> dict:
 
     strips = layer(DIFF, "diff") - layer(POLY, "poly")
     l2n.register(strips, "strips")
-    stack = [strips] + [layer(g, f"{g[0]}_{g[1]}") for g in STACK]
+    stack = [strips] + [layer(g, f"{g[0]}_{g[1]}") for g in stack_layers]
     for shapes in stack:
         l2n.connect(shapes)
     for lower, upper in zip(stack, stack[1:]):
         l2n.connect(lower, upper)
-    metal = {g: shapes for g, shapes in zip(STACK, stack[1:])}
-    for label, named in LABELS.items():
+    metal = {g: shapes for g, shapes in zip(stack_layers, stack[1:])}
+    for label, named in labels.items():
         l2n.connect(metal[named], l2n.make_text_layer(layout.layer(*label), f"{label[0]}_{label[1]}"))
     l2n.extract_netlist()
 

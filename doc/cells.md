@@ -46,8 +46,10 @@ centre, which the y centroid needs.
 
 The two arrays below were drawn by `liagm layout ra_pair` at the size of
 specs/cells.toml and by `liagm layout ra_pair --sizes S --out
-/tmp/pair2d/ra_pair_294.gds`, where S is a copy of the [ra_pair] table with
-294 fingers per side, the m of M1P and M1N in build/ra_cl/ra_cl.spice. The outlines are
+SCRATCH/ra_pair_294.gds`, where SCRATCH is a scratch folder outside the
+project and S a copy of the [ra_pair] table with 294 fingers per side, the
+m of M1P and M1N at the refined point of issue 11 (314 at that of issue
+12, drawn inside ra_cl: "Layout of ra_cl", section 2). The outlines are
 the bounding boxes of the GDS read with gdstk.
 
 | fingers per side | rows x slots | dummy units | rows, bottom first | tap strips | outline (um) | width / height |
@@ -109,11 +111,12 @@ passed`).
 The areas equal the bounding boxes of build/CELL/CELL.gds read with gdstk
 (14.43 x 14.86 um and 11.92 x 5.00 um). The pex netlist of ra_pair holds
 wiring capacitance to an untied substrate node, because the pair alone has
-no substrate tap. ra_cl will have one.
+no substrate tap. Inside ra_cl the substrate is tied by the p+ rings on
+VSS ("Layout of ra_cl", section 2).
 
 The 294-finger pair of section 1.1 is not a cell of signoff/ra_cl.toml. Its
 scratch GDS was checked with the KLayout deck of sky130A (`klayout -b -rd
-input=/tmp/pair2d/ra_pair_294.gds -rd top_cell=ra_pair -rd feol=1 -rd
+input=SCRATCH/ra_pair_294.gds -rd top_cell=ra_pair -rd feol=1 -rd
 beol=1 -rd offgrid=1 -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc`,
 KLayout 0.30.8) and with Magic under the sky130A startup file (`gds read`,
 `drc style drc(full)`, `drc check`). Both found no violation. An earlier
@@ -141,7 +144,7 @@ non-zero without a verdict on a file, cell or label it can't find.
 The run `make check` (that is, `liagm check-layout
 build/ra_pair/ra_pair.gds ra_pair` after `make cells`) printed the figures
 below for the clean pair, and `liagm check-layout
-/tmp/pair2d/ra_pair_294.gds ra_pair` those for the 294-finger pair of
+SCRATCH/ra_pair_294.gds ra_pair` those for the 294-finger pair of
 section 1.1. Both passed.
 
 | pair | half | fingers | gate_um2 | centroid_x_um | centroid_y_um |

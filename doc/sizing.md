@@ -63,13 +63,13 @@ translinear loop does. Its devices are listed below.
 | MFP, MFN | sense followers, nfet_03v3_nvt | VDD | SNSP, SNSN | FP, FN |
 | MFR | reference follower, half of MFP | VDD | VOCM | FR |
 | MKP, MKN, MKR | follower sinks, mirrors of MB1 | FP, FN, FR | IBIAS | VSS |
-| RAP, RAN | mean of the followers, 50 kΩ each | | | FP, FN to CMS |
+| RAP, RAN | mean of the followers, 23.2 kΩ each | | | FP, FN to CMS |
 | MSA, MSB | amplifier pair, nfet_03v3_nvt | FA, FB | CMS, FR | SS |
 | MTS | amplifier tail | SS | IBIAS | VSS |
 | MPA, MPB | folding sources, on VBP | FA, FB | VBP | VDD |
 | MCA, MCB | folding cascodes, on VBPC | G4, DB | VBPC | FA, FB |
 | MNB, MNA | output mirror | DB, G4 | DB | VSS |
-| RZ, CZ | zero of the integrator: 10.0 kΩ into a MOS capacitor of about 11.5 pF to VSS | | | G4 to GZ |
+| RZ, CZ | zero of the integrator: 8.48 kΩ into a MOS capacitor of about 19.2 pF to VSS | | | G4 to GZ |
 
 A rise of the output CM raises CMS one VGS below it. MSA then takes more
 of the tail and MSB less, so MCA carries less into G4 and MNA, mirroring
@@ -83,23 +83,34 @@ M3 and the bleed. The folded cascode puts G4's range between MNA's
 saturation and MCA's, independent of the amplifier's input level.
 
 The differential signal moves FP and FN apart and drives a current of up
-to V(OUTP,OUTN)/(2·50 kΩ) through RAP and RAN, 4 uA at the step's ends
-against the 8 uA of each follower. The followers' VGS change with that
-current but their mean does not to first order, so the sense stays linear
-over the output range. The second-order term lowers the sensed mean by a
-few millivolts at the ends. The output CM moves from -4.3 to -7.7 mV at
-worst (ss/125 °C/1.08 V) between zero and ±0.4 V (rows cm_error and
-cm_error_swing on the schematic, `signoff run signoff/ra_cl.toml --only
-spec`). For the differential signal CMS is a virtual ground, so each
-output sees only its follower's gate (14 fF, of which the source follows
-most) and no resistor.
+to V(OUTP,OUTN)/(2·RAP) through RAP and RAN. With the 23.2 kΩ of the
+refined point of issue 12 that bound is 8.6 uA at the step's ends, against
+the 8.1 uA of each follower (4 uA against 8 uA with the 50 kΩ of the
+refined point of issue 11). The followers' VGS change with that current.
+Their mean holds to first order only, and at the ends the current is no
+longer small against the followers' own. In the .op of `liagm dc
+build/ra_cl` (run by the `liagm size` of section 3) at tt/27 °C/1.2 V
+with the output held at +0.4 V the followers carry 13.8 and 2.4 uA and
+their VGS are 181 and 32 mV, a mean of 106 mV against 121 mV at rest. At
+ss/125 °C/1.08 V, where the refine found both rows' worst, the output CM
+moves from -13.3 mV at zero to -25.0 mV at ±0.4 V, 0.02 mV inside row
+cm_error_swing (the ol bench on the schematic with the servo at 0 and
+±0.4 V, runs of section 4.1). Over the whole grid the schematic's worst
+is -25.69 mV, outside the row ("Benches of ra_cl", section 3.1). On the
+refined point of issue 11 the two rows read -4.3 and -7.7 mV at worst,
+both at ss/125 °C/1.08 V (`signoff run signoff/ra_cl.toml --only spec` on
+the schematic). For the differential signal CMS is a virtual ground, so
+each output sees only its follower's gate (14 fF, of which the source
+follows most) and no resistor.
 
-The DC point needs no trim. M4 carries 59 to 87 uA over the 27 points
-(the .op of `liagm dc build/ra_cl`, run by `liagm size`), the residue
-between the pair half's current (444 uA by design) and what M3 (66 uA)
-and the bleed (305 uA) take, about a sixth of it. Its gate G4 sits high
-in the amplifier's output range. At three of the nine 1.08 V points the
-amplifier's output cascode MCA is out of saturation there (section 5).
+The DC point needs no trim. M4 carries 51.6 to 82.8 uA over the 27
+points (the .op of `liagm dc build/ra_cl`, run by the `liagm size` of
+section 3), the residue between the pair half's current (467 uA by
+design) and what M3 (90 uA) and the bleed (309 uA) take, about a seventh
+of it. Its gate G4 sits high in the amplifier's output range. At one of
+the nine 1.08 V points (ss/125 °C/1.08 V) this puts the amplifier's output
+cascode MCA out of saturation, against three on the refined point of
+issue 11 (section 5).
 
 The choice among three linear senses was made by simulation of each,
 built into the netlist of the sizing before the refine (commit fc37b15)
@@ -109,7 +120,7 @@ and run on the project's benches.
 |---|---|---|
 | res_high_po pair from SNSP and SNSN to CMS (2 MΩ each) with a 50 fF MIM across each, into one pair against VOCM | The resistors' own plates put about 37 fF on CMS at each end besides the pair's gate, so the capacitive divider hands on 0.51 of a fast CM move against 1 at DC, and the rest arrives over 130 ns. After a step's slew the sensed CM trails the real one, and the output CM overshoots and drifts back over 100 ns: settle exceeded 15 ns at 24 of 27 points (9 at the whole 60 ns window) and at 40 of 40 samples. The resistors cost 1.5 dB of a0 at tt/27 °C/1.2 V (67.57 against 66.07 dB). | rejected |
 | two native pairs, each degenerated between two tails to ±0.3 V of linear range | The tails' current mismatch reaches the output CM multiplied by the linear range: σ(I)/I of 4.4 % for a tail of four 1 by 1.2 um fingers gives about 13 mV per tail. Tails long enough to match sat at L 2 um, mirrored badly from MB1's L 1.2 um, and at ss/-40 °C/1.08 V the pairs ran out of tail and the loop settled 190 mV low. | rejected |
-| native followers, a 50 kΩ mean between them, one pair against a matched reference follower | No resistor on the outputs and a mean that follows within a few ns (CMS pole 550 to 710 MHz in that first pass, 554 to 714 MHz at the refined point). settle 12 of 27 points over and 2 of 40 samples over on that sizing, 7 of 27 and 12 of 40 on the refined one (`signoff run signoff/ra_cl.toml --only spec`). | chosen |
+| native followers, a 50 kΩ mean between them, one pair against a matched reference follower | No resistor on the outputs and a mean that follows within a few ns (CMS pole 550 to 710 MHz in that first pass, 554 to 714 MHz at the refined point of issue 11, 1315 to 1701 MHz at that of issue 12 with 23.2 kΩ, from the sizing.json of section 3). settle 12 of 27 points over and 2 of 40 samples over on that sizing, 7 of 27 and 12 of 40 on the refined point of issue 11 (`signoff run signoff/ra_cl.toml --only spec`, schematic). On the extracted netlist of the refined point of issue 12 it is 18 of 27 and 35 of 40 ("Benches of ra_cl", section 3.1, `make signoff JOBS=8`). | chosen |
 
 A single proportional CM path cannot hold row cm_error and a CM crossover
 below the differential one. Through a chain of diodes and mirrors the CM
@@ -119,10 +130,10 @@ current within about ±3 % over PVT (I4 over MBQ's current spread -2.1 to
 +2.3 % on the netlist of commit 71d0503), 8 uA at 270 uA, and a path slow
 enough to cross near 20 MHz has about 0.2 mS per side, which leaves 40 mV.
 The amplifier's integrator (the pole of its output resistance with CZ, and
-the zero of RZ and CZ at 1.2 to 1.5 MHz at the refined point) takes the DC
-gain off the crossover, so one path holds both. A five-transistor
-amplifier with its output on G4 latched at ff/125 °C/1.32 V with the
-outputs 217 mV high: its output cannot fall below the pair's common
+the zero of RZ and CZ at 0.83 to 1.08 MHz at the refined point of issue 12,
+1.2 to 1.5 MHz at that of issue 11) takes the DC gain off the crossover,
+so one path holds both. A five-transistor amplifier with its output on G4
+latched at ff/125 °C/1.32 V with the outputs 217 mV high: its output cannot fall below the pair's common
 source, which follows the sensed CM, so once the outputs rose M4 could not
 let go. The folded cascode has no such state. The slow and fast split, CG4
 and the MLM trim of the design of commit 71d0503 are gone.
@@ -149,10 +160,13 @@ M3's density, so XS sits RX·I3R above a replica of X. M1R, a pfet at the
 pair's density in its own n-well tied to XS, is diode-connected from XS to
 VICM, and MRS sinks its current. VICM = X + RX·I3R - VSG1, and the pair's
 VSD is RX·I3R (0.26 V). MRA feeds both RX and M1R, so I3R is a
-difference of two currents. M1R has 2 of the pair half's 294 fingers and
-M3R 4 of M3's 24, so at tt/27 °C/1.2 V I3R is 10.7 uA against 3.1 uA in
-M1R, about 3.4 times (about five times in the design of commit fc37b15,
-whose M3 carried 20 % of the pair's current).
+difference of two currents. M1R has 2 of the pair half's 314 fingers and
+M3R 6 of M3's 33, so at tt/27 °C/1.2 V I3R is 16.2 uA against 3.1 uA in
+M1R, about 5.2 times (design point of the sizing.json of section 3). On
+the refined point of issue 11 (M1R 2 of 294, M3R 4 of 24) it was 10.7
+against 3.1 uA, about 3.4 times, and in the design of commit fc37b15,
+whose M3 carried 20 % of the pair's current, about five times. At the
+refined point of issue 12 M3 carries 19 % of it (load_share 0.189).
 The plan's words do not fix the replica's wiring. A replica whose pfet
 drain sits at the replica of X would need VICM below X by VSG1 - VSD1,
 which a passive network cannot take from the replica without the level
@@ -173,17 +187,18 @@ at M6's density above the resistor RBN, so M5's drain sits at RBN·I. The
 drops are the choices vsd_m8_v and vds_m5_v (vsd_m8_v at its refined
 value, section 2).
 
-VBP drives about 55 pF of pfet gate at the operating point (the cgg of M0,
+VBP drives about 59 pF of pfet gate at the operating point (the cgg of M0,
 M8P, M8N, MBP, MBQ, MRA, MB4, MPA and MPB in build/ra_cl/sizing.json from
-`make ra_cl`), which MB2's 10 uA alone pulls down by about 0.18 V/us. A
-start-up path speeds it up. MSU, a nfet from VBP to VSS, is switched by
-SU. The weak pfet MSW (L 2 um) pulls SU up while VBNC is low, and MSK
-pulls it down once VBNC has risen, that is once MBQ conducts and so once
-VBP has come down. At the operating point MSU is off and MSK holds SU
-within 19 mV of VSS against MSW, which still conducts: up to 1.69 uA at
-ff/125 °C/1.32 V (`liagm dc build/ra_cl`, the .op of each point). The
-power-up bench ("Benches of ra_cl", section 2.5) runs the supply and
-IBIAS up in 1 us and in 10 ns at five points.
+`make ra_cl`, section 3), which MB2's 10 uA alone pulls down by about
+0.17 V/us. A start-up path speeds it up. MSU, a nfet from VBP to VSS, is
+switched by SU. The weak pfet MSW (L 2 um) pulls SU up while VBNC is low,
+and MSK pulls it down once VBNC has risen, that is once MBQ conducts and
+so once VBP has come down. At the operating point MSU is off and MSK
+holds SU within 19 mV of VSS against MSW, which still conducts: up to
+1.69 uA at ff/125 °C/1.32 V (`liagm dc build/ra_cl`, the .op of each
+point, run by the `liagm size` of section 3). The power-up bench
+("Benches of ra_cl", section 2.5) runs the supply and IBIAS up in 1 us
+and in 10 ns at five points.
 
 ### 1.5 Output stack at the step's ends
 
@@ -195,17 +210,22 @@ runs at gm/ID 18 and M5 at a VDS of 0.17 V. The p cascode M7 runs at gm/ID
 14 with L 1.2 um, which lowers its Vdsat and with it the VSG that sets
 VBPC, so MB3 gains room as well. In the design of commit 71d0503 M6 ran at
 gm/ID 14, M5 at 0.18 V and M7 at gm/ID 12.5 with L 2 um. M8 runs at the
-refined vsd_m8_v of 0.17 V (0.20 V in the design of commit fc37b15). At
-125 °C a pfet does not come below about 0.12 V of Vdsat at a width this
-block can carry (from the tables: L 0.5 to 2 um at gm/ID 12 to 14, the
-density at 27 °C), and M7 and M8 together need about 0.35 V there. The
-margins that `liagm dc` prints at the step's ends are in section 5. At -40
-and 27 °C M5, M6 and M7 keep 50 mV, and M8 falls under it at tt (48 mV at
--40 °C, 38 mV at 27 °C) and at ff (30 and 18 mV) but not at ss. At 125 °C
-M6 keeps 31 to 55 mV, M7 29 to 42 mV and M8 2 to 42 mV. Against the design
-of commit fc37b15, M7 gained 24 to 28 mV at the three 125 °C points and M8
-lost 19 to 23 mV at every 1.08 V point, in step with the 27 mV taken off
-vsd_m8_v.
+refined vsd_m8_v of 0.167 V (0.173 V at the refined point of issue 11,
+0.20 V in the design of commit fc37b15). At 125 °C a pfet does not come
+below about 0.12 V of Vdsat at a width this block can carry (from the
+tables: L 0.5 to 2 um at gm/ID 12 to 14, the density at 27 °C), and M7
+and M8 together need about 0.35 V there. The margins that `liagm dc` prints at the step's ends are in section 5. At -40
+and 27 °C M5, M6 and M7 keep 50 mV, and M8 falls under it at tt (45 mV at
+-40 °C, 34 mV at 27 °C) and at ff (27 and 15 mV) but not at ss (58 and
+50 mV). At 125 °C M7 keeps 52 to 65 mV, M6 14 to 37 mV and M8 -2 to 38 mV.
+Against the refined point of issue 11 (M6 31 to 55 mV, M7 29 to 42 mV and
+M8 2 to 42 mV at 125 °C), M6 lost 17 to 18 mV and M7 gained 23 mV at the
+three 125 °C points, and M8 lost 3 to 4 mV at every 1.08 V point. That
+fits an output CM about 17 mV lower at the step's ends (section 1.2), with
+M7 also taking the 6 mV that vsd_m8_v gave up. Against the design of
+commit fc37b15, the refined point of issue 11 had gained 24 to 28 mV on
+M7 at the three 125 °C points and lost 19 to 23 mV on M8 at every 1.08 V
+point, in step with the 27 mV taken off vsd_m8_v.
 M7's length trades against a0 and its width against the crossover. In
 scratch sizings made when M7 was chosen (the choices of the design of
 commit fc37b15 but for M7, with the averaging sense of section 1.2), M7
@@ -244,8 +264,8 @@ follow from the finger counts. The start-up devices have fixed counts (MSU
 the fingers whose gate capacitance at VGS = 0.6 V gives zero_pf.
 
 The choices that set the CM loop, the bleed and the output stack are
-listed below as specs/ra_cl.toml holds them. The refined point replaces
-four of them (end of this section).
+listed below as specs/ra_cl.toml holds them. The refined point of issue 12
+replaces six of them (end of this section).
 
 | choice | value | sets |
 |---|---|---|
@@ -292,18 +312,18 @@ draws it (0.28 um at L 0.5 um and above), a strip is shared evenly by the
 gates beside it, and PD and PS count the gate edges, which the models
 (perMod 1) take off themselves. The diffusion beside a row-end dummy stays
 on its net and goes to the devices with a terminal there. ra_pair and
-ra_mirror take their rows from their layout generators. ra_cl is not laid
-out yet, so each device is planned as the primitives draw a row: two-finger
-units sharing the drain inside and the source with the next unit, an odd
-finger at the end, a dummy at each source end, and the pair halves in one
-row of alternating units. The first pass counts the same junctions. The
-junction table of each device, corner and temperature (built by `liagm
+ra_mirror take their rows from their layout generators, and ra_cl takes
+them from its floorplan (liagm.layout.floorplan.junctions, "Layout of
+ra_cl", section 2), with the pair halves in ra_pair's common-centroid
+array. The first pass counts the same junctions. The junction table of
+each device, corner and temperature (built by `liagm
 tables` beside the gm/ID table) holds the area and perimeter capacitance
 and the gate edge of each unit finger width over the reverse bias, read
 from the models' capbd, and each drain and source junction is read at its
 own reverse bias. The junctions at tt/27 °C/1.2 V are given below, from
-circuit.figures on the sizing of commit fc37b15. They were not recomputed
-for the refined sizing of section 3.
+circuit.figures on the sizing of commit fc37b15, whose rows were planned
+as the primitives draw a row before ra_cl was laid out. They were not
+recomputed for either refined sizing.
 
 | node | drawn junction | node capacitance in the model |
 |---|---|---|
@@ -360,45 +380,60 @@ device, its group, the choice or variable that sets its current, and the
 gm_id to change.
 
 `make ra_cl` now sizes at the refined point: it runs the command above
-with `--jobs` and `--refined specs/ra_cl.refined.json`. The eight knobs of
+with `--jobs` and `--refined specs/ra_cl.refined.json`. The ten knobs of
 the refine then take the values of that file, and the devices are sized at
 that point with the first pass's equations but no first-pass updates. The
-refine is described in the datasheet "Refine of ra_cl". Its knobs are
-listed below against the design of commit fc37b15, which the first pass
-alone sized. Besides them, M3 and M5 (group load) run at L 0.35 um, a
-change made by hand in specs/ra_cl.toml (section 1.1).
+refine is described in the datasheet "Refine of ra_cl". The point in the
+file is the refined point of issue 12, evaluation 28 of the 40 of the
+refine run against the first layout's wiring ("Refine of ra_cl", section
+7). Its knobs are listed below against the design of commit fc37b15,
+which the first pass alone sized, and the refined point of issue 11
+(specs/ra_cl.refined.json as committed at 011780d, whose refine had no
+fold_ua or avg_kohms knob). Besides them, M3 and M5 (group load) run at
+L 0.35 um, a change made by hand in specs/ra_cl.toml (section 1.1).
 
-| knob | commit fc37b15 | refined |
-|---|---|---|
-| variable.pair_ua | 450 uA | 447.5 uA |
-| variable.stage2_ua | 186 uA | 183.3 uA |
-| variable.cc_pf | 0.05 pF | 0.197 pF |
-| choice.load_share | 0.20 | 0.149 |
-| choice.vsd_m8_v | 0.20 V | 0.173 V |
-| choice.zero_ohms | 8.0 kΩ | 10.0 kΩ |
-| choice.zero_pf | 10 pF | 11.5 pF |
-| group.pair.gm_id | 10.0 | 11.76 |
+| knob | commit fc37b15 | refined, issue 11 | refined, issue 12 |
+|---|---|---|---|
+| variable.pair_ua | 450 uA | 447.5 uA | 473.5 uA |
+| variable.stage2_ua | 186 uA | 183.3 uA | 190.4 uA |
+| variable.cc_pf | 0.05 pF | 0.197 pF | 0.287 pF |
+| choice.load_share | 0.20 | 0.149 | 0.189 |
+| choice.vsd_m8_v | 0.20 V | 0.173 V | 0.167 V |
+| choice.zero_ohms | 8.0 kΩ | 10.0 kΩ | 8.48 kΩ |
+| choice.zero_pf | 10 pF | 11.5 pF | 19.2 pF |
+| group.pair.gm_id | 10.0 | 11.76 | 11.73 |
+| choice.fold_ua | 5 uA | 5 uA | 19.25 uA |
+| choice.avg_kohms | 50 kΩ | 50 kΩ | 23.16 kΩ |
+
+The refine of issue 12 added the first layout's 513 wiring capacitors
+(specs/ra_cl.wiring.spice) to every evaluation's netlist. `liagm size`
+and the netlist it renders into build/ra_cl carry no wiring, so every
+figure of sections 3 to 6 is of the schematic without it. The figures of
+this point on the extracted netlist are in "Benches of ra_cl", section
+3.1.
 
 ## 3. Device table
 
 The sizes below are those of `liagm size specs/ra_cl.toml --vdd 1.2 --beta
 0.33 --cload 1p --jobs 8 --refined specs/ra_cl.refined.json` (`make
-ra_cl`), run in the working tree of this change, as recorded in
-build/ra_cl/sizing.json. The operating point is tt, 27 °C, 1.2 V. The
-noise column gives the share of the input-referred noise power, both sides
-of a pair on its P row. The signal path is listed below.
+ra_cl`) at the refined point of issue 12, run in the working tree of this
+change, as recorded in build/ra_cl/sizing.json. The same run wrote
+build/ra_cl/dc.md and build/ra_cl/op_check.md, which sections 5 and 6
+read. The operating point is tt, 27 °C, 1.2 V. The noise column gives the
+share of the input-referred noise power, both sides of a pair on its P
+row. The signal path is listed below.
 
 | device | type | W (um) | L (um) | fingers | gm/ID (1/V) | gm (mS) | noise |
 |---|---|---|---|---|---|---|---|
-| M0 | pfet_01v8_lvt | 5140 | 2.0 | 1285 | 12.0 | 10.66 | |
-| M1P, M1N | pfet_01v8_lvt | 588 | 0.35 | 294 | 11.7 | 5.198 | 43.3 % |
-| M3P, M3N | nfet_01v8_lvt | 48 | 0.35 | 24 | 20.1 | 1.318 | 17.2 % |
-| M2P, M2N | nfet_01v8_lvt | 162 | 0.5 | 81 | 17.6 | 5.355 | 12.3 % |
-| M4P, M4N | nfet_01v8_lvt | 18 | 0.25 | 9 | 17.3 | 1.270 | 6.8 % |
-| M5P, M5N | nfet_01v8_lvt | 156 | 0.35 | 78 | 20.5 | 3.696 | 15.7 % |
-| M6P, M6N | nfet_01v8_lvt | 114 | 0.5 | 57 | 18.1 | 3.276 | |
-| M7P, M7N | pfet_01v8_lvt | 1052 | 1.2 | 526 | 14.2 | 2.569 | |
-| M8P, M8N | pfet_01v8_lvt | 1144 | 2.0 | 286 | 11.6 | 2.096 | 4.6 % |
+| M0 | pfet_01v8_lvt | 5412 | 2.0 | 1353 | 12.0 | 11.21 | |
+| M1P, M1N | pfet_01v8_lvt | 628 | 0.35 | 314 | 11.8 | 5.505 | 38.4 % |
+| M3P, M3N | nfet_01v8_lvt | 66 | 0.35 | 33 | 20.1 | 1.811 | 19.9 % |
+| M2P, M2N | nfet_01v8_lvt | 164 | 0.5 | 82 | 17.6 | 5.421 | 10.5 % |
+| M4P, M4N | nfet_01v8_lvt | 18 | 0.25 | 9 | 17.6 | 1.199 | 5.6 % |
+| M5P, M5N | nfet_01v8_lvt | 162 | 0.35 | 81 | 20.5 | 3.837 | 19.7 % |
+| M6P, M6N | nfet_01v8_lvt | 120 | 0.5 | 60 | 18.2 | 3.406 | |
+| M7P, M7N | pfet_01v8_lvt | 1094 | 1.2 | 547 | 14.2 | 2.664 | |
+| M8P, M8N | pfet_01v8_lvt | 1196 | 2.0 | 299 | 11.6 | 2.167 | 5.8 % |
 
 The CM sense and the bleed's reference are listed below. CZ is a MOS
 capacitor, gate on RZ and drain, source and body on VSS, and has no
@@ -408,17 +443,17 @@ operating point of its own.
 |---|---|---|---|---|---|---|
 | MFP, MFN | nfet_03v3_nvt | 8 | 0.9 | 4 | 16.7 | 135.2 |
 | MFR | nfet_03v3_nvt | 4 | 0.9 | 2 | 16.7 | 67.6 |
-| MKP, MKN | nfet_01v8_lvt | 18 | 1.2 | 18 | 19.4 | 156.7 |
+| MKP, MKN | nfet_01v8_lvt | 18 | 1.2 | 18 | 19.4 | 156.6 |
 | MKR | nfet_01v8_lvt | 9 | 1.2 | 9 | 19.4 | 78.4 |
-| MSA | nfet_03v3_nvt | 8 | 0.9 | 4 | 21.4 | 51.8 |
-| MSB | nfet_03v3_nvt | 8 | 0.9 | 4 | 21.3 | 52.3 |
+| MSA | nfet_03v3_nvt | 8 | 0.9 | 4 | 21.7 | 50.3 |
+| MSB | nfet_03v3_nvt | 8 | 0.9 | 4 | 21.1 | 53.8 |
 | MTS | nfet_01v8_lvt | 11 | 1.2 | 11 | 19.4 | 94.7 |
-| MPA, MPB | pfet_01v8_lvt | 28 | 2.0 | 7 | 11.9 | 55.9 |
-| MCA | pfet_01v8_lvt | 7 | 0.5 | 7 | 14.1 | 32.0 |
-| MCB | pfet_01v8_lvt | 7 | 0.5 | 7 | 14.3 | 31.9 |
-| MNB | nfet_01v8_lvt | 1 | 1.2 | 1 | 12.0 | 26.9 |
-| MNA | nfet_01v8_lvt | 1 | 1.2 | 1 | 11.9 | 27.1 |
-| CZ | nfet_01v8_lvt | 848 | 2.0 | 212 | | |
+| MPA, MPB | pfet_01v8_lvt | 112 | 2.0 | 28 | 11.9 | 222.9 |
+| MCA | pfet_01v8_lvt | 50 | 0.5 | 50 | 14.1 | 231.3 |
+| MCB | pfet_01v8_lvt | 50 | 0.5 | 50 | 14.2 | 230.0 |
+| MNB | nfet_01v8_lvt | 8 | 1.2 | 8 | 12.5 | 202.1 |
+| MNA | nfet_01v8_lvt | 8 | 1.2 | 8 | 12.4 | 204.1 |
+| CZ | nfet_01v8_lvt | 1408 | 2.0 | 352 | | |
 | MB4 | pfet_01v8_lvt | 44 | 2.0 | 11 | 12.0 | 91.5 |
 | M2D | nfet_01v8_lvt | 4 | 0.5 | 2 | 17.5 | 133.6 |
 
@@ -430,173 +465,242 @@ MSK holds SU at VSS.
 |---|---|---|---|---|---|---|
 | MB1 | nfet_01v8_lvt | 22 | 1.2 | 22 | 19.3 | 193.0 |
 | MB2 | nfet_01v8_lvt | 21 | 1.2 | 21 | 19.1 | 188.7 |
-| MB3 | nfet_01v8_lvt | 22 | 1.2 | 22 | 19.3 | 192.3 |
+| MB3 | nfet_01v8_lvt | 22 | 1.2 | 22 | 19.3 | 192.5 |
 | MBP | pfet_01v8_lvt | 56 | 2.0 | 14 | 12.0 | 118.2 |
-| MBD | pfet_01v8_lvt | 56 | 1.2 | 28 | 14.1 | 140.5 |
+| MBD | pfet_01v8_lvt | 56 | 1.2 | 28 | 14.1 | 140.6 |
 | MBQ | pfet_01v8_lvt | 56 | 2.0 | 14 | 12.0 | 117.0 |
 | MBN | nfet_01v8_lvt | 6 | 0.5 | 3 | 18.0 | 175.6 |
 | MSU | nfet_01v8_lvt | 2 | 0.5 | 2 | | |
 | MSK | nfet_01v8_lvt | 1 | 0.5 | 1 | | |
 | MSW | pfet_01v8_lvt | 1 | 2.0 | 1 | | |
-| MRA | pfet_01v8_lvt | 80 | 2.0 | 20 | 12.0 | 166.1 |
-| M3R | nfet_01v8_lvt | 8 | 0.35 | 4 | 20.1 | 215.8 |
-| M1R | pfet_01v8_lvt | 4 | 0.35 | 2 | 11.8 | 37.0 |
-| MRS | nfet_01v8_lvt | 7 | 1.2 | 7 | 19.4 | 60.6 |
+| MRA | pfet_01v8_lvt | 112 | 2.0 | 28 | 12.0 | 232.2 |
+| M3R | nfet_01v8_lvt | 12 | 0.35 | 6 | 20.1 | 326.1 |
+| M1R | pfet_01v8_lvt | 4 | 0.35 | 2 | 11.8 | 37.1 |
+| MRS | nfet_01v8_lvt | 7 | 1.2 | 7 | 19.4 | 60.7 |
 
 The resistors and capacitors of the same run are listed below. The drawn
 size is width by length.
 
 | part | value | drawn |
 |---|---|---|
-| R2P, R2N | 617 Ω | res_high_po, 5.73 by 9.60 um |
+| R2P, R2N | 610 Ω | res_high_po, 5.73 by 9.47 um |
 | R2D | 25.0 kΩ | res_high_po, 0.35 by 24.12 um |
-| R4P, R4N | 876 Ω | res_high_po, 2.85 by 6.42 um |
-| RZ | 10.0 kΩ | res_high_po, 0.35 by 9.09 um |
-| RAP, RAN | 50.0 kΩ | res_high_po, 0.35 by 49.21 um |
-| RBP | 17.3 kΩ | res_high_po, 0.35 by 16.36 um |
+| R4P, R4N | 868 Ω | res_high_po, 2.85 by 6.36 um |
+| RZ | 8.48 kΩ | res_high_po, 0.35 by 7.54 um |
+| RAP, RAN | 23.2 kΩ | res_high_po, 0.35 by 22.27 um |
+| RBP | 16.7 kΩ | res_high_po, 0.35 by 15.79 um |
 | RBN | 17.0 kΩ | res_high_po, 0.35 by 16.09 um |
-| RX | 23.3 kΩ | res_high_po, 0.35 by 22.44 um |
-| CCP, CCN | 197 fF | cap_mim_m3_1, 9.78 by 9.78 um |
-| CZ | about 11.5 pF (zero_pf) | nfet_01v8_lvt, 212 fingers of 4 by 2 um |
+| RX | 15.9 kΩ | res_high_po, 0.35 by 15.04 um |
+| CCP, CCN | 287 fF | cap_mim_m3_1, 11.84 by 11.84 um |
+| CZ | about 19.2 pF (zero_pf) | nfet_01v8_lvt, 352 fingers of 4 by 2 um |
 
-The free variables are the refine's, a pair current of 448 uA per side,
-183 uA per output branch and Cc = 197 fF, and none is at a bound (`at a
-bound: none`). Against the sizing of commit fc37b15 the pair runs at
-gm/ID 11.7 (10.0 before) on 294 fingers (174), M3 and M5 at L 0.35 um
-have 24 and 78 fingers (48 and 112), Cc is four times as large (50 fF
-before), CZ has 212 fingers (184) and RZ is 10.0 kΩ (8.0 kΩ). RBP fell
-from 20.0 to 17.3 kΩ with vsd_m8_v. M7 gained 18 fingers and the other
-devices of the signal path moved by one to five fingers. In the replica
-M3R went from 8 to 4 fingers, M1R from 1 to 2, MRA from 25 to 20 and RX
-from 17.3 to 23.3 kΩ.
+The free variables are the refine's, a pair current of 473 uA per side,
+190 uA per output branch and Cc = 287 fF. Both currents lie above the
+bounds of specs/ra_cl.toml (450 and 186 uA, section 2). `liagm size
+--refined` widens a variable's bounds to hold its refined value
+(liagm.sizing.refine.variant), so each current sits on its widened upper
+bound and the run's line reads `at a bound: pair_ua = 473.481 (max),
+stage2_ua = 190.426 (max)`. Both lie inside the refine's own bounds (350
+to 520 uA and 150 to 240 uA).
+
+Against the refined point of issue 11 (its figures in parentheses, from
+the previous edition of this section and the fingers of
+specs/ra_cl.refined.json at 011780d) the pair has 314 fingers (294) at
+gm/ID 11.8 (11.7), M0 1353 (1285), M3 and M5 33 and 81 (24 and 78), M6 60
+(57), M7 547 (526), M8 299 (286) and the bleed 82 (81). Cc is 287 fF
+(197 fF). The CM amplifier's folding branch grew with fold_ua: MPA and
+MPB have 28 fingers (7), MCA and MCB 50 (7) and MNA and MNB 8 (1). CZ has
+352 fingers (212), RZ is 8.48 kΩ (10.0 kΩ) and RAP and RAN 23.2 kΩ
+(50.0 kΩ). In the replica M3R went from 4 to 6 fingers, MRA from 20 to 28
+and RX from 23.3 to 15.9 kΩ, and RBP fell from 17.3 to 16.7 kΩ with
+vsd_m8_v. In the sizing of commit fc37b15 the pair ran at gm/ID 10.0 on
+174 fingers, M3 and M5 at L 0.5 um had 48 and 112 fingers, Cc was 50 fF,
+CZ had 184 fingers, RZ was 8.0 kΩ and RBP 20.0 kΩ, and the replica had
+M3R at 8 fingers, M1R at 1, MRA at 25 and RX at 17.3 kΩ.
 
 ## 4. Predicted figures
 
 The table gives the first pass's prediction for each binding row, worst
 over the 27 points (idd at 1.2 V only), from the run of section 3, marked
 as `liagm size` marks it. These are the tables' predictions at the
-refined point, not bench measurements.
+refined point of issue 12, not bench measurements. The last column holds
+the prediction at the refined point of issue 11, from the previous
+edition of this table (the same command on that point).
 
-| row | predicted | worst at | limit | mark |
-|---|---|---|---|---|
-| a0 | 57.60 dB | ff/125 °C/1.08 V | ≥ 60 dB | miss by 2.4 dB |
-| ugf | 89.64 MHz | ff/125 °C/1.08 V | ≥ 100 MHz | miss by 10.4 MHz |
-| pm | 61.87° | ss/-40 °C/1.32 V | ≥ 60° | met |
-| noise | 12.39 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 nV/√Hz | miss by 0.387 nV/√Hz |
-| settle | 16.45 ns | ff/125 °C/1.08 V | ≤ 15 ns | miss by 1.45 ns |
-| idd | 1.469 mA | ff/125 °C/1.2 V | ≤ 1.5 mA | met |
-| cm_error | -0.93 mV | ss/125 °C/1.32 V | ±25 mV | met |
-| cm_pm | 50.62° | ss/-40 °C/1.32 V | ≥ 45° | met |
+| row | predicted | worst at | limit | mark | issue 11 |
+|---|---|---|---|---|---|
+| a0 | 56.50 dB | ff/125 °C/1.08 V | ≥ 60 dB | miss by 3.5 dB | 57.60 dB |
+| ugf | 76.54 MHz | ff/125 °C/1.08 V | ≥ 100 MHz | miss by 23.5 MHz | 89.64 MHz |
+| pm | 67.81° | ss/-40 °C/1.32 V | ≥ 60° | met | 61.87° |
+| noise | 12.88 nV/√Hz | ff/125 °C/1.08 V | ≤ 12 nV/√Hz | miss by 0.88 nV/√Hz | 12.39 nV/√Hz |
+| settle | 18.60 ns | ff/125 °C/1.08 V | ≤ 15 ns | miss by 3.6 ns | 16.45 ns |
+| idd | 1.571 mA | ff/125 °C/1.2 V | ≤ 1.5 mA | miss by 0.071 mA | 1.469 mA |
+| cm_error | -7.01 mV | ss/125 °C/1.32 V | ±25 mV | met | -0.93 mV |
+| cm_pm | 62.07° | ss/27 °C/1.08 V | ≥ 45° | met | 50.62° |
 
-The last line of the run was `predicted to miss: a0, ugf, noise, settle`.
-Row pm, a predicted miss by 1.44° in the design of commit fc37b15, is now
-predicted met. With each corner's resistors and capacitors in the first
-pass (section 2), the crossover at ff/125 °C/1.08 V reads 89.64 MHz
-against 89.84 MHz on the loop bench (section 4.1). A1 runs from 2.01 to
-2.81 over the 27 points (1.44 to 1.98 before). The CM loop is predicted
-to cross at 16.0 to 36.7 MHz with 50.6 to 61.1° of margin, 64.3 to 71.9°
-with the summing-node CM held, and at least 50.9° with the output held
-at the step's end.
+The last line of the run was `predicted to miss: a0, ugf, noise, settle,
+idd` (without idd on the point of issue 11). Row pm, a predicted miss by
+1.44° in the design of commit fc37b15, is predicted met with 7.8° to
+spare, and row idd, predicted met on the point of issue 11, is now a
+predicted miss. With each corner's resistors and capacitors in the first
+pass (section 2), the crossover at ff/125 °C/1.08 V reads 76.54 MHz
+against 76.29 MHz on the loop bench (section 4.1), both without wiring.
+With the first layout's wiring the refine's loop bench read 61.92 MHz
+there ("Refine of ra_cl", section 7), and the first pass has no model of
+the wiring. A1 runs from 1.80 to 2.39 over the 27 points (2.01 to 2.81 on
+the point of issue 11, 1.44 to 1.98 at commit fc37b15). The CM loop is
+predicted to cross at 7.5 to 21.2 MHz with 62.1 to 69.8° of margin, 76.2
+to 79.3° with the summing-node CM held, and at least 64.2° with the
+output held at the step's end (16.0 to 36.7 MHz, 50.6 to 61.1°, 64.3 to
+71.9° and 50.9° on the point of issue 11).
 
 ### 4.1 Predicted against simulated at three points
 
 The first pass is held to the benches at tt/27 °C/1.2 V and at the two
 ends of the crossover spread, ff/125 °C/1.08 V and ss/-40 °C/1.32 V. The
 predictions are those of section 3's run (its table per point and
-sizing.json), and the simulated figures come from `signoff run
-signoff/ra_cl.toml --only spec` on the same build
-(build/signoff/ra_cl/spec/values.csv, schematic netlist with the
-junctions drawn). Row idd is measured at 1.2 V only.
+sizing.json). The simulated figures come from one run of each of the ol,
+loop, noise and step benches at each point, made for this datasheet in a
+scratch folder outside the project, two at a time, by
+`liagm.bench.run.run(BENCH, build/ra_cl/ra_cl.spice, FOLDER, CORNER,
+TEMP, VDD)`. That is the function the refine and tests/test_bench.py run,
+with signoff's ngspice settings, on the netlist of section 3's run (the
+schematic with the junctions drawn and no wiring). The ol bench was run
+the same way at ss/125 °C/1.08 V with the servo holding the differential
+output at 0 and ±0.4 V (vtarget) for sections 1.2 and 5, and the loop
+bench for section 4.2. The sign-off itself now runs on the extracted
+netlist ("Benches of ra_cl", section 3.1), which the first pass does not
+model. Row idd is measured at 1.2 V only.
 
 | row | tt/27 °C/1.2 V | ff/125 °C/1.08 V | ss/-40 °C/1.32 V |
 |---|---|---|---|
-| a0 (dB) | 66.28 / 66.00 | 57.60 / 58.32 | 71.35 / 70.46 |
-| ugf (MHz) | 131.48 / 127.57 (+3.1 %) | 89.64 / 89.84 (-0.2 %) | 160.79 / 155.63 (+3.3 %) |
-| pm (°) | 65.65 / 63.94 (+1.7) | 73.05 / 70.45 (+2.6) | 61.87 / 60.44 (+1.4) |
-| noise (nV/√Hz) | 8.43 / 8.36 | 12.39 / 11.88 | 6.31 / 6.37 |
-| settle (ns) | 12.70 / 12.11 | 16.45 / 19.64 | 11.41 / 10.75 |
-| idd (mA) | 1.340 / 1.341 | | |
-| cm_error (mV) | -0.74 / -1.45 | -0.77 / -2.20 | -0.80 / -1.41 |
-| cm_pm (°) | 53.31 / 50.82 | 61.13 / 56.05 | 50.62 / 47.58 |
+| a0 (dB) | 64.46 / 64.27 | 56.50 / 57.20 | 69.41 / 68.54 |
+| ugf (MHz) | 107.95 / 104.59 (+3.2 %) | 76.54 / 76.29 (+0.3 %) | 130.61 / 126.09 (+3.6 %) |
+| pm (°) | 70.56 / 69.22 (+1.3) | 75.63 / 73.61 (+2.0) | 67.81 / 66.73 (+1.1) |
+| noise (nV/√Hz) | 8.83 / 8.79 | 12.88 / 12.42 | 6.61 / 6.69 |
+| settle (ns) | 14.59 / 11.25 | 18.60 / 18.91 | 13.07 / 10.31 |
+| idd (mA) | 1.434 / 1.434 | | |
+| cm_error (mV) | -5.43 / -7.02 | -6.03 / -8.70 | -5.61 / -7.53 |
+| cm_pm (°) | 66.41 / 64.07 | 69.65 / 66.42 | 65.92 / 63.19 |
 
 Each cell gives the prediction, then the bench. The crossover holds within
 5 % at all three points, and the tests
 test_first_pass_crossover_holds_against_the_loop_bench_at_tt, _at_ss_cold
 and _at_ff_hot of tests/test_bench.py hold it there on every `make test`.
-All three passed in `.venv/bin/python -m pytest -q -rxX` on this build.
-The margin holds within 2° at tt/27 °C/1.2 V and ss/-40 °C/1.32 V and is
-2.6° high at ff/125 °C/1.08 V, a listed miss (the ff_hot case of
+The tests were not run for this datasheet, and the loop runs above are
+inside their 5 %. The margin holds within 2° at tt/27 °C/1.2 V and
+ss/-40 °C/1.32 V and is 2.0° high at ff/125 °C/1.08 V (75.63 against
+73.61°), just over the 2° of the ff_hot case of
 test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners,
-XFAIL in the same run). a0 agrees within 0.9 dB, noise within 5 % and idd
-within 0.1 %. The settling estimate has no CM tail, and at
-ff/125 °C/1.08 V the bench settles 3.2 ns later than predicted.
+a listed miss ("Benches of ra_cl", section 6, whose pytest run gives the
+same two figures). On the refined point of issue 11 it was 2.6° high
+there (73.05 against 70.45°). a0 agrees within 0.9 dB, noise within 4 %
+and idd within 0.1 %. The predicted CM error is 1.6 to 2.7 mV above the
+bench and the CM margin 2.3 to 3.2° above it. The settling estimate has
+no CM tail. At ff/125 °C/1.08 V the bench settles 0.3 ns later than
+predicted, and at the other two points 3.3 and 2.8 ns earlier (3.2 ns
+later at ff/125 °C/1.08 V on the point of issue 11).
 
 ### 4.2 CM loop at rest and at the step's end
 
 The table gives the CM loop gain at 10 Hz, crossover and margin of the
 first pass (cm_gain, cm_ugf, cm_pm and cm_ends of section 3's sizing.json)
-against the loop bench (benches/loop.sp through liagm.bench.run, as
-signoff runs it, on the same netlist) with the servo holding the
-differential output at 0 and at +0.4 V. The bench's crossover and margin
-come from six runs of `liagm.bench.run.run("loop", ...)` with vtarget 0
-and 0.4 V, made for this datasheet. The loop bench prints no gain at
-10 Hz, so the bench's gain is given only where the cmswing run of this
-section gives it (tt/27 °C/1.2 V and ss/-40 °C/1.08 V at zero output).
-The other gain cells give the prediction alone.
+against the loop bench with the servo holding the differential output at
+0 and at +0.4 V. The bench's figures come from runs of
+`liagm.bench.run.run("loop", build/ra_cl/ra_cl.spice, FOLDER, CORNER,
+TEMP, VDD, {"vtarget": 0.4})` (and without the override for 0), made for
+this datasheet beside those of section 4.1, on the same netlist. The
+bench's gain at 10 Hz is read from the same runs at the loop bench's
+lowest frequency by liagm.bench.post.loop_gain, as `liagm cmswing` reads
+it.
 
 | point | held output | gain (dB) | crossover (MHz) | margin (°) |
 |---|---|---|---|---|
-| tt/27 °C/1.2 V | 0 | 85.6 / 85.5 | 28.1 / 26.3 (+6.8 %) | 53.3 / 50.8 (+2.5) |
-| tt/27 °C/1.2 V | +0.4 V | 82.5 | 27.6 / 25.6 (+7.7 %) | 54.3 / 52.1 (+2.2) |
-| ss/-40 °C/1.08 V | 0 | 82.3 / 81.2 | 23.4 / 22.9 (+2.1 %) | 50.7 / 49.6 (+1.1) |
-| ss/-40 °C/1.08 V | +0.4 V | 78.5 | 22.9 / 22.1 (+3.4 %) | 51.9 / 51.2 (+0.7) |
-| ff/125 °C/1.32 V | 0 | 82.6 | 21.8 / 22.3 (-2.2 %) | 60.4 / 55.0 (+5.4) |
-| ff/125 °C/1.32 V | +0.4 V | 80.0 | 21.5 / 21.8 (-1.5 %) | 61.4 / 56.3 (+5.1) |
+| tt/27 °C/1.2 V | 0 | 66.8 / 68.9 | 15.8 / 16.4 (-3.6 %) | 66.4 / 64.1 (+2.3) |
+| tt/27 °C/1.2 V | +0.4 V | 63.8 / 69.5 | 15.5 / 15.9 (-2.3 %) | 67.3 / 65.0 (+2.3) |
+| ss/-40 °C/1.08 V | 0 | 65.0 / 66.7 | 10.3 / 12.4 (-16.8 %) | 62.9 / 62.6 (+0.3) |
+| ss/-40 °C/1.08 V | +0.4 V | 61.3 / 64.9 | 10.1 / 11.9 (-14.8 %) | 64.2 / 63.7 (+0.5) |
+| ff/125 °C/1.32 V | 0 | 64.1 / 67.7 | 13.3 / 14.9 (-10.6 %) | 69.7 / 66.0 (+3.8) |
+| ff/125 °C/1.32 V | +0.4 V | 61.7 / 71.3 | 13.1 / 14.5 (-9.6 %) | 70.8 / 67.0 (+3.8) |
 
-The crossover holds within 8 % at every case. The margin holds within
-2.5° at tt/27 °C/1.2 V and ss/-40 °C/1.08 V, and at ff/125 °C/1.32 V the
-model's margin is 5.4° above the bench at zero and 5.1° at +0.4 V (4.6°
-and 4.0° in the design of commit fc37b15). The gain at 10 Hz is the
-amplifier's output resistance at G4 times the rest of the path, and where
-the bench gives it, it agrees within 1.2 dB.
+The crossover holds within 4 % at tt/27 °C/1.2 V, and elsewhere the
+model crosses low, 9.6 and 10.6 % under the bench at ff/125 °C/1.32 V and
+14.8 and 16.8 % under at ss/-40 °C/1.08 V. On the refined point of issue
+11 it held within 8 % at every case. The margin holds within 2.3° at
+tt/27 °C/1.2 V and 0.5° at ss/-40 °C/1.08 V, and at ff/125 °C/1.32 V the
+model's margin is 3.8° above the bench at zero and at +0.4 V (5.4° and
+5.1° on the refined point of issue 11, 4.6° and 4.0° in the design of
+commit fc37b15). The gain at 10 Hz is the amplifier's output resistance
+at G4 times the rest of the path. The model puts it 1.6 to 3.6 dB under
+the bench at zero and 3.6 to 9.6 dB under at +0.4 V, where the bench's
+gain rises at tt/27 °C/1.2 V and ff/125 °C/1.32 V and the model's falls.
+On the refined point of issue 11 it agreed within 1.2 dB at the two cells
+the bench gave, and the gain was about 17 dB higher (85.5 dB on the bench
+at tt/27 °C/1.2 V against 68.9 dB now).
+
 test_first_pass_cm_loop_holds_against_the_loop_bench_at_tt and
 _at_the_step_end hold the tt rows within 10 % and 5° on every `make
-test`, and both passed in the pytest run of section 4.1.
+test`, and the runs above are inside both.
 test_first_pass_cm_margin_holds_against_the_loop_bench_at_ff_125_1v32
-allows 5°, so it fails on this build (60.36 against 54.95°), and it is
-now a listed miss ("Benches of ra_cl", section 6). The crossover test at
-the same point passed.
+allows 5°, and the runs give 3.8°, where the refined point of issue 11
+gave 5.4° (60.36 against 54.95°) and was a listed miss.
+test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32
+allows 10 %, and the runs give 10.6 % (13.29 against 14.86 MHz), so it is
+now the listed miss ("Benches of ra_cl", section 6). No test holds the
+CM loop at ss/-40 °C/1.08 V, where the model's crossover is furthest
+under the bench. The tests were not run for this datasheet.
 
-With the summing-node CM held the model's margin at tt is 66.5° against
-60.6° on the bench (crossover 28.1 against 27.0 MHz), a listed miss
-(test_first_pass_held_cm_loop_holds_against_the_loop_bench_at_tt). In the design of commit fc37b15 the model's held
+With the summing-node CM held (tests/cases/loop_held.sp through the same
+function and liagm.bench.post.loop, one run at tt/27 °C/1.2 V made for
+this datasheet) the model's margin at tt is 76.8° against 71.6° on the
+bench (crossover 17.3 against 17.4 MHz), a listed miss
+(test_first_pass_held_cm_loop_holds_against_the_loop_bench_at_tt). On the
+refined point of issue 11 it was 66.5 against 60.6° (crossover 28.1
+against 27.0 MHz), and in the design of commit fc37b15 the model's held
 margin was 5.3° above the bench at tt (69.3 against 64.0°). The amplifier
 alone, replaced by an ideal transconductance in a scratch copy of that
 netlist, raised the bench's held margin to 72.5°, so the folded cascode
 lags about 4° more than its modelled nodes.
 
 The CM loop over the output range is plotted below for the design of
-commit fc37b15 (dashed) and the refined design (solid), at tt/27 °C/1.2 V
-and ss/-40 °C/1.08 V. The plot and the two tables behind it were written
-by `liagm cmswing build/ra_cl --csv doc/figures/cm_swing.csv --png
-doc/figures/cm_swing.png --before doc/figures/cm_swing_fc37b15.csv` and,
-for the earlier table, `liagm cmswing build/ra_cl --csv
-doc/figures/cm_swing_fc37b15.csv` on build/ra_cl as `make ra_cl` built it
-at commit fc37b15. Each table's first line names its command. The gain is
-the loop bench's at 10 Hz.
+commit fc37b15 (dashed) and the refined point of issue 11 (solid), at
+tt/27 °C/1.2 V and ss/-40 °C/1.08 V. The plot and its two tables were not
+made again for the refined point of issue 12. They were written by
+`liagm cmswing build/ra_cl --csv doc/figures/cm_swing.csv --png
+doc/figures/cm_swing.png --before doc/figures/cm_swing_fc37b15.csv` on the
+point of issue 11 and, for the earlier table, `liagm cmswing build/ra_cl
+--csv doc/figures/cm_swing_fc37b15.csv` on build/ra_cl as `make ra_cl`
+built it at commit fc37b15. Each table's first line names its command.
+The gain is the loop bench's at 10 Hz.
 
 ![CM loop gain, crossover and margin against the held differential output](figures/cm_swing.png)
 
-The refined design crosses about 32 % higher at zero output (26.3 against
-19.9 MHz at tt/27 °C/1.2 V, 22.9 against 17.3 MHz at ss/-40 °C/1.08 V)
-with 2.1° and 0.7° less margin (50.8 against 52.9°, 49.6 against 50.3°).
-Its gain at 10 Hz at zero is 1.1 and 2.4 dB higher. Out to ±0.5 V the
-crossover stays within 6 % (tt) and 8 % (ss) of its value at zero,
-against 9 % and 12 % before, and the margin is lowest at zero and rises
-to 54.0° and 53.7° at the ends. At ss/-40 °C/1.08 V the gain falls by 1.4 dB out to ±0.5 V,
-against 4.6 dB before, and at tt it rises toward the ends in both
-designs (by 10.3 dB after, 9.0 dB before). Every margin of the sweep
-stays above row cm_pm's 45°, the line in the right-hand panel.
+On the plot the refined point of issue 11 crosses about 32 % higher than
+the design of commit fc37b15 at zero output (26.3 against 19.9 MHz at
+tt/27 °C/1.2 V, 22.9 against 17.3 MHz at ss/-40 °C/1.08 V) with 2.1° and
+0.7° less margin (50.8 against 52.9°, 49.6 against 50.3°). Its gain at
+10 Hz at zero is 1.1 and 2.4 dB higher. Out to ±0.5 V its crossover stays
+within 6 % (tt) and 8 % (ss) of its value at zero, against 9 % and 12 %
+for commit fc37b15, and its margin is lowest at zero and rises to 54.0°
+and 53.7° at the ends. At ss/-40 °C/1.08 V its gain falls by 1.4 dB out
+to ±0.5 V, against 4.6 dB for commit fc37b15, and at tt it rises toward
+the ends in both designs (by 10.3 dB and 9.0 dB). Every margin of that
+sweep stays above row cm_pm's 45°, the line in the right-hand panel.
+
+The same sweep was run on the refined point of issue 12 for this
+datasheet, by `liagm.bench.cmswing.sweep(build/ra_cl/ra_cl.spice, FOLDER,
+jobs=2)` into a scratch folder (the runs of `liagm cmswing` without its
+files). At zero output it crosses at 16.4 MHz at tt/27 °C/1.2 V and
+12.4 MHz at ss/-40 °C/1.08 V, 38 and 46 % under the refined point of
+issue 11, with 64.1° and 62.6° of margin (13.3° and 13.0° more) and a
+gain at 10 Hz of 68.9 and 66.7 dB. Out to ±0.5 V the crossover stays
+within 7 % (tt) and 11 % (ss) of its value at zero, and the margin is
+lowest at zero and rises to 66.5° and 66.0° at the ends. The gain at
+10 Hz rises by 1.8 dB toward the ends at tt and falls by 6.1 dB at ss.
+The output CM error of the same sweep runs from -7.0 mV at zero to
+-33.9 mV at ±0.5 V at tt and from -7.2 to -35.1 mV at ss, beyond the
+±25 mV of the CM rows, which hold only out to ±0.4 V (-7.9 and -8.7 mV at
+±0.5 V on the point of issue 11).
 
 ## 5. DC at the 27 points
 
@@ -608,24 +712,27 @@ differential output at zero and at ±vstep_out/2, and records VDS and
 Vdsat of M5 to M8 of both sides at the step's ends, which the step bench's
 post reads (doc/benches.md section 2.2). Diode-connected devices are not
 counted, nor are CZ and the start-up devices. In the run of section 3 one
-device that must be saturated is not at three points. MCA, the
-amplifier's output cascode, reads -49 mV at ss/125 °C/1.08 V and is under
-zero at three of the nine 1.08 V points (tt/125 °C, ss/27 °C and
-ss/125 °C), where G4 sits near the top of the folded cascode's range. The
-amplifier's gain falls there but holds the output CM within -4.3 mV
-(row cm_error at ss/125 °C/1.08 V, `signoff run signoff/ra_cl.toml --only
-spec`). The smallest margins of the other devices are given below.
+device that must be saturated is not at one point. MCA, the amplifier's
+output cascode, reads -29 mV at ss/125 °C/1.08 V, where G4 sits near the
+top of the folded cascode's range, and keeps only 5 mV at tt/125 °C/1.08 V
+and 15 mV at ss/27 °C/1.08 V. On the refined point of issue 11 it read
+-49 mV at ss/125 °C/1.08 V and was under zero at three of the nine 1.08 V
+points. The amplifier's gain falls there but holds the output CM within
+-13.3 mV (row cm_error at ss/125 °C/1.08 V, from the ol run at that
+point described in section 4.1, -4.3 mV on the point of issue 11). The
+smallest margins of the other devices are given below.
 
 | device | worst margin | at |
 |---|---|---|
-| M8P, M8N | 9 mV | ff/125 °C/1.08 V |
-| M1P, M1N | 57 mV | ff/125 °C/1.08 V |
-| MCB | 71 mV | ss/125 °C/1.08 V |
+| M8P, M8N | 4 mV | ff/125 °C/1.08 V |
+| M1P, M1N | 64 mV | ff/125 °C/1.08 V |
 | M5P, M5N | 72 mV | ff/125 °C/1.08 V |
+| MCB | 85 mV | ss/125 °C/1.08 V |
 
-I5/I3 stays within 0.943 to 1.052 of its design ratio 2.749 at all 27
-points. The pair's VSD, set by the VICM replica, runs from 0.211 to
-0.311 V. The simulated output CM offset lies between -4.5 and -0.9 mV.
+I5/I3 stays within 0.943 to 1.052 of its design ratio 2.077 at all 27
+points. The pair's VSD, set by the VICM replica, runs from 0.217 to
+0.319 V. The simulated output CM offset lies between -13.8 and -4.5 mV
+(-4.5 to -0.9 mV on the point of issue 11).
 
 The output stacks' margins with the output held at the step's ends, the
 lesser of the two ends, are listed below for the nine 1.08 V points beside
@@ -634,21 +741,23 @@ column holds a device of the P side, and the N side reads the same).
 
 | point | M5 | M6 | M7 | M8 |
 |---|---|---|---|---|
-| tt/-40 °C | 87 / 84 | 328 / 125 | 309 / 115 | 52 / 48 |
-| tt/27 °C | 85 / 81 | 294 / 91 | 275 / 81 | 43 / 38 |
-| tt/125 °C | 82 / 77 | 244 / 42 | 228 / 34 | 32 / 23 |
-| ss/-40 °C | 92 / 89 | 322 / 119 | 307 / 113 | 67 / 62 |
-| ss/27 °C | 91 / 88 | 285 / 83 | 271 / 77 | 60 / 54 |
-| ss/125 °C | 89 / 84 | 232 / 31 | 223 / 29 | 51 / 42 |
-| ff/-40 °C | 78 / 75 | 339 / 135 | 314 / 121 | 34 / 30 |
-| ff/27 °C | 75 / 71 | 306 / 103 | 282 / 88 | 23 / 18 |
-| ff/125 °C | 72 / 67 | 257 / 55 | 236 / 42 | 9 / 2 |
+| tt/-40 °C | 87 / 84 | 324 / 108 | 318 / 136 | 48 / 45 |
+| tt/27 °C | 85 / 81 | 288 / 75 | 285 / 102 | 39 / 34 |
+| tt/125 °C | 83 / 77 | 236 / 25 | 241 / 57 | 26 / 20 |
+| ss/-40 °C | 92 / 89 | 316 / 103 | 317 / 133 | 62 / 58 |
+| ss/27 °C | 92 / 88 | 278 / 66 | 283 / 98 | 55 / 50 |
+| ss/125 °C | 90 / 84 | 223 / 14 | 238 / 52 | 45 / 38 |
+| ff/-40 °C | 79 / 75 | 335 / 116 | 322 / 144 | 30 / 27 |
+| ff/27 °C | 75 / 72 | 302 / 85 | 290 / 110 | 19 / 15 |
+| ff/125 °C | 72 / 67 | 251 / 37 | 247 / 65 | 4 / -2 |
 
-Section 1.5 gives the reading. The 50 mV floor holds for M5 at every
-point and for M6 and M7 at -40 and 27 °C. At 125 °C M7 falls under it
-everywhere and M6 at tt and ss, and M8 falls under it at every point but
-ss/-40 °C and ss/27 °C. M8 at ff/125 °C/1.08 V keeps only 9 mV at zero
-and 2 mV at the ends.
+Section 1.5 gives the reading. The 50 mV floor holds for M5 and M7 at
+every point and for M6 at -40 and 27 °C. At 125 °C M6 falls under it at
+all three points, and M8 falls under it at every point but ss/-40 °C and
+ss/27 °C. M8 at ff/125 °C/1.08 V keeps only 4 mV at zero and is 2 mV out
+of saturation at the ends. On the refined point of issue 11 M7 fell under
+the floor at every 125 °C point and M6 at tt and ss only, and M8 kept 9
+and 2 mV at ff/125 °C/1.08 V.
 
 ## 6. .op agreement
 
@@ -658,13 +767,15 @@ recorded design point (current per finger, VDS and VSB at tt, 27 °C,
 A difference above 5 % is a miss, and a miss that is not on
 tests/cases/op_known_misses.toml (with its reason) fails the command. A
 device that the tables cannot place is recorded as a miss that no list
-covers. In the run of section 3, 90 comparisons of 45 devices were made
-(CZ and the start-up devices have no design point) and opcheck passed
-with no miss, so the known-miss list is empty. The largest difference is
--1.8 %, in gm of M3P, M3N, M5P, M5N and M3R. The 17 listed misses of the
+covers. In the run of section 3 (build/ra_cl/op_check.md), 90
+comparisons of 45 devices were made (CZ and the start-up devices have no
+design point) and opcheck passed with no miss, so the known-miss list is
+empty. The largest difference is -2.7 %, in gm of MSA, and the next
+-1.8 %, in gm of M3P, M3N and M3R (-1.8 % in gm of M3P, M3N, M5P, M5N and
+M3R on the refined point of issue 11). The 17 listed misses of the
 earlier CM sense, whose split between its two sides followed the output
 CM offset, went with it. M4's current is the residue of the pair's after
-M3 and the bleed (section 1.2) and reads within 0.4 %, because the bleed
+M3 and the bleed (section 1.2) and reads within 0.5 %, because the bleed
 is sized by its current ratio. In the sizing of commit fc37b15, sized at
 the member's own VDS like the other families, the bleed came out 7 %
 strong, about 20 uA over its 286 uA, and M4 (69 uA by design) lost that
@@ -685,19 +796,38 @@ build/signoff/ra_cl).
   nearest edge stands in, with the density scaled by gm.
 - The predicted settling is a slew-plus-first-order estimate with no
   ringing term and no CM tail.
-- The junctions of ra_cl follow planned rows until ra_cl is laid out
-  (issue 12). A dummy's gate edge stays in the PS of the devices beside it
-  and is charged at the field sidewall's rate, which leaves TAIL about
-  1.2 fF low in ra_pair. The pair's n-well, which will load TAIL after
-  extraction, is in no netlist.
-- The margin model is 2.6° high at ff/125 °C/1.08 V (section 4.1), and
-  the CM loop's 5.4° high at ff/125 °C/1.32 V, over the 5° of its test
-  (section 4.2). The held CM loop's was 5.3° high at tt in the design of
-  commit fc37b15, and its test still fails on the refined design.
+- The junctions of ra_cl follow its floorplan's rows. A dummy's gate edge
+  stays in the PS of the devices beside it and is charged at the field
+  sidewall's rate, which left TAIL about 1.2 fF low in the ra_pair of
+  issue 11 (not measured again on the present array). The pair's n-well,
+  which loads TAIL, is in no rendered netlist.
+- The first pass and the netlist of build/ra_cl carry no wiring
+  capacitance. The refine of issue 12 ran against the first layout's
+  wiring ("Refine of ra_cl", section 7), and the sign-off runs on the
+  extraction ("Benches of ra_cl", section 3.1), so neither is what
+  sections 4 to 6 compare against.
+- The margin model is 2.0° high at ff/125 °C/1.08 V, just over the 2° of
+  its test (section 4.1). The CM loop's crossover is 10.6 % under the bench
+  at ff/125 °C/1.32 V, over the 10 % of its test, and 16.8 % under at
+  ss/-40 °C/1.08 V, where no test holds it (section 4.2). The held CM
+  loop's margin is 5.2° high at tt, over its test's 5° (5.9° on the
+  refined point of issue 11, 5.3° in the design of commit fc37b15).
 - The first pass keeps stage 1 and the CM sense at their rest point when
   it moves the output stacks to the step's ends, so its CM figures there
   leave out the followers' second-order term and the change of M4's
-  current with the stacks' CM shift.
+  current with the stacks' CM shift. With the averaging resistors of the
+  refined point of issue 12 that term is no longer small (section 1.2),
+  and the model's CM gain at +0.4 V is 3.6 to 9.6 dB under the bench
+  (section 4.2).
 - CZ's capacitance is read at G4's level of each point with drain and
   source at VSS; the start-up devices are not evaluated beyond MSW's
   leakage at the operating point.
+- Not run again for the refined point of issue 12, and labelled where
+  they stand: the junction table of section 2 (commit fc37b15), the plot
+  of section 4.2 and its two tables (issue 11 and commit fc37b15), the
+  sign-off on the schematic at the 27 points and under mismatch (the
+  figures named as of issue 11 in sections 1.2 and 5), the scratch
+  studies behind the choice of sense, of M7 and of the load's L, and the
+  tests of tests/test_bench.py. The bench figures of sections 1.2, 4.1,
+  4.2 and 5 that name no other run come from the runs of section 4.1 and
+  the sweep of section 4.2, made for this datasheet.
