@@ -283,6 +283,19 @@ def test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32(loo
     assert first_pass_point(*FF_HOT)["cm_ugf"] == pytest.approx(loop_ff_hot["cm_ugf_mhz"], rel=0.1)
 
 
+SS_COLD_LOW = ("ss", -40.0, 1.08)
+
+
+@pytest.mark.xfail(
+    reason="listed miss: on the refined point of issue 12 the first pass puts the CM crossover at "
+           "ss/-40 C/1.08 V 16.8 % under the loop bench (10.32 against 12.41 MHz, 10 % allowed), found in "
+           "a scratch run while the sizing datasheet was written; the cause was not isolated (issue 12)",
+    strict=False)
+def test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ss_cold_1v08():
+    there = run.run("loop", NETLIST, RUNS / "loop_ss_-40_1.08", *SS_COLD_LOW)
+    assert first_pass_point(*SS_COLD_LOW)["cm_ugf"] == pytest.approx(there["cm_ugf_mhz"], rel=0.1)
+
+
 # -----------------------------------------------------------------------------
 # First-pass crossover against the loop bench
 # -----------------------------------------------------------------------------

@@ -241,7 +241,11 @@ samples over. The CM error under mismatch is outside its row on the
 schematic too (-42.73 mV), and a0, cm_error, idd and the step's-end CM
 error move by 0.01 or less in the printed figures. The refine that wrote this
 point saw the first layout's wiring ("Refine of ra_cl", section 7) and no
-mismatch.
+mismatch. The loop runs of the swing rows also print the differential loop's
+margin with the output held at ±0.4 V: on the extracted netlist it is at
+least 63.83° over the 54 values (ss/-40 °C/1.32 V, +0.4 V; pm_deg in the
+run.log of each loop folder of the same run), so the differential loop
+keeps row pm's margin at the step's ends too.
 
 ### 3.2 Rows at the 27 points on the schematic, point of issue 11
 
@@ -414,7 +418,29 @@ refined point of issue 11 (`--jobs 2`).
 The CM peaks lower and decays faster after a kick than on the point of
 issue 11, and both were lower again than at fc37b15 (56.8 to 61.7 mV and
 19.8 to 52.7 ns). The cause was not isolated. Every run stays within the
-rule's 100 ns. No start-up run was made on the extracted netlist.
+rule's 100 ns.
+
+The same study was run once on the extracted netlist: `liagm startup
+SCRATCH/ra_cl --jobs 2`, where SCRATCH/ra_cl is a copy of build/ra_cl, in
+a scratch folder outside the project, whose ra_cl.spice was replaced by
+build/ra_cl/ra_cl.pex.spice of the run of section 3.1 (the reference ol
+runs and the watched nodes then come from that netlist too). All 15 runs
+hold. Power-up ends within 0.02 mV of the ol bench's output CM and within
+0.00 mV of its VICM at every point, with no stuck node. The kick runs are
+listed below.
+
+| point | cm_peak_mv | cm_decay_ns | cm_late_pp_mv |
+|---|---|---|---|
+| tt/27 °C/1.2 V | 43.0 | 31.7 | 0.014 |
+| ss/-40 °C/1.08 V | 44.0 | 43.8 | 0.010 |
+| ss/-40 °C/1.32 V | 43.1 | 25.8 | 0.014 |
+| ff/125 °C/1.08 V | 42.0 | 46.0 | 0.010 |
+| ff/125 °C/1.32 V | 42.7 | 36.7 | 0.012 |
+
+On the extracted netlist the CM takes 2 to 3 times as long to decay after
+a kick as on the schematic. The CM margin is lower there too (47.15°
+against 60.57° at the worst points, section 3.1), but the cause was not
+isolated. Every run stays within the rule's 100 ns. `make startup` runs the schematic only.
 
 The test test_ra_cl_powers_up_at_ss_cold_with_the_summing_nodes_held_weakly_throughout
 of tests/test_startup.py runs the powerup bench at ss/-40 °C/1.08 V with a
@@ -625,14 +651,16 @@ disturbance. No bench loads the pin with a switched capacitor yet
 
 ## 6. Listed misses
 
-Five tests of section 4 fail on the refined point of issue 12 and are
+Six tests of section 4 fail on the refined point of issue 12 and are
 marked as expected failures, so that they do not fail CI. The run
 `.venv/bin/python -m pytest -q tests/test_bench.py --runxfail -k
 "held_cm_loop or spread_corners or cm_ugf_agrees or replica_offset or
 ff_125_1v32"` on that point gave the figures below; in it the CM margin at
 ff/125 °C/1.32 V, a listed miss on the point of issue 11, held, so its
 marker was taken off, and the CM crossover there, which held before,
-failed and is marked now. Every marker's reason gives both points' figures.
+failed and is marked now, as is the same crossover at ss/-40 °C/1.08 V
+(`-k ss_cold_1v08`), a case added in issue 12. Every marker's reason gives
+the figures.
 
 | test | what fails |
 |---|---|
@@ -641,6 +669,7 @@ failed and is marked now. Every marker's reason gives both points' figures.
 | test_first_pass_margin_holds_against_the_loop_bench_at_the_spread_corners[ff_hot] | At ff/125 °C/1.08 V the first pass puts the margin at 75.63° against 73.61° (2° allowed); 73.05 against 70.45° on the point of issue 11. |
 | test_replica_offset_agrees_with_its_devices_mismatch | The block's VICM spreads by 16.38 mV over the 40 seeds against 9.07 mV from the replica's devices alone (35 % allowed); 17.32 against 9.43 mV on the point of issue 11. |
 | test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ff_125_1v32 | At ff/125 °C/1.32 V the first pass puts the CM crossover at 13.29 MHz against 14.86 MHz on the loop bench (10 % allowed). The cause was not isolated. |
+| test_first_pass_cm_crossover_holds_against_the_loop_bench_at_ss_cold_1v08 | At ss/-40 °C/1.08 V the first pass puts the CM crossover at 10.32 MHz against 12.41 MHz on the loop bench (10 % allowed). No test held this point before; the case was written after a scratch run for the sizing datasheet found it. The cause was not isolated. |
 
 ## 7. Limits
 
