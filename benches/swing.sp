@@ -28,7 +28,7 @@ print vicm_v vin_cm_v vout_cm_v
 
 * The servo holds V(OUTP,OUTN) at the target; V(INP,INN) is what the OTA
 * needs there.
-dc vtgt -1.0 1.0 20m
+dc vtgt -1.0 1.0 40m
 write swing.raw v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -58,7 +58,7 @@ vicm_v, vin_cm_v and vout_cm_v, the operating point it relies on.
 | loop.sp | four AC sweeps, 10 Hz to 10 GHz, 50 points a decade | ugf_mhz, pm_deg, cm_ugf_mhz, cm_pm_deg |
 | noise.sp | .noise of V(OUTP,OUTN) referred to Vdiff, 10 points a decade, spectra written to noise.raw | vn_nv at 1 MHz, gain |
 | step.sp | transient to 181 ns, 20 ps largest step, reltol 1e-4 | tsettle_ns, tsettle_rise_ns, tsettle_fall_ns, window_ns, vin_cm_swing_mv, stack_margin_mv |
-| swing.sp | DC sweep of vtarget from -1.0 to +1.0 V in 20 mV steps | vpp_diff |
+| swing.sp | DC sweep of vtarget from -1.0 to +1.0 V in 40 mV steps | vpp_diff |
 | powerup.sp | transient from 0 V, VDD and IBIAS ramped in tramp (1 us or 10 ns), 20 us | cm_err_end_mv, vicm_err_end_mv, cm_late_pp_mv, stuck (section 2.5) |
 | kick.sp | transient at the operating point, 50 uA into each output for 2 ns, 1 us | cm_peak_mv, cm_decay_ns, cm_late_pp_mv (section 2.5) |
 
@@ -153,6 +153,29 @@ on a copy of the deck). The ±1.0 V sweep itself ran in the extracted
 sign-off of doc/layout.md, section 3, whose worst swing, 0.62185 Vpp at
 ss/125 °C/1.08 V, equals the schematic's of section 3.2 to the printed
 digit.
+
+Under signoff's .spiceinit, which sets ngbehavior=hsa, ngspice runs its
+whole operating-point ladder (gmin stepping included) at every point of a
+DC sweep, and a point of this deck takes about 1,400 Newton iterations, as
+many as a fresh operating point at vtarget 0.3 or 0.8 V (`rusage totiter`: 145,306 for the 101 points at
+ss/125 °C/1.2 V on the extracted netlist, against 8,000 without the
+setting). The swing runs then took about 55 s each and a third of the
+spec check's time on two processors, so the step was doubled to 40 mV.
+On copies of five run folders of the extracted sign-off of section 3.1,
+run again with ngspice 45 under signoff's .spiceinit and
+`liagm.bench.post swing`, the 40 mV sweep gave the following against the
+20 mV one, which reproduced the sign-off's figures to the printed digit.
+
+| point | 20 mV steps (Vpp) | 40 mV steps (Vpp) |
+|---|---|---|
+| ss/125 °C/1.08 V | 0.658161 | 0.657483 |
+| ff/125 °C/1.08 V | 0.725389 | 0.724655 |
+| tt/27 °C/1.08 V | 0.839458 | 0.838963 |
+| tt/27 °C/1.32 V | 1.18518 | 1.17881 |
+| ss/-40 °C/1.32 V | 1.22895 | 1.22049 |
+
+The coarser step reads at most 0.7 % lower, at the widest swings; the
+figures of section 3.1 are those of the 20 mV sweep.
 
 ### 2.4 Open-loop figures
 
