@@ -1572,3 +1572,14 @@ issue wrote (doc/layout.md, section 3). No limit was eased.
      - None yet: rows settle and settle_mc on signoff/pending; the crossover
        (row 106) is the first cause to look at.
      - rows settle and settle_mc
+   * - 116
+     - swing runs slow under the sign-off's simulator setting
+     - signoff runs ngspice with ngbehavior=hsa, under which every point of
+       a DC sweep runs the whole operating-point ladder: 145,306 Newton
+       iterations for the 101 points of the swing deck at ss/125 °C/1.2 V,
+       against 8,000 without it; the 27 swing runs took a third of the
+       spec check's 1,647 s in a CI run on two processors.
+     - low
+     - The sweep's step doubled to 40 mV, which reads at most 0.7 % lower
+       (doc/benches.md, section 2.3); the stretch row swing gates nothing.
+     - the CI run's wall time; stretch row swing
