@@ -16,7 +16,7 @@ REFINED  := specs/ra_cl.refined.json
 VICM     := build/ra_cl/vicm_tolerance.md
 STARTUP  := build/ra_cl/startup.md
 BENCHES  := $(wildcard benches/*.sp) benches/operating_point.inc $(wildcard liagm/bench/*.py)
-SIZING   := $(wildcard liagm/sizing/*.py) liagm/layout/floorplan.py liagm/layout/block.py \
+SIZING   := $(wildcard liagm/sizing/*.py) $(wildcard liagm/layout/*.py) \
             liagm/tables.py liagm/kit.py liagm/ngspice.py \
             specs/ra_cl.toml templates/ra_cl.spice.j2 tests/cases/op_known_misses.toml
 JOBS     ?= $(shell nproc)

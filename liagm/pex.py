@@ -285,9 +285,13 @@ def write(extracted: Path, out: Path, command: str) -> Merged:
 def wiring(text: str, source: str) -> list:
     """The wiring capacitors of a merged or Magic netlist, the untied
     substrate taken as VSS, as SPICE lines for a schematic's subcircuit."""
-    out = []
+    out, subckts = [], 0
     for line in logical_lines(text, source):
         fields = line.text.split()
+        if fields and fields[0].lower() == ".subckt":
+            subckts += 1
+            if subckts > 1:
+                raise PexError(f"{line.where(source)}: a second .subckt; the wiring is read from a flat extraction")
         if not fields or fields[0][0] not in "Cc":
             continue
         if len(fields) != 4:
@@ -302,10 +306,28 @@ def wiring(text: str, source: str) -> list:
     return out
 
 
+def nodes_of(netlist: str, block: str) -> set:
+    """Upper-cased nodes of one subcircuit: its ports and every element's nodes."""
+    head = re.search(rf"^\.subckt\s+{re.escape(block)}\b.*$", netlist, re.M | re.I)
+    end = re.search(rf"^\.ends\s+{re.escape(block)}\s*$", netlist, re.M | re.I)
+    if head is None or end is None or end.start() < head.end():
+        raise PexError(f"no '.subckt {block}' ... '.ends {block}' in the netlist to add the wiring to")
+    found = {w.upper() for w in head.group(0).split()[2:] if "=" not in w}
+    for line in re.sub(r"\n\+", " ", netlist[head.end():end.start()]).splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        nodes = [w for w in words[1:] if "=" not in w]
+        found.update(w.upper() for w in (nodes[:-1] if words[0][0] in "Xx" else nodes[:2]))
+    return found
+
+
 def annotate(netlist: str, lines: list, block: str) -> str:
     """The schematic's subcircuit with the wiring capacitors added before its .ends."""
+    known = nodes_of(netlist, block)
+    missing = sorted({n for line in lines for n in line.split()[1:3] if n.upper() not in known})
+    if missing:
+        raise PexError(f"wiring on nodes that {block} does not have: {', '.join(missing[:8])}")
     end = re.search(rf"^\.ends\s+{re.escape(block)}\s*$", netlist, re.M | re.I)
-    if end is None:
-        raise PexError(f"no '.ends {block}' in the netlist to add the wiring to")
     body = "* wiring capacitance back-annotated from the layout\n" + "\n".join(lines) + "\n"
     return netlist[:end.start()] + body + netlist[end.start():]

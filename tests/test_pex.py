@@ -318,3 +318,35 @@ def test_a_shorted_dummy_carries_no_diffusion_and_the_others_keep_theirs():
     other = next(line for line in out.splitlines() if line.startswith("X2 "))
     assert "ad=0 pd=0 as=0 ps=0" in dummy
     assert "as=0.3" in other and "ad=0.28" in other
+
+
+# -----------------------------------------------------------------------------
+# Wiring back-annotated into a schematic
+# -----------------------------------------------------------------------------
+SCHEMATIC = (".subckt amp IN OUT VSS\n"
+             "XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4\n"
+             "R1 OUT MID 1k\n"
+             ".ends amp\n")
+
+
+def test_wiring_lands_before_the_ends():
+    lines = pex.wiring("C0 OUT MID 2e-15\nC1 IN untied_substrate 1e-15\n", "case")
+    assert lines == ["C0 OUT MID 2e-15", "C1 IN VSS 1e-15"]
+    out = pex.annotate(SCHEMATIC, lines, "amp")
+    assert out.index("C1 IN VSS") < out.index(".ends amp")
+
+
+def test_wiring_on_a_node_the_schematic_lacks_fails():
+    with pytest.raises(pex.PexError, match="does not have: NOWHERE"):
+        pex.annotate(SCHEMATIC, ["C0 OUT NOWHERE 1e-15"], "amp")
+
+
+def test_wiring_into_a_missing_subcircuit_fails():
+    with pytest.raises(pex.PexError, match="no '.subckt other'"):
+        pex.annotate(SCHEMATIC, ["C0 OUT MID 1e-15"], "other")
+
+
+def test_wiring_from_a_hierarchical_extraction_fails():
+    text = ".subckt a X Y\nC0 X Y 1e-15\n.ends a\n.subckt b X Y\nC0 X Y 1e-15\n.ends b\n"
+    with pytest.raises(pex.PexError, match="a second .subckt"):
+        pex.wiring(text, "case")

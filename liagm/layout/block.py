@@ -27,14 +27,12 @@ class Block:
     """A drawn sub-cell of ra_cl. Everything it draws lies inside box; each
     port is a horizontal met2 wire reaching x = box[0], and nothing else on
     met2 comes within the met2 spacing of that edge. A block draws nothing
-    on met3 or above unless metals says so."""
+    on met3 or above."""
     name: str
     cell: gdstk.Cell
     box: tuple            # x0, y0, x1, y1 in the cell's um, wells and implants included
     ports: list = field(default_factory=list)
     well: str | None = None        # net of the n-well that reaches the box, if any
-    metals: tuple = ("li", "met1", "met2")
-    rows: dict = field(default_factory=dict)   # device -> list of (owners, nets) per row
 
 
 # -----------------------------------------------------------------------------
@@ -211,7 +209,7 @@ def device_block(kit, name: str, groups: list, width_um: float, well: str | None
     # A tap strip between every two rows keeps each diffusion within the
     # latch-up distance of a tap, however long the rows are.
     c = Canvas(name, kit)
-    ports, rows_of, taps = [], {}, []
+    ports, taps = [], []
     w = tap_width(c)
     e = c.r("nsd.5a")
     y = 0.0
@@ -220,12 +218,10 @@ def device_block(kit, name: str, groups: list, width_um: float, well: str | None
             if ports:
                 taps.append(c.snap(y + TAP_CLEAR + e))
                 y = taps[-1] + w + e + TAP_CLEAR
-            fingers, owners, nets = row_strips(group, units)
+            fingers, _, nets = row_strips(group, units)
             row_ports, top = _draw_row(c, group, fingers, nets, y)
             ports += row_ports
             y = top
-            for n in {o for o in owners if o is not None}:
-                rows_of.setdefault(n, []).append((owners, nets))
 
     # ring, well and the ring's own port
     core = c.bbox(("diff", "poly", "li", "met1", "met2", "npc", "psdm", "nsdm", "lvtn", "hvi"))
@@ -247,7 +243,7 @@ def device_block(kit, name: str, groups: list, width_um: float, well: str | None
         via_stack(c, ring[0] + w / 2, ry, "met1", "met2")
         c.rect("met2", box[0], ry - track_width(c) / 2, ring[0] + w / 2, ry + track_width(c) / 2)
         ports.append(Port(tap_net, c.snap(ry), track_width(c)))
-    return Block(name=name, cell=c.cell, box=box, ports=ports, well=well, rows=rows_of)
+    return Block(name=name, cell=c.cell, box=box, ports=ports, well=well)
 
 
 def _draw_row(c: Canvas, group: Group, fingers: list, nets: list, y0: float) -> tuple:

@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import json
-from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -23,7 +22,7 @@ PAIR = "ra_pair"
 
 # Each block is one guard ring; each inner list is a group whose devices
 # share rows. Blocks are stacked upward in this order, right of the
-# routing channel.
+# routing channel, with the resistors' block after sense.
 #            block          well    ring   groups
 BLOCKS = (
     ("bias_n",    None,   "VSS",  (("MB1", "MB2", "MB3", "MRS"), ("MSU", "MSK"))),
@@ -131,16 +130,9 @@ COLUMN_W     = 0.4
 COLUMN_SPACE = 0.8
 
 
-@dataclass
-class Placed:
-    block: Block
-    dy: float
-    dx: float
-
-
-def layout(folder: Path, kit_name: str | None = None) -> gdstk.Library:
+def layout(folder: Path) -> gdstk.Library:
     sizing = json.loads((Path(folder) / "sizing.json").read_text())
-    k = kitmod.get(kit_name or sizing["kit"])
+    k = kitmod.get(sizing["kit"])
     devices = {d["name"]: d for d in sizing["devices"]}
 
     blocks = []
@@ -190,7 +182,6 @@ def layout(folder: Path, kit_name: str | None = None) -> gdstk.Library:
     x = host[0] + MIM_INSET
     cy = host[3] - MIM_INSET
     for cap in sizing["capacitors"]:
-        side = cap["w_um"]
         cy -= cap["l_um"]
         got = mim.draw(top, cap["w_um"], cap["l_um"], x, cy)
         for pad, net in ((got["top"], cap["top"]), (got["bottom"], cap["bottom"])):
