@@ -76,16 +76,19 @@ $(RA_CL_GDS): $(RA_CL) $(SOURCES)
 # Magic writes one device per finger, which the benches can't afford;
 # liagm pex merges parallel fingers and keeps every wiring capacitor. The
 # empty merged_ra_cl makes signoff extract write Magic's own netlist.
-$(RA_CL_PEX): $(RA_CL_GDS) liagm/pex.py signoff/ra_cl.toml
+define EXTRACT_RA_CL
 	signoff extract signoff/ra_cl.toml ra_cl -D merged_ra_cl=
-	$(PYTHON) -m liagm.cli pex build/extracted/ra_cl.spice --out $@
+	$(PYTHON) -m liagm.cli pex build/extracted/ra_cl.spice --out $(RA_CL_PEX)
+endef
+
+$(RA_CL_PEX): $(RA_CL_GDS) liagm/pex.py signoff/ra_cl.toml
+	$(EXTRACT_RA_CL)
 
 # Every step again, whatever the timestamps: the fault builds use this.
 extract:
 	$(PYTHON) -m liagm.cli render build/ra_cl
 	$(PYTHON) -m liagm.cli layout build/ra_cl --out $(RA_CL_GDS)
-	signoff extract signoff/ra_cl.toml ra_cl -D merged_ra_cl=
-	$(PYTHON) -m liagm.cli pex build/extracted/ra_cl.spice --out $(RA_CL_PEX)
+	$(EXTRACT_RA_CL)
 
 # -----------------------------------------------------------------------------
 # Refine: COBYLA against bench runs at the worst points, and its check

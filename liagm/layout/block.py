@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from liagm.layout.draw import Canvas
-from liagm.layout.mos import Finger, diffusion, mos_row, strip_geometry
+from liagm.layout.mos import Finger, mos_row, row_totals, strip_geometry
 from liagm.layout.route import strap_tracks, track_plan, track_width
 from liagm.layout.tap import guard_ring, tap_strip, tap_width
 from liagm.layout.via import via_stack
@@ -173,18 +173,8 @@ def plan_rows(kit, group: Group, width_um: float) -> list:
 def junction_totals(kit, group: Group, rows: list) -> dict:
     """Drain and source diffusion summed over the rows: name -> [ad, as, pd, ps, fingers]."""
     terminals = {m.name: (m.drain, m.source) for m in group.members}
-    out = {}
-    for units in rows:
-        _, owners, nets = row_strips(group, units)
-        present = {n for n in owners if n is not None}
-        d = diffusion(kit, group.finger_w, group.l, owners, nets, {n: terminals[n] for n in present})
-        for name, j in d.items():
-            n = owners.count(name)
-            acc = out.setdefault(name, [0.0, 0.0, 0.0, 0.0, 0])
-            for k, v in enumerate((j.ad_um2, j.as_um2, j.pd_um, j.ps_um)):
-                acc[k] += v * n
-            acc[4] += n
-    return out
+    strips = (row_strips(group, units)[1:] for units in rows)
+    return row_totals(kit, group.finger_w, group.l, strips, terminals)
 
 
 # -----------------------------------------------------------------------------
@@ -275,8 +265,7 @@ def _draw_row(c: Canvas, group: Group, fingers: list, nets: list, y0: float) -> 
 
     (bx0, by0), (bx1, by1) = _bbox(scratch.cell)
     dy = c.snap(y0 - by0)
-    for p in scratch.cell.polygons:
-        c.cell.add(p.copy().translate(0, dy))
+    c.paste(scratch, 0, dy)
     ports = [Port(net, c.snap(ty + dy), track_width(c)) for net, ty in tracks.items()]
     ports += [Port(net, c.snap(yc + dy), c.snap(w)) for net, yc, w in gate_ports]
     return ports, by1 + dy
@@ -333,8 +322,7 @@ def resistor_block(kit, name: str, bars: list, ring_net: str) -> Block:
         scratch.rect("met2", box[0], ly - tw / 2, lp[2], ly + tw / 2)
 
         dy = c.snap(y - box[1])
-        for p in scratch.cell.polygons:
-            c.cell.add(p.copy().translate(-box[0], dy))
+        c.paste(scratch, -box[0], dy)
         ports += [Port(left, c.snap(ly + dy), tw), Port(right, c.snap(lane + dy), tw)]
         y = max(box[3] + dy + RES_GAP, lane + dy + tw / 2 + space)
 

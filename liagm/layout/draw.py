@@ -52,6 +52,11 @@ class Canvas:
         lay, dt = self.kit.layer(f"{metal}_label")
         self.cell.add(gdstk.Label(text, (self.snap(x), self.snap(y)), layer=lay, texttype=dt))
 
+    def paste(self, src: "Canvas", dx: float, dy: float) -> None:
+        """Every polygon of src, moved by (dx, dy), into this cell."""
+        for p in src.cell.polygons:
+            self.cell.add(p.copy().translate(dx, dy))
+
     def bbox(self, layers: tuple[str, ...]) -> tuple:
         keys = {self.kit.layer(n) for n in layers}
         xs, ys = [], []

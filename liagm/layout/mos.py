@@ -120,6 +120,22 @@ def diffusion(kit, finger_w: float, l: float, owners: list, sd_nets: list, termi
     return out
 
 
+def row_totals(kit, finger_w: float, l: float, rows, terminals: dict) -> dict:
+    """Drain and source diffusion summed over rows of (owners, sd_nets):
+    name -> [ad, as, pd, ps, fingers], each row's per-finger figures times
+    the device's fingers in it."""
+    out = {}
+    for owners, nets in rows:
+        present = {n: terminals[n] for n in terminals if n in owners}
+        for name, d in diffusion(kit, finger_w, l, owners, nets, present).items():
+            n = owners.count(name)
+            acc = out.setdefault(name, [0.0, 0.0, 0.0, 0.0, 0])
+            for k, v in enumerate((d.ad_um2, d.as_um2, d.pd_um, d.ps_um)):
+                acc[k] += v * n
+            acc[4] += n
+    return out
+
+
 def _side(owner: str, net: str, terminals: dict) -> int:
     drain, source = terminals[owner]
     if net == drain:

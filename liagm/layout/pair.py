@@ -7,7 +7,7 @@ import math
 
 from liagm.layout.block import Port
 from liagm.layout.draw import Canvas
-from liagm.layout.mos import Diffusion, Finger, diffusion, mos_row, strip_geometry
+from liagm.layout.mos import Diffusion, Finger, mos_row, row_totals, strip_geometry
 from liagm.layout.route import hwire, strap_tracks, track_plan, track_width, vwire
 from liagm.layout.tap import guard_ring, tap_strip, tap_width
 from liagm.layout.via import via_stack
@@ -145,26 +145,13 @@ def row_count(kit, finger_w: float, l: float, fingers_per_side: int) -> int:
 def junctions(kit, finger_w: float, l: float, fingers_per_side: int) -> dict:
     """Drain and source diffusion per finger of M1P and M1N over all rows, as drawn."""
     count = row_count(kit, finger_w, l, fingers_per_side)
-    totals = {name: [0.0, 0.0, 0.0, 0.0] for name in TERMINALS}
-    fingers = dict.fromkeys(TERMINALS, 0)
-    for owners, nets in rows(fingers_per_side, count):
-        present = {name: TERMINALS[name] for name in TERMINALS if name in owners}
-        for name, d in diffusion(kit, finger_w, l, owners, nets, present).items():
-            n = owners.count(name)
-            fingers[name] += n
-            for k, v in enumerate((d.ad_um2, d.as_um2, d.pd_um, d.ps_um)):
-                totals[name][k] += v * n
-    return {name: Diffusion(*(round(v / fingers[name], 6) for v in sums)) for name, sums in totals.items()}
+    totals = row_totals(kit, finger_w, l, rows(fingers_per_side, count), TERMINALS)
+    return {name: Diffusion(*(round(v / sums[4], 6) for v in sums[:4])) for name, sums in totals.items()}
 
 
 # -----------------------------------------------------------------------------
 # Rows
 # -----------------------------------------------------------------------------
-def _paste(dst: Canvas, src: Canvas, dx: float, dy: float) -> None:
-    for poly in src.cell.polygons:
-        dst.cell.add(poly.copy().translate(dx, dy))
-
-
 def _row(kit, device: str, finger_w: float, l: float, order: str, flip: bool, strap_span: tuple) -> tuple:
     """One row from x = 0, its diffusion from y = 0 to finger_w. A's gates are
     contacted above the row and B's below, or the other way round if flip.
@@ -187,14 +174,14 @@ def _row(kit, device: str, finger_w: float, l: float, order: str, flip: bool, st
     nets.append("TAIL")
     piece = Canvas("core", kit)
     row = mos_row(piece, device, finger_w, l, fingers, nets, strap_span=strap_span)
-    _paste(c, piece, 2 * ends * pitch, 0)
+    c.paste(piece, 2 * ends * pitch, 0)
 
     for k in range(ends):
         for start in (2 * k, 2 * len(order) - 2 * k):
             island = Canvas("dummy", kit)
             mos_row(island, device, finger_w, l, [Finger("TAIL", "top", dummy=True)] * 2, ["TAIL"] * 3,
                     strap_span=strap_span)
-            _paste(c, island, start * pitch, 0)
+            c.paste(island, start * pitch, 0)
 
     # a via on each bar, at the drain of every unit contacted there
     via = kit.rule("via.1a")
@@ -324,7 +311,7 @@ def draw(c: Canvas, device: str, finger_w: float, l: float, fingers_per_side: in
               for index, order in enumerate(orders)]
     ys, tap_rows = _stack(c, pieces, finger_w, cl)
     for (piece, _), y in zip(pieces, ys):
-        _paste(c, piece, 0, y)
+        c.paste(piece, 0, y)
     length = pieces[0][1]["length"]
     tap_w = tap_width(c)
     for y in tap_rows:
