@@ -64,18 +64,21 @@ drawn.
 
 Each row carries a met2 track for every strip net over its fingers, spread
 over the finger width where it leaves room, and both gate bars end in a via
-left of the row. Adjacent met2 tracks at the minimum spacing couple about
-0.08 fF/um, which on 200 um rows loaded TAIL and the CM nodes more than
-their devices do, so the tracks are spread wherever the finger is wide
-enough.
+left of the row. In the extractions of the development floorplans
+(`signoff extract signoff/ra_cl.toml ra_cl`, runs not kept) adjacent met2
+tracks at the minimum spacing coupled about 0.08 fF/um, which on 200 um
+rows loaded TAIL and the CM nodes more than their devices do, so the
+tracks are spread wherever the finger is wide enough.
 
 A p+ ring on VSS surrounds each nfet block and an n+ ring in an n-well
 surrounds each pfet block, the well on VDD, on TAIL for the pair and on XS
 for the VICM replica, so that neither pair carries body effect. A tap strip
 of the ring's kind runs between every two rows. Magic's full rules held the
 first floorplan, which had rings only, to 2,041 places of p-diffusion more
-than 15 um from an n-tap (LU.3) and 9 of n-diffusion from a p-tap (LU.2);
-with the strips there are none.
+than 15 um from an n-tap (LU.3) and 9 of n-diffusion from a p-tap (LU.2)
+(`signoff run signoff/ra_cl.toml --only drc` on that floorplan; "Design
+review of liagm", section 9, row 103); with the strips there are none in
+the run of section 3.
 
 The input pair is ra_pair's 2-D array at the sized 314 fingers per side (12
 rows of 56 finger slots, 44 dummy fingers, one n+ tap strip), described in
