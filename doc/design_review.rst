@@ -1583,3 +1583,10 @@ issue wrote (doc/layout.md, section 3). No limit was eased.
      - The sweep's step doubled to 40 mV, which reads at most 0.7 % lower
        (doc/benches.md, section 2.3); the stretch row swing gates nothing.
      - the CI run's wall time; stretch row swing
+   * - 117
+     - IBIAS tolerance
+     - At 11 uA (10 % high) the extracted cm_pm falls below 45 deg at three
+       ss points, as reported with issue 31 and not rerun.
+     - medium
+     - Pin table states 10 uA, tolerance unmeasured.
+     - none (open)

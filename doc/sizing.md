@@ -17,7 +17,7 @@ build/ra_cl`. The pins are those of the plan's pin table.
 | OUTP, OUTN | output | differential output |
 | SNSP, SNSN | input | CM sense, joined to OUTP and OUTN by the parent |
 | VOCM | input | output CM reference, VDD/2 |
-| IBIAS | input | bias reference current, sunk by the block |
+| IBIAS | input | bias reference current, 10 uA, sunk by the block; every figure holds at 10 uA, and no tolerance around it has been measured |
 
 ### 1.1 Signal path
 
